@@ -1,0 +1,48 @@
+# sram16x16 build, tests and sign-off
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BUILD := build
+
+.PHONY: all netlists generated model test signoff check trim-tt access-tt delay-tt disturb-tt clean
+
+all: generated model
+
+# netlists and decks typed out by scripts; the committed copies must match
+netlists:
+	$(PYTHON) tools/gen_array.py > cells/array.spice
+	$(PYTHON) tools/gen_disturb.py > benches/disturb.sp
+
+generated:
+	mkdir -p $(BUILD)/generated
+	$(PYTHON) tools/gen_array.py > $(BUILD)/generated/array.spice
+	$(PYTHON) tools/gen_disturb.py > $(BUILD)/generated/disturb.sp
+	diff -u cells/array.spice $(BUILD)/generated/array.spice
+	diff -u benches/disturb.sp $(BUILD)/generated/disturb.sp
+
+model:
+	mkdir -p $(BUILD)/model
+	iverilog -g2012 -Wall -o $(BUILD)/model/search.vvp model/sram16x16_model.sv model/search_tb.sv
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# the whole check that CI runs
+check: all test signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+# one bench at one corner, while designing
+trim-tt:
+	signoff sim signoff/sram16x16.toml trim --corner tt
+access-tt:
+	signoff sim signoff/sram16x16.toml access --corner tt
+delay-tt:
+	signoff sim signoff/sram16x16.toml delay --corner tt
+disturb-tt:
+	signoff sim signoff/sram16x16.toml disturb --corner tt
+
+clean:
+	rm -rf $(BUILD)

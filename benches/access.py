@@ -1,0 +1,105 @@
+"""Reads of rows 0 and 15 at the model's code: bitline differential, clock to dout, energy, model agreement."""
+import os
+import pathlib
+import sys
+
+import characterise
+import macro_deck
+import measure
+from macro_deck import BITS, ROWS, checkerboard
+
+# row 15 first so that dout holds its pattern; rows 0 and 15 then toggle every bit
+SEQUENCE = [("read", 15), ("read", 0), ("read", 15), ("idle",)]
+MEASURED = [1, 2]
+
+
+def column_nets(column):
+    return f"xdut.xarr.xcol{column}.bl", f"xdut.xarr.xcol{column}.blb"
+
+
+def saves():
+    names = ["clk", "xdut.sae", "xdut.wl0", "xdut.wl15", "i(v_macro)"] + [f"dout{k}" for k in range(BITS)]
+    for column in range(BITS):
+        names += list(column_nets(column))
+    return names
+
+
+def extremes(values):
+    """Smallest and largest of a list; an empty list is a failed measurement."""
+    if not values:
+        raise measure.MeasureError("nothing to take the extremes of")
+    return min(values), max(values)
+
+
+def read_figures(traces, vdd, cycle, row):
+    """Differentials, clock to dout, WL-to-SAE delay and energy of the read issued at `cycle`."""
+    time = traces["time"]
+    half = vdd / 2
+    edge = macro_deck.edge_time(cycle)
+    end = macro_deck.edge_time(cycle + 1)
+    clock = measure.crossing(time, traces["clk"], half, "rise", edge - 0.5e-9, edge + 0.5e-9)
+    fired = measure.crossing(time, traces["xdut.sae"], half, "rise", clock, end)
+    opened = measure.crossing(time, traces[f"xdut.wl{row}"], half, "rise", clock, end)
+    stored = checkerboard(row)
+    differentials = []
+    for column in range(BITS):
+        bl, blb = column_nets(column)
+        differentials.append(measure.signed_differential(traces, bl, blb, fired, (stored >> column) & 1) * 1e3)
+    arrivals = []
+    for column in range(BITS):
+        bit = (stored >> column) & 1
+        arrivals.append(measure.crossing(time, traces[f"dout{column}"], half, "rise" if bit else "fall", clock, end))
+    return {
+        "differentials": differentials,
+        "tcq_ns": (max(arrivals) - clock) * 1e9,
+        "wl_to_sae_ps": (fired - opened) * 1e12,
+        "energy_pj": measure.supply_energy(traces, "i(v_macro)", vdd, clock, end) * 1e12,
+        "word": measure.read_word(traces, [f"dout{k}" for k in range(BITS)], end - 50e-12, vdd),
+        "stored": stored,
+    }
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist, vdd = macro_deck.environment()
+    parameters = characterise.characterise(folder)
+    model = characterise.run_model(parameters["path"], folder)
+    code = int(model["model_code"])
+
+    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)], vdd)
+    deck = macro_deck.macro_deck("access: reads of rows 0 and 15", SEQUENCE, code, saves(), vdd, header, netlist,
+                                 extra=preset)
+    log = macro_deck.run_ngspice(deck, folder / "macro", "access")
+    traces = measure.read_wrdata(folder / "macro" / "waves.txt")
+    reads = [read_figures(traces, vdd, cycle, SEQUENCE[cycle][1]) for cycle in MEASURED]
+
+    low, high = extremes([d for r in reads for d in r["differentials"]])
+    wl_to_sae = max(r["wl_to_sae_ps"] for r in reads)
+    model_wl_to_sae = model["model_wl_to_sae_ps"]
+    errors = sum(measure.bit_errors(r["stored"], r["word"]) for r in reads)
+    step = characterise.fine_step_ps(parameters["delays_ps"])
+
+    print(f"dvbl_min_mv = {low:.2f}")
+    print(f"dvbl_max_mv = {high:.2f}")
+    print(f"tcq_ns = {max(r['tcq_ns'] for r in reads):.4f}")
+    print(f"energy_pj = {max(r['energy_pj'] for r in reads):.4f}")
+    print(f"model_error_pct = {abs(model_wl_to_sae - wl_to_sae) / wl_to_sae * 100:.2f}")
+    print(f"errors = {errors}")
+    print(f"code = {code}")
+    print(f"c1 = {int(model['model_c1'])}")
+    print(f"wl_to_sae_ps = {wl_to_sae:.2f}")
+    print(f"model_wl_to_sae_ps = {model_wl_to_sae:.2f}")
+    print(f"model_dvbl_mv = {model['model_dvbl_mv']:.2f}")
+    print(f"fine_step_ps = {step:.2f}")
+    print(f"slew_mv_per_ps = {parameters['slew_mv_per_ps']:.4f}")
+    print(f"swing_per_lsb_mv = {parameters['slew_mv_per_ps'] * step:.2f}")
+    print(f"macro_cpu_s = {macro_deck.cpu_seconds(log) or 0:.1f}")
+    print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, macro_deck.SimulationError) as error:
+        print(f"access bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
