@@ -11,13 +11,22 @@ all: generated model
 # netlists and decks typed out by scripts; the committed copies must match
 netlists:
 	$(PYTHON) tools/gen_array.py > cells/array.spice
+	$(PYTHON) tools/gen_control.py > cells/control.spice
+	$(PYTHON) tools/gen_row_decoder.py > cells/row_decoder.spice
+	$(PYTHON) tools/gen_delay_line.py cells/delay_line.spice
 	$(PYTHON) tools/gen_disturb.py > benches/disturb.sp
 
 generated:
 	mkdir -p $(BUILD)/generated
 	$(PYTHON) tools/gen_array.py > $(BUILD)/generated/array.spice
 	$(PYTHON) tools/gen_disturb.py > $(BUILD)/generated/disturb.sp
+	$(PYTHON) tools/gen_control.py > $(BUILD)/generated/control.spice
+	$(PYTHON) tools/gen_row_decoder.py > $(BUILD)/generated/row_decoder.spice
+	$(PYTHON) tools/gen_delay_line.py $(BUILD)/generated/delay_line.spice
 	diff -u cells/array.spice $(BUILD)/generated/array.spice
+	diff -u cells/control.spice $(BUILD)/generated/control.spice
+	diff -u cells/row_decoder.spice $(BUILD)/generated/row_decoder.spice
+	diff -u cells/delay_line.spice $(BUILD)/generated/delay_line.spice
 	diff -u benches/disturb.sp $(BUILD)/generated/disturb.sp
 
 model:

@@ -63,6 +63,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist, vdd = macro_deck.environment()
     parameters = characterise.characterise(folder)
+    characterised = macro_deck.bench_cpu_seconds()
     model = characterise.run_model(parameters["path"], folder)
     code = int(model["model_code"])
 
@@ -94,6 +95,7 @@ def main():
     print(f"slew_mv_per_ps = {parameters['slew_mv_per_ps']:.4f}")
     print(f"swing_per_lsb_mv = {parameters['slew_mv_per_ps'] * step:.2f}")
     print(f"macro_cpu_s = {macro_deck.cpu_seconds(log) or 0:.1f}")
+    print(f"characterise_cpu_s = {characterised:.1f}")
     print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")
 
 

@@ -19,17 +19,16 @@ from macro_deck import EDGE, SimulationError
 sys.path.insert(0, str(macro_deck.ROOT / "tools"))
 import gen_array  # noqa: E402
 
-CODES = 20
-ACCESS = 4.5e-9
-START_WIDTH = 3.0e-9
-TRIM_LEAD = 1.0e-9
+CODES = 16
 ROW_WIRE = f"{gen_array.WIRE_FF_PER_UM * gen_array.ROW_WIRE_UM:g}f"
 SAE_WIRE = f"{gen_array.WIRE_FF_PER_UM * gen_array.SAE_WIRE_UM:g}f"
+START_EDGE = 0.2e-9
 
 # SAE windows around the bitline opening, ps, and one read with SAE well before the wordline
-LADDER_PS = [-40, -20, -10, 0, 10, 20, 35, 60]
+LADDER_PS = [-20, 0, 10, 25, 45]
 ZERO_INPUT_WINDOW_PS = -150
 LONG_WINDOW_PS = 320
+PILOT_WORDLINE_PS = 1000
 
 
 def header_lines(title, header, netlist):
@@ -39,138 +38,131 @@ def header_lines(title, header, netlist):
             "v_bench vdd 0 {vdd}"]
 
 
-def pulse_pwl(pulses, vdd):
-    points = [(0.0, 0.0)]
-    for rise, fall in pulses:
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
-
-
-def level_pwl(changes, vdd):
-    """changes: list of (time, level 0/1), the first at time 0."""
-    points = [(0.0, changes[0][1] * vdd)]
-    for (when, level), (_, previous) in zip(changes[1:], changes):
-        if level != previous:
-            points += [(when - EDGE / 2, previous * vdd), (when + EDGE / 2, level * vdd)]
-    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
-
-
-def run_lines(saves, stop):
-    return ["", f".tran 10p {stop:.5e}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "save " + " ".join(saves), "run", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
-
-
-def start_time(code):
-    return 2e-9 + code * ACCESS
+def control_start(saves):
+    return ["", ".control", "set num_threads=1", "option trtol=1", "set wr_singlescale", "set wr_vecnames",
+            "save " + " ".join(saves)]
 
 
 def timing_deck(header, netlist, vdd):
+    """One short transient a code, each from rest: the line, the decoder on row 0, the row and SAE loads."""
     lines = header_lines("characterisation: delay line and wordline", header, netlist)
-    starts = [(start_time(code), start_time(code) + START_WIDTH) for code in range(CODES)]
-    lines += macro_deck.driven("start", pulse_pwl(starts, vdd))
+    lines += macro_deck.driven("start", f"pulse(0 {{vdd}} {START_EDGE:g} {EDGE:g} {EDGE:g} 40n 80n)")
     for bit in range(6):
-        changes = [(0.0, 0)] + [(start_time(code) - TRIM_LEAD, (code >> bit) & 1) for code in range(CODES)]
-        lines += macro_deck.driven(f"trim{bit}", level_pwl(changes, vdd))
+        lines += macro_deck.driven(f"trim{bit}", "dc 0")
     trims = " ".join(f"trim{bit}" for bit in range(6))
     wordlines = " ".join(f"wl{row}" for row in range(16))
     lines += ["", "* line under test, decoder on row 0",
               f"xdl start {trims} wler sae vdd 0 delay_line",
               f"xdec 0 0 0 0 wler 0 {wordlines} vdd 0 row_decoder",
               f"cw_wl0 wl0 0 {ROW_WIRE}", f"cw_sae sae 0 {SAE_WIRE}", "",
-              "* row 0 and the SAE load, one slice a column, bitlines held by their precharge"]
+              "* row 0 and the SAE load, one slice a column, bitlines held by their precharge",
+              "* Each output latch loads SAE with one 1.5 um NMOS gate, its enable foot; the copy here",
+              "* is that gate alone."]
     for column in range(16):
         lines += [f"xc{column} bl{column} blb{column} wl0 vdd 0 bitcell",
                   f"xp{column} bl{column} blb{column} 0 vdd precharge",
                   f"xs{column} bl{column} blb{column} sae s{column} sb{column} vdd 0 sense_amp",
-                  f"xo{column} s{column} sb{column} sae dout{column} vdd 0 output_latch"]
+                  f"xfoot{column} foot{column} sae 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58"]
         bit = column % 2
         lines.append(f".ic v(xc{column}.q)={bit * vdd:g} v(xc{column}.qb)={(1 - bit) * vdd:g}")
-    stop = start_time(CODES - 1) + ACCESS
-    lines += run_lines(["start", "sae", "wler", "wl0"], stop)
+    lines += control_start(["start", "sae", "wl0"])
+    lines += ["set window = 6e-9", "let code = 0", f"while code < {CODES}",
+              "  let rest = code", "  let bit = 0", "  while bit < 6",
+              f"    let level = {vdd:g} * (rest - 2 * floor(rest / 2))",
+              "    alter v_trim$&bit dc = $&level", "    let rest = floor(rest / 2)", "    let bit = bit + 1", "  end",
+              "  tran 100p $window", "  wrdata timing_$&code v(start) v(sae) v(wl0)",
+              "  * the next code stops 0.4 ns after this one's SAE, past its wordline",
+              f"  meas tran fired when v(sae)={vdd / 2:g} rise=1",
+              "  let next = fired + 0.4e-9", "  set window = \"$&next\"",
+              "  destroy all", "  let code = code + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def timing_results(traces, vdd):
+def timing_results(folder, vdd):
     """D(code) in ps for every code, and the start-to-wordline delay in ps."""
-    time = traces["time"]
     half = vdd / 2
     delays = []
     openings = []
     for code in range(CODES):
-        begin = start_time(code) - EDGE
-        end = begin + ACCESS
-        started = measure.crossing(time, traces["start"], half, "rise", begin, end)
-        fired = measure.crossing(time, traces["sae"], half, "rise", started, end)
+        traces = measure.read_wrdata(pathlib.Path(folder) / f"timing_{code}")
+        time = traces["time"]
+        started = measure.crossing(time, traces["v(start)"], half, "rise")
+        fired = measure.crossing(time, traces["v(sae)"], half, "rise", started)
         delays.append((fired - started) * 1e12)
-        try:
-            opened = measure.crossing(time, traces["wl0"], half, "rise", started, end)
-        except measure.MeasureError:
-            continue
         # a runt wordline cut by SAE says nothing about the opening time
-        if opened < fired and max(v for t, v in zip(time, traces["wl0"]) if started <= t <= end) > 0.9 * vdd:
-            openings.append((code, (opened - started) * 1e12))
+        if max(traces["v(wl0)"]) > 0.9 * vdd:
+            opened = measure.crossing(time, traces["v(wl0)"], half, "rise", started)
+            openings.append((opened - started) * 1e12)
     if len(openings) < 3:
         raise measure.MeasureError(f"the wordline opened fully at only {len(openings)} codes")
-    spread = max(o for _, o in openings) - min(o for _, o in openings)
-    if spread > 5.0:
-        raise measure.MeasureError(f"wordline opening moves by {spread:.1f} ps with the code")
-    return delays, statistics.median(o for _, o in openings)
+    if max(openings) - min(openings) > 5.0:
+        raise measure.MeasureError(f"wordline opening moves by {max(openings) - min(openings):.1f} ps with the code")
+    return delays, statistics.median(openings)
 
 
-def bitline_deck(header, netlist, vdd, windows_ps, wl_delay_ps, sae_delay_ps, stored):
-    """One column read once per window, with SAE placed `window` after the wordline crossing."""
+def bitline_deck(header, netlist, vdd, reads, wl_delay_ps, sae_delay_ps):
+    """One column, one short transient a read from rest.
+
+    reads: (stored bit, window ps) pairs. Row 0 holds a 1 and row 1 a 0; SAE is
+    placed `window` after the wordline crossing.
+    """
     lines = header_lines("characterisation: bitline and sense amplifier", header, netlist)
-    period = 3.0e-9
+    lines += [f".include {macro_deck.ROOT / 'cells' / 'column.spice'}"]
     wordlines = " ".join(f"wl{row}" for row in range(16))
-    opens, fires, precharges = [], [], []
-    for index, window in enumerate(windows_ps):
-        wler = 2e-9 + index * period
-        sae = wler + (wl_delay_ps + window - sae_delay_ps) * 1e-12
-        opens.append((wler, max(sae, wler + 20e-12) + 30e-12))
-        fires.append((sae, sae + 0.8e-9))
-        precharges.append((wler - 0.5e-9, sae + 0.6e-9))
-    lines += macro_deck.driven("wler", pulse_pwl(opens, vdd))
-    lines += macro_deck.driven("sae", pulse_pwl(fires, vdd), driver=macro_deck.CLOCK_DRIVER)
-    lines += macro_deck.driven("pre_b", pulse_pwl(precharges, vdd))
-    lines += ["", "* column under test, row 0 opened by the real decoder",
-              f"xdec 0 0 0 0 wler 0 {wordlines} vdd 0 row_decoder",
+    lines += macro_deck.driven("wler", f"pulse(0 {{vdd}} {START_EDGE:g} {EDGE:g} {EDGE:g} 1n 20n)")
+    lines += macro_deck.driven("sae", f"pulse(0 {{vdd}} 1n {EDGE:g} {EDGE:g} 1n 20n)", driver=macro_deck.CLOCK_DRIVER)
+    lines += macro_deck.driven("pre_b", f"pulse(0 {{vdd}} 0.05n {EDGE:g} {EDGE:g} 20n 40n)")
+    lines += macro_deck.driven("ra0", "dc 0")
+    lines += ["", "* column under test, row 0 or 1 opened by the real decoder",
+              f"xdec ra0 0 0 0 wler 0 {wordlines} vdd 0 row_decoder",
               f"xcol {wordlines} pre_b 0 0 sae dout vdd 0 column",
               f"xload dout 0 0 vdd vdd dout_next {macro_deck.LOAD}", f"cw_dout dout 0 {macro_deck.DOUT_WIRE}"]
     lines += [f"cw_wl{row} wl{row} 0 {ROW_WIRE}" for row in range(16)]
-    lines += [f"cw_sae sae 0 {SAE_WIRE}", "", "* the other 15 cells of row 0, on one precharged pair",
-              "xprest rest rest_b 0 vdd precharge"]
-    lines += [f"xrest{k} rest rest_b wl0 vdd 0 bitcell" for k in range(15)]
-    lines += [f".ic v(xcol.xc0.q)={stored * vdd:g} v(xcol.xc0.qb)={(1 - stored) * vdd:g}"]
-    lines += [f".ic v(xcol.xc{row}.q)={(1 - stored) * vdd:g} v(xcol.xc{row}.qb)={stored * vdd:g}" for row in range(1, 16)]
-    stop = 2e-9 + len(windows_ps) * period
-    lines += run_lines(["wler", "wl0", "sae", "dout", "xcol.bl", "xcol.blb"], stop)
-    return "\n".join(lines) + "\n", period
+    lines += [f"cw_sae sae 0 {SAE_WIRE}", "", "* the other 15 cells of rows 0 and 1, on precharged pairs",
+              "xprest0 rest0 rest0_b 0 vdd precharge", "xprest1 rest1 rest1_b 0 vdd precharge"]
+    lines += [f"xrest0_{k} rest0 rest0_b wl0 vdd 0 bitcell" for k in range(15)]
+    lines += [f"xrest1_{k} rest1 rest1_b wl1 vdd 0 bitcell" for k in range(15)]
+    lines += [f".ic v(xcol.xc0.q)={vdd:g} v(xcol.xc0.qb)=0", f".ic v(xcol.xc1.q)=0 v(xcol.xc1.qb)={vdd:g}"]
+    # rows 2 to 15 hold the complement of the row they share a bitline with, the worst leakage
+    lines += [f".ic v(xcol.xc{row}.q)={(row % 2) * vdd:g} v(xcol.xc{row}.qb)={(1 - row % 2) * vdd:g}"
+              for row in range(2, 16)]
+    lines += control_start(["wler", "wl0", "wl1", "sae", "dout", "xcol.bl", "xcol.blb"])
+    for index, (stored, window) in enumerate(reads):
+        sae = START_EDGE + (wl_delay_ps + window - sae_delay_ps) * 1e-12
+        sae = max(sae, START_EDGE + 30e-12)
+        # SAE closes the wordline, as in the macro
+        wler_width = max(sae - START_EDGE + 30e-12, 50e-12)
+        stop = max(sae, START_EDGE + (wl_delay_ps + 350) * 1e-12) + 1.2e-9
+        lines += [f"alter v_ra0 dc = {(1 - stored) * vdd:g}",
+                  f"alter @v_sae[pulse] = [ 0 {vdd:g} {sae:.5e} {EDGE:g} {EDGE:g} 1n 20n ]",
+                  f"alter @v_wler[pulse] = [ 0 {vdd:g} {START_EDGE:g} {EDGE:g} {EDGE:g} {wler_width:.5e} 20n ]",
+                  f"tran 100p {stop:.5e}", f"wrdata read_{index}.txt " + " ".join(
+                      ["v(wler)", f"v(wl{1 - stored})", "v(sae)", "v(dout)", "v(xcol.bl)", "v(xcol.blb)"]),
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def bitline_results(traces, vdd, windows_ps, period, stored):
-    """Per read: (window ps, differential mV at SAE, bit read), plus delays."""
+def bitline_read(folder, index, vdd, stored):
+    """Window (ps, None where the wordline never crossed), differential at SAE (mV), bit read, SAE to dout (ps)."""
+    traces = measure.read_wrdata(pathlib.Path(folder) / f"read_{index}.txt")
+    traces["bl"], traces["blb"] = traces["v(xcol.bl)"], traces["v(xcol.blb)"]
     time = traces["time"]
     half = vdd / 2
-    reads = []
-    for index in range(len(windows_ps)):
-        begin = 2e-9 + index * period - EDGE
-        end = begin + period
-        wler = measure.crossing(time, traces["wler"], half, "rise", begin, end)
-        fired = measure.crossing(time, traces["sae"], half, "rise", begin, end)
+    wordline = traces[f"v(wl{1 - stored})"]
+    fired = measure.crossing(time, traces["v(sae)"], half, "rise")
+    opened = measure.crossing(time, wordline, half, "rise") if max(wordline) > half else None
+    difference = measure.signed_differential(traces, "bl", "blb", fired, stored) * 1e3
+    bit = measure.logic_level(traces["v(dout)"][-1], vdd)
+    dout_delay = None
+    if bit is not None:
         try:
-            opened = measure.crossing(time, traces["wl0"], half, "rise", wler, end)
+            edge = measure.crossing(time, traces["v(dout)"], half, "rise" if bit else "fall", fired)
+            dout_delay = (edge - fired) * 1e12
         except measure.MeasureError:
-            opened = None
-        difference = measure.signed_differential(traces, "xcol.bl", "xcol.blb", fired, stored) * 1e3
-        bit = measure.logic_level(measure.value_at(time, traces["dout"], end - 0.2e-9), vdd)
-        try:
-            dout_edge = measure.crossing(time, traces["dout"], half, "rise" if bit else "fall", fired, end)
-        except measure.MeasureError:
-            dout_edge = None
-        reads.append({"window": None if opened is None else (fired - opened) * 1e12, "differential": difference,
-                      "bit": bit, "wl_delay": None if opened is None else (opened - wler) * 1e12,
-                      "sae_delay": None, "dout_delay": None if dout_edge is None else (dout_edge - fired) * 1e12})
-    return reads
+            dout_delay = None
+    return {"window": None if opened is None else (fired - opened) * 1e12, "differential": difference,
+            "bit": bit, "dout_delay": dout_delay, "traces": traces, "opened": opened, "fired": fired}
 
 
 def threshold(reads, stored):
@@ -182,10 +174,10 @@ def threshold(reads, stored):
     if not failing:
         return min(0.0, min(passing))
     high_fail = max(failing)
-    low_pass = min(p for p in passing if p > high_fail) if any(p > high_fail for p in passing) else None
-    if low_pass is None:
+    above = [p for p in passing if p > high_fail]
+    if not above:
         raise measure.MeasureError(f"stored {stored}: reads do not split at one differential")
-    return 0.5 * (high_fail + low_pass)
+    return 0.5 * (high_fail + min(above))
 
 
 def bitline_opening(traces, opened):
@@ -195,8 +187,8 @@ def bitline_opening(traces, opened):
     The slew is taken 150 to 250 ps after the wordline crossing, past the kick that the
     access device's channel charge gives the discharging bitline.
     """
-    early = measure.signed_differential(traces, "xcol.bl", "xcol.blb", opened + 150e-12, 1) * 1e3
-    late = measure.signed_differential(traces, "xcol.bl", "xcol.blb", opened + 250e-12, 1) * 1e3
+    early = measure.signed_differential(traces, "bl", "blb", opened + 150e-12, 1) * 1e3
+    late = measure.signed_differential(traces, "bl", "blb", opened + 250e-12, 1) * 1e3
     slew_mv_per_ps = (late - early) / 100.0
     if not 0.05 < slew_mv_per_ps < 20:
         raise measure.MeasureError(f"bitline slew {slew_mv_per_ps:g} mV/ps is not a bitline's")
@@ -207,52 +199,43 @@ def characterise(folder):
     """Runs every deck in `folder` and writes model parameters; returns them as a dict."""
     header, netlist, vdd = macro_deck.environment()
     folder = pathlib.Path(folder)
-    seconds = 0.0
 
-    log = macro_deck.run_ngspice(timing_deck(header, netlist, vdd), folder / "char_timing", "timing")
-    seconds += macro_deck.cpu_seconds(log) or 0.0
-    delays, t_wl = timing_results(measure.read_wrdata(folder / "char_timing" / "waves.txt"), vdd)
+    macro_deck.run_ngspice(timing_deck(header, netlist, vdd), folder / "char_timing", "timing")
+    delays, t_wl = timing_results(folder / "char_timing", vdd)
 
     # pilot read: decoder delay, SAE driver delay and bitline slew from one long window
-    pilot = [LONG_WINDOW_PS]
-    deck, period = bitline_deck(header, netlist, vdd, pilot, 0.0, 0.0, 1)
-    log = macro_deck.run_ngspice(deck, folder / "char_pilot", "pilot")
-    seconds += macro_deck.cpu_seconds(log) or 0.0
-    traces = measure.read_wrdata(folder / "char_pilot" / "waves.txt")
-    time = traces["time"]
-    half = vdd / 2
-    wler_edge = measure.crossing(time, traces["wler"], half, "rise")
-    opened = measure.crossing(time, traces["wl0"], half, "rise", wler_edge)
-    fired = measure.crossing(time, traces["sae"], half, "rise")
-    source_edge = 2e-9 + (LONG_WINDOW_PS * 1e-12)
-    wl_delay_ps = (opened - 2e-9) * 1e12
-    sae_delay_ps = (fired - source_edge) * 1e12
-    if fired < opened + 260e-12:
+    pilot = folder / "char_pilot"
+    # SAE goes late enough to follow the wordline at any corner; the real delays come from this read
+    macro_deck.run_ngspice(bitline_deck(header, netlist, vdd, [(1, LONG_WINDOW_PS)], PILOT_WORDLINE_PS, 0.0),
+                           pilot, "pilot")
+    read = bitline_read(pilot, 0, vdd, 1)
+    if read["opened"] is None:
+        raise measure.MeasureError("the pilot read never opened its wordline")
+    wl_delay_ps = (read["opened"] - START_EDGE) * 1e12
+    sae_delay_ps = (read["fired"] - START_EDGE) * 1e12 - LONG_WINDOW_PS - PILOT_WORDLINE_PS
+    if read["fired"] < read["opened"] + 260e-12:
         raise measure.MeasureError("the pilot read fired SAE before its slew window ended")
-    slew_mv_per_ps, open_offset_ps = bitline_opening(traces, opened)
+    slew_mv_per_ps, open_offset_ps = bitline_opening(read["traces"], read["opened"])
 
-    ladders = {}
-    for stored in (1, 0):
-        windows = [ZERO_INPUT_WINDOW_PS] + [open_offset_ps + step for step in LADDER_PS]
-        deck, period = bitline_deck(header, netlist, vdd, windows, wl_delay_ps, sae_delay_ps, stored)
-        name = f"char_ladder{stored}"
-        log = macro_deck.run_ngspice(deck, folder / name, "ladder")
-        seconds += macro_deck.cpu_seconds(log) or 0.0
-        ladders[stored] = bitline_results(measure.read_wrdata(folder / name / "waves.txt"), vdd, windows, period, stored)
+    ladder = [(1, ZERO_INPUT_WINDOW_PS), (0, ZERO_INPUT_WINDOW_PS)]
+    ladder += [(stored, open_offset_ps + step) for stored in (1, 0) for step in LADDER_PS]
+    folder_ladder = folder / "char_ladder"
+    macro_deck.run_ngspice(bitline_deck(header, netlist, vdd, ladder, wl_delay_ps, sae_delay_ps), folder_ladder, "ladder")
+    reads = [bitline_read(folder_ladder, index, vdd, stored) for index, (stored, _) in enumerate(ladder)]
 
-    # the first read of each ladder fires SAE before the wordline opens
-    zero_bits = {ladders[stored][0]["bit"] for stored in (0, 1)}
+    # the first two reads fire SAE before the wordline opens
+    zero_bits = {reads[0]["bit"], reads[1]["bit"]}
     if len(zero_bits) != 1 or None in zero_bits:
         raise measure.MeasureError(f"reads before the wordline opens do not resolve one way: {zero_bits}")
-    dout_delays = [r["dout_delay"] for r in ladders[1] + ladders[0] if r["dout_delay"] is not None and r["bit"] is not None]
+    dout_delays = [r["dout_delay"] for r in reads if r["dout_delay"] is not None]
     if not dout_delays:
-        raise measure.MeasureError("dout never moved in the ladders")
+        raise measure.MeasureError("dout never moved in the ladder")
     parameters = {
         "t_wl_ps": t_wl,
         "open_offset_ps": open_offset_ps,
         "slew_mv_per_ps": slew_mv_per_ps,
-        "threshold_one_mv": threshold(ladders[1], 1),
-        "threshold_zero_mv": threshold(ladders[0], 0),
+        "threshold_one_mv": threshold([r for r, (b, _) in zip(reads, ladder) if b == 1], 1),
+        "threshold_zero_mv": threshold([r for r, (b, _) in zip(reads, ladder) if b == 0], 0),
         "sae_to_dout_ps": max(dout_delays),
         "zero_input_bit": zero_bits.pop(),
     }
@@ -262,7 +245,6 @@ def characterise(folder):
         for key, value in parameters.items():
             handle.write(f"{key} {value:.4f}\n")
     parameters["delays_ps"] = delays
-    parameters["cpu_s"] = seconds
     parameters["path"] = folder / "model_parameters.txt"
     return parameters
 

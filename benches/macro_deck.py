@@ -124,7 +124,9 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
     for k in range(BITS):
         lines += [f"xload_dout{k} dout{k} 0 0 vdd vdd dout{k}_next {LOAD}", f"cw_dout{k} dout{k} 0 {DOUT_WIRE}"]
     lines += [""] + list(extra)
-    lines += ["", f".tran 10p {stop:.4e}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # a 100 ps ceiling on the step with a tight truncation error keeps every edge resolved
+    lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1", "option trtol=1", "set wr_singlescale",
+              "set wr_vecnames",
               "save " + " ".join(saves), "run", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

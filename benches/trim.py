@@ -39,6 +39,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist, vdd = macro_deck.environment()
     parameters = characterise.characterise(folder)
+    characterised = macro_deck.bench_cpu_seconds()
     model = characterise.run_model(parameters["path"], folder)
     code = int(model["model_code"])
 
@@ -55,7 +56,7 @@ def main():
     print(f"code = {code}")
     print(f"c1_model = {int(model['model_c1'])}")
     print(f"macro_cpu_s = {macro_deck.cpu_seconds(log) or 0:.1f}")
-    print(f"characterise_cpu_s = {parameters['cpu_s']:.1f}")
+    print(f"characterise_cpu_s = {characterised:.1f}")
     print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")
 
 

@@ -4,10 +4,14 @@
 // The rising wordline first kicks the discharging bitline up through the access
 // device's channel charge, so the differential only starts to grow t_open after the
 // wordline crossing. Each column's differential at SAE is then
-// S * (D(code) - t_wl - t_open), and zero before that. A column reads its stored bit when that differential
-// reaches the sense amplifier's threshold for the bit's polarity; otherwise it
-// resolves as it does from zero input. Parameters come from the characterisation
-// decks of the same corner, loaded by load_parameters().
+// S * (D(code) - t_wl - t_open), and zero before that.
+//
+// A column with zero differential resolves as the sense amplifier does from zero
+// input. Once the differential has started but is still under the threshold for
+// the stored bit's polarity, the kick and the sense nodes' lag behind the bitlines
+// still outweigh it, and the column reads the wrong bit. At the threshold and above
+// it reads the stored bit. Parameters come from the characterisation decks of the
+// same corner, loaded by load_parameters().
 `timescale 1ps/1fs
 
 module sram16x16_model (
@@ -86,7 +90,8 @@ module sram16x16_model (
   function automatic logic column_reads(input logic stored, input real differential);
     real threshold;
     threshold = stored ? threshold_one_mv : threshold_zero_mv;
-    return (differential >= threshold) ? stored : zero_input_bit;
+    if (differential <= 0.0) return zero_input_bit;
+    return (differential >= threshold) ? stored : !stored;
   endfunction
 
   always @(posedge clk) begin

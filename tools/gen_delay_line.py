@@ -10,7 +10,7 @@ import pathlib
 import sys
 
 # Units on the WLE replica node, retuned so that c1 lands near code 8
-REPLICA_UNITS = 26
+REPLICA_UNITS = 21
 
 # Loaded stage
 STACKS = 8
@@ -296,4 +296,4 @@ def write(net, path=None):
 
 
 if __name__ == "__main__":
-    write(build())
+    write(build(), sys.argv[1] if len(sys.argv) > 1 else None)
