@@ -70,7 +70,7 @@ def main():
     preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)], vdd)
     deck = macro_deck.macro_deck("access: reads of rows 0 and 15", SEQUENCE, code, saves(), vdd, header, netlist,
                                  extra=preset)
-    log = macro_deck.run_ngspice(deck, folder / "macro", "access")
+    macro_deck.run_ngspice(deck, folder / "macro", "access")
     traces = measure.read_wrdata(folder / "macro" / "waves.txt")
     reads = [read_figures(traces, vdd, cycle, SEQUENCE[cycle][1]) for cycle in MEASURED]
 
@@ -94,7 +94,6 @@ def main():
     print(f"fine_step_ps = {step:.2f}")
     print(f"slew_mv_per_ps = {parameters['slew_mv_per_ps']:.4f}")
     print(f"swing_per_lsb_mv = {parameters['slew_mv_per_ps'] * step:.2f}")
-    print(f"macro_cpu_s = {macro_deck.cpu_seconds(log) or 0:.1f}")
     print(f"characterise_cpu_s = {characterised:.1f}")
     print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")
 

@@ -80,6 +80,7 @@ while code < 64
   let code = code + 1
 end
 echo "failed_measures = $&failed"
+rusage time
 .endc
 
 .end

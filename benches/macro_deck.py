@@ -102,10 +102,12 @@ def preset_cells(contents, vdd):
     return lines
 
 
-def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), stop=None):
+def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), stop=None, precise=True):
     """A deck that drives the macro through `operations` at trim `code`.
 
     operations: ("write", row, data), ("read", row) or ("idle",), one a cycle.
+    precise tightens the truncation error for benches that time edges; a bench
+    that only reads back data runs at the simulator's default.
     """
     cycles = len(operations)
     stop = stop if stop is not None else edge_time(cycles) + 1e-9
@@ -124,9 +126,9 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
     for k in range(BITS):
         lines += [f"xload_dout{k} dout{k} 0 0 vdd vdd dout{k}_next {LOAD}", f"cw_dout{k} dout{k} 0 {DOUT_WIRE}"]
     lines += [""] + list(extra)
-    # a 100 ps ceiling on the step with a tight truncation error keeps every edge resolved
-    lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1", "option trtol=1", "set wr_singlescale",
-              "set wr_vecnames",
+    # a 100 ps ceiling on the step, and with precise a tight truncation error, keeps every edge resolved
+    lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1"] + (["option trtol=1"] if precise else [])
+    lines += ["set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves), "run", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -147,16 +149,6 @@ def run_ngspice(deck, folder, name):
     if result.returncode != 0 or problems:
         raise SimulationError(f"{path}: ngspice exit {result.returncode}; " + "; ".join(problems[:5]))
     return text
-
-
-def cpu_seconds(log_text):
-    for line in log_text.splitlines():
-        if "Total analysis time" in line or "Total elapsed time" in line:
-            try:
-                return float(line.split("=")[-1].split()[0])
-            except ValueError:
-                pass
-    return None
 
 
 def bench_cpu_seconds():

@@ -48,14 +48,13 @@ def main():
     sequence = operations()
     saves = ["clk"] + [f"dout{k}" for k in range(BITS)]
     deck = macro_deck.macro_deck("trim: checkerboard write and read", sequence, code, saves, vdd, header, netlist,
-                                 extra=preset)
-    log = macro_deck.run_ngspice(deck, folder / "macro", "trim")
+                                 extra=preset, precise=False)
+    macro_deck.run_ngspice(deck, folder / "macro", "trim")
     errors = count_errors(measure.read_wrdata(folder / "macro" / "waves.txt"), vdd, sequence)
 
     print(f"errors = {errors}")
     print(f"code = {code}")
     print(f"c1_model = {int(model['model_c1'])}")
-    print(f"macro_cpu_s = {macro_deck.cpu_seconds(log) or 0:.1f}")
     print(f"characterise_cpu_s = {characterised:.1f}")
     print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")
 

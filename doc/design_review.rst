@@ -74,3 +74,44 @@ First round
      - costs margin on read_energy
      - read budgeted at 3.9 pJ with 1.0 pJ for the line
      - read_energy row (access bench at tt)
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A die is trimmed once but must read over the whole supply and temperature range. The
+       plan names no trim condition and no bound on how far c1 moves within one die, while
+       every bench repeats the search at the corner where it reads, so a code trimmed hot at
+       1.98 V could fire SAE with no usable differential at 1.62 V, -40 C and still pass
+       every row.
+     - costs the headline read at 1.62 V
+     - to come: name the production trim supply and temperature, budget c1 movement within
+       a die, and a bench that holds the trimmed code while reading at the extremes
+     - open: listed in ``signoff/pending``
+   * - 11
+     - At code 63 on a slow die the line, sensing and reset can take most of a 10 ns cycle,
+       and a disturb bench that counts only flips passes when the second read is lost.
+     - costs the second read at code 63 and reads right after reset
+     - the disturb bench now also requires both reads to return their rows
+       (``disturb_reads_return_data``) and the second wordline pulse to be as wide as the
+       first within 1% (``disturb_second_pulse_full``)
+     - disturb bench at every process corner, 1.62 V, both temperature ends
+   * - 12
+     - The 50 mV low end assumes full cell current from the first passing code, but the
+       wordline is still rising there, and the 36 mV step happens at 1.62 V with low MIM
+       capacitance, which no corner pairs.
+     - costs bitline_differential_low
+     - the model now measures the window from the wordline crossing to where the bitline
+       differential starts (``open_offset_ps``), which takes in the wordline rise and its
+       kick on the bitline; the access run at 1.62 V with low capacitance is still to come
+     - partly: access bench prints ``swing_per_lsb_mv`` and the model's offset; the low-cap
+       run is listed in ``signoff/pending``

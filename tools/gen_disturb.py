@@ -81,20 +81,23 @@ def deck():
         strobe = FIRST_EDGE + (read + 1) * PERIOD - 50e-12
         for bit in range(BITS):
             compare = "lt high" if (checkerboard(row) >> bit) & 1 else "gt low"
-            lines += [f"meas tran read{read}_bit{bit} find v(dout{bit}) at={strobe:.4e}",
-                      f"let errors = errors + (read{read}_bit{bit} {compare})"]
+            lines += [f"meas tran level{read}_{bit} find v(dout{bit}) at={strobe:.4e}",
+                      f"let errors = errors + (level{read}_{bit} {compare})"]
     lines.append("echo \"errors = $&errors\"")
     first_read = FIRST_EDGE
     second_read = FIRST_EDGE + PERIOD
     lines += [
         "echo \"flips = $&flips\"",
         "* both wordline pulses must open fully: the second read must not be lost or cut short",
-        f"meas tran pulse_first_ps trig v(xdut.wl0) val=$&half rise=1 td={first_read:.4e} targ v(xdut.wl0) val=$&half fall=1 td={first_read:.4e}",
-        f"meas tran pulse_second_ps trig v(xdut.wl15) val=$&half rise=1 td={second_read:.4e} targ v(xdut.wl15) val=$&half fall=1 td={second_read:.4e}",
-        "let pulse_first_ps = pulse_first_ps * 1e12",
-        "let pulse_second_ps = pulse_second_ps * 1e12",
+        f"meas tran wordline_first trig v(xdut.wl0) val=$&half rise=1 td={first_read:.4e} targ v(xdut.wl0) val=$&half fall=1 td={first_read:.4e}",
+        f"meas tran wordline_second trig v(xdut.wl15) val=$&half rise=1 td={second_read:.4e} targ v(xdut.wl15) val=$&half fall=1 td={second_read:.4e}",
+        "let pulse_first_ps = wordline_first * 1e12",
+        "let pulse_second_ps = wordline_second * 1e12",
+        "let pulse_ratio = pulse_second_ps / pulse_first_ps",
         "echo \"pulse_first_ps = $&pulse_first_ps\"",
         "echo \"pulse_second_ps = $&pulse_second_ps\"",
+        "echo \"pulse_ratio = $&pulse_ratio\"",
+        "rusage time",
         ".endc",
         ".end",
     ]

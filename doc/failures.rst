@@ -1,0 +1,143 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and the fix.
+Figures name the deck and corner that gave them, and all are from schematics.
+
+Bitcell and column
+------------------
+
+**Sense amplifier offset followed the held data.**
+With the sense nodes driving a NAND SR latch directly, the latch's own state loaded
+one node more than the other, and a lone sense amplifier on 30 fF bitlines resolved
+towards the previously held dout for inputs up to 40 mV at tt. The output latch now
+has a pair of equal inverters in front of it, after which the trip point no longer
+depends on the held value within a 1 mV sweep step.
+
+**The output latch would have been set by writes.**
+During a write the isolation devices are open, so the pulled-down bitline drags s or
+sb to about a PMOS threshold, enough to set a NAND latch on the active-low outputs.
+The set and reset stacks now share one NMOS foot gated by SAE, so the latch changes
+only while SAE is high.
+
+**Sense amplifier imbalance too large.**
+A 2% wider input device on the s side tripped at about 6.5 mV at tt. It is now 1%
+(1.01 um against 1.00 um), which trips at about 3.5 mV at tt and still resolves a
+zero input to 0 in 342 ps at tt and 807 ps at ss, 1.62 V, -40 C.
+
+**The wordline kicks the discharging bitline the wrong way.**
+The rising wordline lifts the discharging bitline by about 40 mV at tt through the
+channel charge of the long 0.45/1.8 access device, and the sense nodes trail the
+bitlines by 10 to 20 mV through the isolation devices. SAE 120 ps after the wordline
+gave 21 mV at tt in ``benches/column.sp`` and both reads failed. The column bench
+fires SAE about 300 ps after the wordline. In the macro the replica is tuned against
+this: the characterisation decks measure the delay from the wordline crossing to
+where the differential starts (86 ps at tt) and the model carries it as
+``open_offset_ps``. The trimmed wordline-to-SAE delay is therefore about 220 ps at tt,
+not the 100 to 150 ps of the first budget.
+
+**Wordline load three times too heavy in the first column bench.**
+The plan's 8 fF per access gate gave 240 fF for the other columns. One column's
+wordline pin measures 5.6 fF for its two gates at tt (the access device on the
+stored-1 side never inverts), so the bench now carries 84 fF for the other 15.
+
+**Cell current probe on the wrong device.**
+The first current measure read the q-side access device during a read of a stored 1,
+where the current flows through the qb side. It now probes the qb side.
+
+Delay line
+----------
+
+**Incomplete reset made D depend on the previous cycle.**
+Each loaded node was reset by a 2 um PMOS while the next stack was still on, and at
+codes 31 to 33 a node was still 50 mV low after 3 ns, so a code reached from another
+code read up to 110 ps long at tt. The restorer's middle stage is now a NAND with
+start, so every stack turns off as start falls, and the reset PMOS is 12 um. Two
+back-to-back accesses at code 63, tt, now agree within 0.04 ps after 2 ns of reset
+(12 ps short after 1 ns), so the line is ready in 2 ns rather than the planned 1 ns.
+
+**Single-inverter restorers made the boundary steps 0.26, 1.66 and 0.29 LSB.**
+A slow node edge slowed the next stack's gate edge, so each node's delay depended on
+its neighbours' codes. A three-stage restorer (a small input inverter, then a sharp
+3/6 um driver into the eight access gates) removed the interaction: the boundaries
+are 0.99 to 1.07 LSB at tt, 0.78 to 0.85 at ss and 0.89 to 0.93 at ff
+(``benches/delay.sp``).
+
+**D(0) is far above the 0.5 ns plan, and the range ratio sits near its limit.**
+Each loaded node carries about 26 fF of its own and is discharged by eight
+long-channel cell stacks at about 240 uA, so each node takes about 245 ps to reach
+vdd/2 at code 0 and each restorer adds about 150 ps. D(0) is 1.95 ns at tt and the
+ratio D(63)/D(0) is 2.55 against the specification's 2.5. A full input dummy stage
+added 200 ps and pushed the ratio to 2.41, so the fine stack is instead driven by an
+identical restorer fed from the start buffer.
+
+**An 8-unit wordline-enable replica opened the wordline far too early.**
+It put wler about 1 ns ahead of D(0), so c1 would have been 0. The replica node now
+carries 21 units tied straight to the node. With the real decoder (373 ps from wler
+to the wordline at tt) and the bitline offset above, this puts c1 at 7 at tt.
+
+**A 64-access delay bench at a 10 ps step took over 3 minutes.**
+ngspice holds the step at or under the print step, so the whole transient ran at
+10 ps. The delay bench now runs one short transient per code from rest with
+``trtol=1`` and a 100 ps ceiling, and stays within 0.5% of the fixed-step run.
+
+Control and row decoder
+-----------------------
+
+**Data registers would not write a 1 at ss, 1.62 V, -40 C.**
+The first register's 0.42 um transmission gates lost to a long-channel keeper NMOS,
+which held the slave near 0.7 V. The gates were widened to 0.55 um, the master PMOS to
+1.5 um, the keeper NMOS lengthened to 2 um and the keeper PMOS shortened to 0.5 um.
+
+**The operating point left the state registers metastable.**
+The read and write state registers settled at mid-rail, so pre_b, wlw and wen sat
+mid-rail until the first edge. A .nodeset did not help, because the loop through the
+read timeout and the register clear has its own mid-rail solution. Every register
+node is now preset with .ic inside the control subcircuit.
+
+**Clock to start and pre_b too slow.**
+The first cut gave 483 ps from clk to start at tt. The state registers now have their
+own light clock pair and start and pre_b are NAND gates fed straight from the slave
+nodes, giving 227 ps and 297 ps at tt.
+
+**Read timeout shorter than the longest code at ss.**
+The timeout that ends a read with no SAE fired 5.4 ns after clk at ss, 1.62 V,
+-40 C, inside the 6 to 7 ns that D(63) may reach there. Its capacitor is larger now,
+which ends such a read at 8.2 ns at ss, -40 C and 9.6 ns at ss, 85 C. The last figure
+leaves about 0.4 ns before the next edge and stays open.
+
+**Write wordline narrower than wlw.**
+The address is registered on the same edge as wlw and the predecoders settled late,
+which cut the write pulse at the cell to 0.87 ns at tt. Wider predecode NAND gates
+give 1.00 ns at tt and 1.46 ns at sf, 1.62 V, 85 C.
+
+**40 ps wordline rise not reached.**
+With a 70/28 um driver the wordline rises in 68 ps at tt and 92 ps at ss, 1.62 V,
+-40 C, into the 290 fF first estimate. The driver was sized before the measured
+wordline load (about 100 fF) was known.
+
+Macro benches
+-------------
+
+**Characterisation at a 10 ps step was too slow.**
+The first timing deck ran all codes in one transient at a 10 ps step and took over
+4 minutes at tt. It now runs one short transient per code from rest, stopped 0.4 ns
+after that code's SAE.
+
+**The pilot read fired SAE before the wordline opened.**
+The pilot deck placed SAE with no knowledge of the decoder's 370 ps, so at tt SAE came
+before the wordline. The pilot now places SAE a full nanosecond after wler and takes
+the real delays from its own waveforms.
+
+**Read energy is twice the limit.**
+The access bench at tt gives about 10.4 pJ a read. A run with each block on its own
+supply (tt, code 9) gave: delay line 4.8 pJ, row decoder 2.2 pJ, array 2.0 pJ, control
+0.9 to 1.4 pJ. The delay line's restorers drive eight long access gates each, the
+replica switches 21 units on every read, and the wordline drivers were sized for three
+times the real load. The row stays pending with its figure.
+
+**The macro's operating point is slow at -40 C.**
+At -40 C Newton's method fails on the whole macro, dynamic gmin stepping fails, and
+true gmin stepping converges after about 40 s of analysis. Subcircuit and parameter
+expansion of the kit's models takes about 150 s for the macro deck at every corner,
+which is most of each macro run's CPU time.

@@ -1,0 +1,111 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import access  # noqa: E402
+import characterise  # noqa: E402
+import macro_deck  # noqa: E402
+import trim  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+
+
+def held_bus(words_by_cycle, cycles):
+    """dout traces holding words_by_cycle[k] from the edge after cycle k's read to the next."""
+    time = [0.0]
+    for cycle in range(cycles + 2):
+        time.append(macro_deck.edge_time(cycle) + 1e-12)
+        time.append(macro_deck.edge_time(cycle + 1) - 1e-12)
+    traces = {"time": time}
+    for bit in range(16):
+        values = []
+        for t in time:
+            word = 0
+            for cycle, read in words_by_cycle.items():
+                if t > macro_deck.edge_time(cycle) + 1e-9:
+                    word = read
+            values.append(VDD if (word >> bit) & 1 else 0.0)
+        traces[f"dout{bit}"] = values
+    return traces
+
+
+def test_count_errors_right_and_wrong_words():
+    operations = [("write", 0, 0x5555), ("write", 1, 0xAAAA), ("read", 0), ("read", 1)]
+    good = held_bus({2: 0x5555, 3: 0xAAAA}, len(operations))
+    assert trim.count_errors(good, VDD, operations) == 0
+    swapped = held_bus({2: 0xAAAA, 3: 0x5555}, len(operations))
+    assert trim.count_errors(swapped, VDD, operations) == 32
+    one_bit = held_bus({2: 0x5554, 3: 0xAAAA}, len(operations))
+    assert trim.count_errors(one_bit, VDD, operations) == 1
+
+
+def test_count_errors_stale_output_is_an_error():
+    # dout never moves from the first read's word: the second read must miscompare
+    operations = [("write", 0, 0x5555), ("write", 1, 0xAAAA), ("read", 0), ("read", 1)]
+    stale = held_bus({2: 0x5555}, len(operations))
+    assert trim.count_errors(stale, VDD, operations) == 16
+
+
+def test_count_errors_refuses_unwritten_row_and_no_read():
+    traces = held_bus({}, 2)
+    with pytest.raises(MeasureError):
+        trim.count_errors(traces, VDD, [("read", 3)])
+    with pytest.raises(MeasureError):
+        trim.count_errors(traces, VDD, [("write", 0, 0x5555)])
+
+
+def test_extremes_both_orders():
+    assert access.extremes([120.0, 80.0, 200.0]) == (80.0, 200.0)
+    assert access.extremes([200.0, 80.0, 120.0]) == (80.0, 200.0)
+    assert access.extremes([-5.0, 60.0]) == (-5.0, 60.0)
+    with pytest.raises(MeasureError):
+        access.extremes([])
+
+
+def reads(pairs):
+    return [{"differential": d, "bit": b} for d, b in pairs]
+
+
+def test_threshold_splits_between_fail_and_pass_in_any_order():
+    ladder = [(-18.0, 0), (4.0, 0), (15.0, 0), (32.0, 1), (53.0, 1)]
+    assert characterise.threshold(reads(ladder), 1) == pytest.approx(23.5)
+    assert characterise.threshold(reads(list(reversed(ladder))), 1) == pytest.approx(23.5)
+
+
+def test_threshold_all_passing_and_failing_cases():
+    # a bit that resolves right even from zero input needs no differential
+    assert characterise.threshold(reads([(0.0, 0), (30.0, 0)]), 0) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        characterise.threshold(reads([(10.0, 0), (30.0, 0)]), 1)
+    # a pass below the highest fail does not split at one differential
+    with pytest.raises(MeasureError):
+        characterise.threshold(reads([(10.0, 1), (30.0, 0)]), 1)
+
+
+def test_bitline_opening_known_slope_and_offset():
+    # differential grows at 1.2 mV/ps from 80 ps after the wordline crossing at 1 ns
+    opened = 1e-9
+    time = [0.0, opened + 80e-12, opened + 600e-12]
+    bl = [VDD, VDD, VDD]
+    blb = [VDD, VDD, VDD - 1.2e-3 * 520]
+    traces = {"time": time, "bl": bl, "blb": blb}
+    slew, offset = characterise.bitline_opening(traces, opened)
+    assert slew == pytest.approx(1.2, rel=1e-6)
+    assert offset == pytest.approx(80.0, abs=1e-6)
+
+
+def test_bitline_opening_refuses_a_falling_differential():
+    opened = 1e-9
+    traces = {"time": [0.0, opened + 600e-12], "bl": [VDD, VDD - 0.3], "blb": [VDD, VDD]}
+    with pytest.raises(MeasureError):
+        characterise.bitline_opening(traces, opened)
+
+
+def test_fine_step_from_table():
+    delays = [1000.0 + 48.0 * code for code in range(16)]
+    assert characterise.fine_step_ps(delays) == pytest.approx(48.0)
+    with pytest.raises(MeasureError):
+        characterise.fine_step_ps(delays[:10])
