@@ -39,9 +39,16 @@ test:
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# the whole check that CI runs
-check: all test signoff
-	@echo "== signoff/pending"; cat signoff/pending
+# the whole check that CI runs: every configuration, then each bench's CPU time and the open items
+check: all test
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	  echo "== CPU time of each bench, $$config"; \
+	  $(PYTHON) tools/cpu_report.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # one bench at one corner, while designing
 trim-tt:

@@ -67,7 +67,7 @@ def deck():
     stop = FIRST_EDGE + 2 * PERIOD + 1e-9
     nodes = ["clk", "xdut.wl0", "xdut.wl15", "xdut.sae", "vdd_macro"] + [f"dout{k}" for k in range(BITS)]
     nodes += [f"{cell(row, column)}.q" for row in range(ROWS) for column in range(BITS)]
-    lines += ["", f".tran 10p {stop:.4e}", ".control", "set num_threads=1"]
+    lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1"]
     lines += ["save " + " ".join(nodes[k:k + 16]) for k in range(0, len(nodes), 16)]
     lines += ["run", "let last = length(time) - 1", "let half = 0.5 * v(vdd_macro)[last]", "let flips = 0"]
     for row in range(ROWS):
