@@ -3,6 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BUILD := build
+# A macro run holds up to about 3 GB, so at most six run at once on a 24 GB machine.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 .PHONY: all netlists generated model test signoff check trim-tt access-tt delay-tt disturb-tt clean
 
@@ -37,13 +39,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # the whole check that CI runs: every configuration, then each bench's CPU time and the open items
 check: all test
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	  echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	  echo "== CPU time of each bench, $$config"; \
 	  $(PYTHON) tools/cpu_report.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \

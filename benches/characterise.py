@@ -19,15 +19,18 @@ from macro_deck import EDGE, SimulationError
 sys.path.insert(0, str(macro_deck.ROOT / "tools"))
 import gen_array  # noqa: E402
 
-CODES = 16
+# codes 0 to 19: the search's first pass plus two, with room past the first coarse boundary
+CODES = 20
 ROW_WIRE = f"{gen_array.WIRE_FF_PER_UM * gen_array.ROW_WIRE_UM:g}f"
 SAE_WIRE = f"{gen_array.WIRE_FF_PER_UM * gen_array.SAE_WIRE_UM:g}f"
 START_EDGE = 0.2e-9
 
 # SAE windows around the bitline opening, ps, and one read with SAE well before the wordline
-LADDER_PS = [-20, 0, 10, 25, 45]
+LADDER_PS = [-20, 0, 15, 30, 50, 75]
 ZERO_INPUT_WINDOW_PS = -150
 LONG_WINDOW_PS = 320
+# as long as SAE stays high in the macro at the slow corner
+SAE_WIDTH = 1.2e-9
 PILOT_WORDLINE_PS = 1000
 
 
@@ -95,7 +98,9 @@ def timing_results(folder, vdd):
             openings.append((opened - started) * 1e12)
     if len(openings) < 3:
         raise measure.MeasureError(f"the wordline opened fully at only {len(openings)} codes")
-    if max(openings) - min(openings) > 5.0:
+    # the opening moves a few ps with the code through the shared supply and start buffer;
+    # more than this means a wrong edge was taken
+    if max(openings) - min(openings) > 20.0:
         raise measure.MeasureError(f"wordline opening moves by {max(openings) - min(openings):.1f} ps with the code")
     return delays, statistics.median(openings)
 
@@ -110,7 +115,8 @@ def bitline_deck(header, netlist, vdd, reads, wl_delay_ps, sae_delay_ps):
     lines += [f".include {macro_deck.ROOT / 'cells' / 'column.spice'}"]
     wordlines = " ".join(f"wl{row}" for row in range(16))
     lines += macro_deck.driven("wler", f"pulse(0 {{vdd}} {START_EDGE:g} {EDGE:g} {EDGE:g} 1n 20n)")
-    lines += macro_deck.driven("sae", f"pulse(0 {{vdd}} 1n {EDGE:g} {EDGE:g} 1n 20n)", driver=macro_deck.CLOCK_DRIVER)
+    lines += macro_deck.driven("sae", f"pulse(0 {{vdd}} 1n {EDGE:g} {EDGE:g} {SAE_WIDTH:g} 20n)",
+                               driver=macro_deck.CLOCK_DRIVER)
     lines += macro_deck.driven("pre_b", f"pulse(0 {{vdd}} 0.05n {EDGE:g} {EDGE:g} 20n 40n)")
     lines += macro_deck.driven("ra0", "dc 0")
     lines += ["", "* column under test, row 0 or 1 opened by the real decoder",
@@ -126,38 +132,52 @@ def bitline_deck(header, netlist, vdd, reads, wl_delay_ps, sae_delay_ps):
     # rows 2 to 15 hold the complement of the row they share a bitline with, the worst leakage
     lines += [f".ic v(xcol.xc{row}.q)={(row % 2) * vdd:g} v(xcol.xc{row}.qb)={(1 - row % 2) * vdd:g}"
               for row in range(2, 16)]
-    lines += control_start(["wler", "wl0", "wl1", "sae", "dout", "xcol.bl", "xcol.blb"])
+    lines += control_start(["wler", "wl0", "wl1", "sae", "dout", "xcol.bl", "xcol.blb", "xcol.s", "xcol.sb"])
     for index, (stored, window) in enumerate(reads):
         sae = START_EDGE + (wl_delay_ps + window - sae_delay_ps) * 1e-12
         sae = max(sae, START_EDGE + 30e-12)
         # SAE closes the wordline, as in the macro
         wler_width = max(sae - START_EDGE + 30e-12, 50e-12)
-        stop = max(sae, START_EDGE + (wl_delay_ps + 350) * 1e-12) + 1.2e-9
+        stop = max(sae, START_EDGE + (wl_delay_ps + 350) * 1e-12) + SAE_WIDTH + 0.4e-9
         lines += [f"alter v_ra0 dc = {(1 - stored) * vdd:g}",
-                  f"alter @v_sae[pulse] = [ 0 {vdd:g} {sae:.5e} {EDGE:g} {EDGE:g} 1n 20n ]",
+                  f"alter @v_sae[pulse] = [ 0 {vdd:g} {sae:.5e} {EDGE:g} {EDGE:g} {SAE_WIDTH:g} 20n ]",
                   f"alter @v_wler[pulse] = [ 0 {vdd:g} {START_EDGE:g} {EDGE:g} {EDGE:g} {wler_width:.5e} 20n ]",
                   f"tran 100p {stop:.5e}", f"wrdata read_{index}.txt " + " ".join(
-                      ["v(wler)", f"v(wl{1 - stored})", "v(sae)", "v(dout)", "v(xcol.bl)", "v(xcol.blb)"]),
+                      ["v(wler)", f"v(wl{1 - stored})", "v(sae)", "v(dout)", "v(xcol.bl)", "v(xcol.blb)",
+                       "v(xcol.s)", "v(xcol.sb)"]),
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def sense_decision(traces, when, vdd):
+    """The bit a sense amplifier holds at `when`: s high and sb low reads 1, the reverse 0,
+    anything short of both rails None (not resolved)."""
+    time = traces["time"]
+    s = measure.logic_level(measure.value_at(time, traces["v(xcol.s)"], when), vdd)
+    sb = measure.logic_level(measure.value_at(time, traces["v(xcol.sb)"], when), vdd)
+    if s is None or sb is None or s == sb:
+        return None
+    return s
+
+
 def bitline_read(folder, index, vdd, stored):
-    """Window (ps, None where the wordline never crossed), differential at SAE (mV), bit read, SAE to dout (ps)."""
+    """Window (ps, None where the wordline never crossed), differential at SAE (mV), the sense
+    amplifier's decision just before SAE falls, and SAE to dout (ps) where dout moved."""
     traces = measure.read_wrdata(pathlib.Path(folder) / f"read_{index}.txt")
     traces["bl"], traces["blb"] = traces["v(xcol.bl)"], traces["v(xcol.blb)"]
     time = traces["time"]
     half = vdd / 2
     wordline = traces[f"v(wl{1 - stored})"]
     fired = measure.crossing(time, traces["v(sae)"], half, "rise")
+    released = measure.crossing(time, traces["v(sae)"], half, "fall", fired)
     opened = measure.crossing(time, wordline, half, "rise") if max(wordline) > half else None
     difference = measure.signed_differential(traces, "bl", "blb", fired, stored) * 1e3
-    bit = measure.logic_level(traces["v(dout)"][-1], vdd)
+    bit = sense_decision(traces, released - 20e-12, vdd)
     dout_delay = None
     if bit is not None:
         try:
-            edge = measure.crossing(time, traces["v(dout)"], half, "rise" if bit else "fall", fired)
+            edge = measure.crossing(time, traces["v(dout)"], half, "rise" if bit else "fall", fired, released)
             dout_delay = (edge - fired) * 1e12
         except measure.MeasureError:
             dout_delay = None
@@ -280,4 +300,6 @@ def run_model(parameters_path, folder, start_code=0, last_row=15):
             raise SimulationError(f"model search printed no {required}")
     if figures["model_fail"] or figures["model_unknown_codes"]:
         raise SimulationError("the model search found no passing code among the characterised ones")
+    if not 0 <= figures["model_code"] < CODES:
+        raise SimulationError(f"the model chose code {figures['model_code']:g}, which the decks did not characterise")
     return figures

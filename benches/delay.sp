@@ -80,7 +80,7 @@ while code < 64
   let code = code + 1
 end
 echo "failed_measures = $&failed"
-rusage time
+rusage all
 .endc
 
 .end

@@ -5,15 +5,16 @@
 xisl bl sae s vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xisr blb sae sb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, 1.0/0.5 for an offset sigma under 10 mV
-* The s side is 1% wider on purpose (about 3.5 mV at tt), so a zero differential resolves to s low (reads 0)
+* input pair, 1.7/0.3: the gate area of a 1.0/0.5 pair (8.3 mV offset sigma), with the gain
+* to regenerate from zero input inside the SAE pulse at ss, 1.62 V, -40 C
+* The s side is 1.2% wider on purpose, so a zero differential resolves to s low (reads 0)
 * instead of resting at the metastable point, which ngspice never leaves without noise.
-xnl s sb tail vss sky130_fd_pr__nfet_01v8 w=1.01 l=0.5 ad=0.2929 as=0.2929 pd=2.6 ps=2.6
-xnr sb s tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnl s sb tail vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.3 ad=0.4988 as=0.4988 pd=4.02 ps=4.02
+xnr sb s tail vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.3 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
-* cross-coupled pull-ups
-xpl s sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xpr sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* cross-coupled pull-ups, sized with the pair for regeneration speed
+xpl s sb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpr sb s vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
 xt tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

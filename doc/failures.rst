@@ -1,8 +1,12 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and the fix.
-Figures name the deck and corner that gave them, and all are from schematics.
+Each failure met while building the first cut, with its cause and the fix. Every
+figure here is from a schematic simulation at the corner named. Figures for the
+column, control and delay line come from their block benches (``benches/column.sp``,
+``benches/control.sp``, ``benches/delay.sp``) or from short development decks around
+the same blocks that were not kept; figures for the macro come from the trim and
+access benches run with ``signoff sim`` at tt.
 
 Bitcell and column
 ------------------
@@ -24,6 +28,16 @@ only while SAE is high.
 A 2% wider input device on the s side tripped at about 6.5 mV at tt. It is now 1%
 (1.01 um against 1.00 um), which trips at about 3.5 mV at tt and still resolves a
 zero input to 0 in 342 ps at tt and 807 ps at ss, 1.62 V, -40 C.
+
+**The sense amplifier sat at its metastable point from zero input at ss, -40 C.**
+With the 1.01/0.5 against 1.00/0.5 input pair, a read with SAE ahead of the wordline left
+s and sb at about 0.72 V for the whole 1.2 ns SAE pulse at ss, 1.62 V, -40 C
+(characterisation ladder of the access bench, schematic), so the word neither read as
+zero input nor resolved. The long input pair had too little gain at that corner. The pair
+is now 1.72/0.3 against 1.70/0.3, the same gate area, with 1.0 um pull-ups; from zero
+input on ideal bitlines it reaches 10% of the rail 0.72 ns after SAE at ss, -40 C,
+against 1.55 ns before (a short deck of the sense amplifier and output latch alone).
+Its offset sigma has not been measured again.
 
 **The wordline kicks the discharging bitline the wrong way.**
 The rising wordline lifts the discharging bitline by about 40 mV at tt through the
@@ -141,3 +155,21 @@ At -40 C Newton's method fails on the whole macro, dynamic gmin stepping fails, 
 true gmin stepping converges after about 40 s of analysis. Subcircuit and parameter
 expansion of the kit's models takes about 150 s for the macro deck at every corner,
 which is most of each macro run's CPU time.
+
+**c1 leaves its 5 to 13 budget at ss, -40 C.**
+The first passing code is 7 at tt but 14 at ss, 1.62 V, -40 C (access bench through
+``signoff sim``, schematic), so the trimmed code there is 16, past the first coarse
+boundary. Two effects add up at that corner: the wordline opens 556 ps after D(0)
+against 198 ps at tt, because the row decoder is a chain of CMOS gates while the replica
+is an NMOS stack, and the sense amplifier needs 62 mV there against 28 mV at tt. The
+characterisation decks now cover codes 0 to 19 so that the model can still place the
+code, and the bitline rows hold at that corner (200 mV nominal). Moving the replica onto
+the same kind of path as the decoder is left for the next revision.
+
+**The second read at code 63 is lost at ss, 1.62 V, 85 C.**
+Two back-to-back reads at code 63 in the disturb bench return the first row, but the
+second wordline never crosses half the supply and all 16 bits of the second word miscompare (CI check run of the disturb
+bench, schematic). At that corner D(63), the end-of-read delay and the line's 2 ns reset
+fill the 10 ns cycle, which is the case the second review raised. No cell flips in the
+first read. The rows that need both reads stay pending until the sequence allows a
+second period at high codes or the line resets faster.

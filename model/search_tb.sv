@@ -69,6 +69,7 @@ module search_tb;
     end else begin
       code = (first_pass + 2 > 63) ? 63 : first_pass + 2;
       trim = code[5:0];
+      if (!macro.measured[code]) macro.unknown_codes++;
       $display("model_fail = 0");
       $display("model_c1 = %0d", first_pass);
       $display("model_code = %0d", code);

@@ -2,7 +2,7 @@
 """Prints the CPU time of every bench run that the last sign-off run left in build/signoff/NAME/spec.
 
 Command benches print bench_cpu_s themselves (their own and their simulations' CPU time).
-Deck benches end with ngspice's `rusage time`, whose elapsed time stands for CPU time
+Deck benches end with ngspice's `rusage all`, whose elapsed time stands for CPU time
 because every run has one thread. A run that printed neither is listed as unknown.
 """
 import pathlib

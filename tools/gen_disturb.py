@@ -66,6 +66,7 @@ def deck():
             lines.append(f".ic v({cell(row, column)}.q)={{{bit}*vdd}} v({cell(row, column)}.qb)={{{1 - bit}*vdd}}")
     stop = FIRST_EDGE + 2 * PERIOD + 1e-9
     nodes = ["clk", "xdut.wl0", "xdut.wl15", "xdut.sae", "vdd_macro"] + [f"dout{k}" for k in range(BITS)]
+    nodes += ["xdut.xarr.xcol0.bl", "xdut.xarr.xcol0.blb", "xdut.xarr.xcol1.bl", "xdut.xarr.xcol1.blb"]
     nodes += [f"{cell(row, column)}.q" for row in range(ROWS) for column in range(BITS)]
     lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1"]
     lines += ["save " + " ".join(nodes[k:k + 16]) for k in range(0, len(nodes), 16)]
@@ -97,7 +98,22 @@ def deck():
         "echo \"pulse_first_ps = $&pulse_first_ps\"",
         "echo \"pulse_second_ps = $&pulse_second_ps\"",
         "echo \"pulse_ratio = $&pulse_ratio\"",
-        "rusage time",
+        "* the line is back at rest between the reads: the second SAE lands where the first did,",
+        "* and the bitlines are equal again before the second wordline opens",
+        "meas tran sense_first trig v(clk) val=$&half rise=1 targ v(xdut.sae) val=$&half rise=1",
+        "meas tran sense_second trig v(clk) val=$&half rise=2 targ v(xdut.sae) val=$&half rise=2",
+        "let sae_shift_ps = abs(sense_second - sense_first) * 1e12",
+        "echo \"sae_shift_ps = $&sae_shift_ps\"",
+        "let opening = 0.2 * half",
+        "meas tran column0_bl find v(xdut.xarr.xcol0.bl) when v(xdut.wl15)=$&opening rise=1",
+        "meas tran column0_blb find v(xdut.xarr.xcol0.blb) when v(xdut.wl15)=$&opening rise=1",
+        "meas tran column1_bl find v(xdut.xarr.xcol1.bl) when v(xdut.wl15)=$&opening rise=1",
+        "meas tran column1_blb find v(xdut.xarr.xcol1.blb) when v(xdut.wl15)=$&opening rise=1",
+        "let offset0 = abs(column0_bl - column0_blb)",
+        "let offset1 = abs(column1_bl - column1_blb)",
+        "let bitline_offset_mv = 1e3 * (offset0 + offset1 + abs(offset0 - offset1)) / 2",
+        "echo \"bitline_offset_mv = $&bitline_offset_mv\"",
+        "rusage all",
         ".endc",
         ".end",
     ]

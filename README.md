@@ -50,6 +50,18 @@ characterisation decks run at the same corner.
 
 RESULTS_TABLE
 
+## Simulation cost
+
+Every bench is a transistor simulation in ngspice, one thread a run. Most of a macro run's
+CPU time goes into expanding the kit's device subcircuits (about 150 s for the macro's
+2,915 MOSFETs and the bench's 144) and, at -40 C, into the operating point, where Newton's
+method fails and gmin stepping takes about 200 s more. The transient itself costs about
+155 accepted points a 10 ns cycle in the trim bench and about 300 in the access bench,
+whose tighter truncation error resolves the SAE and dout edges. Each macro run holds about
+2.4 GB of memory, so no more than eight should run at once on a 24 GB machine.
+
+CPU_TABLE
+
 ## Set-up and use
 
 The project needs, on the PATH: ngspice, Icarus Verilog (iverilog, vvp), Python 3 with
