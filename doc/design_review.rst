@@ -70,8 +70,9 @@ First round
      - every loaded node has its own reset device; SAE falls only after precharge is back on
      - the disturb bench reads twice back to back at code 63 and prints the shift of the second
        SAE (``sae_shift_ps``) and the bitline offset as the second wordline opens
-       (``bitline_offset_mv``). A run of that deck at tt, 1.62 V, 85 C (schematic) gave 30 ps and
-       7.3 mV, against 1 ps and equal bitlines, so this finding is still open and listed
+       (``bitline_offset_mv``). In the CI run (schematic) these reached 43 ps (ss, 1.62 V,
+       -40 C) and 7.2 mV (tt, 1.62 V, 85 C), against 1 ps and equal bitlines, so this finding
+       is still open and listed
    * - 9
      - The delay line's energy at the trimmed code is about 1.1 pJ, not 0.5 pJ.
      - costs margin on read_energy

@@ -48,7 +48,51 @@ characterisation decks run at the same corner.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), made by `signoff run` in
+a full run of `.ci/run` on a clean clone of the commit that carries this table's benches and
+circuits. Only the pending list changed after that run, to drop one row that no longer
+failed. The verdict of that configuration is SIGNOFF OPEN at best while rows stand in
+`signoff/pending`; it is not a sign-off. "Not measured" rows have no bench yet, and the
+disturb rows are not measured because one run of the ten (ss, 1.62 V, 85 C) loses its
+second read at code 63.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| full-array checkerboard write and read at the trimmed code, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| full-array checkerboard write and read, trimmed, every corner: zero errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| bitline differential at sense enable, trimmed, every corner: at least 50 mV | at least 50 | 131.2 | mV | ff | 131.2 | 200.62 | met on the schematic |
+| bitline differential at sense enable, trimmed, every corner: at most 250 mV | at most 250 | 202.46 | mV | ss | 133.61 | 202.46 | met on the schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at least 50 mV | at least 50 | 104.63 | mV | tt sample 3 | 104.63 | 219.91 | met on the schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at most 250 mV | at most 250 | 234.83 | mV | sf sample 4 | 112.59 | 234.83 | met on the schematic |
+| every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise) | at least 0.1 | 24.14 | ps | fs | 24.14 | 52.93 | met on the schematic |
+| each coarse-boundary step at least 0.25 fine LSB | at least 0.25 | 0.79913 | LSB | ss | 0.79913 | 1.0189 | met on the schematic |
+| each coarse-boundary step at most 2 fine LSB | at most 2 | 1.1377 | LSB | fs | 0.89775 | 1.1377 | met on the schematic |
+| longest delay at least 2.5 times the shortest, typical, extracted | at least 2.5 | 2.5526 |  | tt | 2.5526 | 2.5526 | met on the schematic |
+| clock to data out, trimmed, worst corner: at most 5 ns | at most 5 | 4.913 | ns | ss temp=85 | 4.2827 | 4.913 | met on the schematic |
+| clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.913 | ns | ss temp=85 | 4.2827 | 4.913 | missed on the schematic (stretch) |
+| read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 10.46 | pJ | tt | 10.46 | 10.46 | missed on the schematic |
+| cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero | at most 0 |  |  |  |  |  | not measured |
+| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 2.34 | % | ss | 0.63 | 2.34 | met on the schematic |
+| transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails | at least 1 |  |  |  |  |  | not measured |
+| transistor search lands within one code of the model's choice | at most 1 |  |  |  |  |  | not measured |
+| self-checking bench of the trim controller around the real-number model: zero failures | at most 0 |  |  |  |  |  | not measured |
+| reset test in Icarus: no unknown output after reset | at most 0 |  |  |  |  |  | not measured |
+| trim controller through the stock OpenROAD flow: routed with no violation | at most 0 |  |  |  |  |  | not measured |
+| trim controller routed with no antenna violation | at most 0 |  |  |  |  |  | not measured |
+| on-chip variation derate applied to the slack figures | at least 5 |  | % |  |  |  | not measured |
+| the controller is timed at the macro's 100 MHz clock | at most 10 |  | ns |  |  |  | not measured |
+| setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| both reads of the disturb bench at code 63 return their rows | at most 0 |  |  |  |  |  | not measured |
+| the second of two back-to-back reads at code 63 opens its wordline as long as the first | at least 0.99, at most 1.01 |  |  |  |  |  | not measured |
+
+Typical-corner figures of the same run (access bench at tt, schematic): code 9 (first
+passing code 7), bitline differential 143 mV, wordline to SAE 220 ps against the model's
+216 ps, clock to dout 2.89 ns, swing per LSB 48 mV. The model picks code 8 or 9 at ff,
+fs and sf, 12 at ss 85 C and 16 at ss -40 C, where the first passing code leaves its
+budget of 5 to 13 (see doc/failures.rst).
 
 ## Simulation cost
 
@@ -60,7 +104,20 @@ method fails and gmin stepping takes about 200 s more. The transient itself cost
 whose tighter truncation error resolves the SAE and dout edges. Each macro run holds about
 2.4 GB of memory, so no more than eight should run at once on a 24 GB machine.
 
-CPU_TABLE
+CPU time of each bench in that run (8 cores, six jobs at once; from `tools/cpu_report.py`):
+
+| Bench | Runs | CPU s total | Largest run, s |
+|---|---|---|---|
+| access | 32 | 8806 | 1553 |
+| trim | 5 | 2319 | 592 |
+| disturb | 10 | 4754 | 1200 |
+| delay | 5 | 291 | 82 |
+| all | 52 | 16170 (270 CPU-minutes) | |
+
+The rows took 2,932 s (49 minutes) of wall time, with the planted fault run in
+parallel, over the 45 minutes planned for 8 cores and against about 190 CPU-minutes in the
+plan. On a 2-core machine the same run needs about two and a quarter hours, over CI's
+two-hour limit.
 
 ## Set-up and use
 
