@@ -57,12 +57,16 @@ First round
      - Characterisation decks that carry a mismatch sample's devices trim each sample on its own.
      - both mismatch rows measured under the wrong condition
      - every characterisation deck sets MC_MM_SWITCH to 0 after the header
-     - the access bench prints its code; the five samples of a corner print the nominal code
+     - the access bench prints its code; in the CI run every mismatch sample printed its
+       corner's nominal code (9 at tt and fs, 8 at ff, 10 at sf, 16 at ss)
    * - 7
      - The first device count makes CI too slow for a two-core machine.
      - blocks CI on a small machine
      - device budget per block, preset cells in access, CPU printed per bench
-     - the CI log (``bench_cpu_s`` of every command bench)
+     - the CI log prints each bench's CPU time. The full run took 270 CPU-minutes against the
+       plan's 190, mostly in the kit's subcircuit expansion (about 150 s a macro run) and the
+       operating point at -40 C; the trim bench's transient takes about 155 points a cycle,
+       under the plan's 200. The overrun stays open (README, simulation cost)
    * - 8
      - At code 63 on a slow corner the line is busy for most of the cycle if its reset runs back
        through the loaded inverters, and a late SAE fall reopens the isolation onto floating bitlines.
@@ -108,7 +112,9 @@ Second round
      - the disturb bench now also requires both reads to return their rows
        (``disturb_reads_return_data``) and the second wordline pulse to be as wide as the
        first within 1% (``disturb_second_pulse_full``)
-     - disturb bench at every process corner, 1.62 V, both temperature ends
+     - disturb bench at every process corner, 1.62 V, both temperature ends. The CI run shows
+       the case: at ss, 1.62 V, 85 C the second read is lost, and at tt, 1.62 V, -40 C its
+       pulse is 1.2% short; both rows are listed in ``signoff/pending``
    * - 12
      - The 50 mV low end assumes full cell current from the first passing code, but the
        wordline is still rising there, and the 36 mV step happens at 1.62 V with low MIM
