@@ -1,29 +1,35 @@
 """Characterisation decks for the real-number model, at the bench's own corner.
 
-The timing deck holds the delay line, the row decoder, one full row of cells
-and the full SAE load (16 sense amplifiers and output latches), and measures
-D(code) and the wordline opening for the codes a search visits. The bitline
-decks hold one column with the real row decoder and a full wordline load, and
-measure the bitline slew and the window that the sense amplifier needs.
-In a mismatch sample every deck here runs with the mismatch switched off, so
-that the code is the corner's nominal one.
+The timing deck holds the delay line and the row decoder that it drives, and measures D(code)
+and the replica for the codes a search visits. The window deck adds one row of cells and the
+full SAE load, and measures the wordline's rise and fall and SAE against the line's edges. The
+bitline decks hold one column with the real row decoder and a full wordline load, and measure
+the bitline slew and the differential that the sense amplifier needs.
+In a mismatch sample every deck here runs with the mismatch switched off, so that the code is
+the corner's nominal one.
 """
+import importlib.util
 import pathlib
 import statistics
-import sys
+import subprocess
 
 import macro_deck
 import measure
 from macro_deck import EDGE, SimulationError
 
-sys.path.insert(0, str(macro_deck.ROOT / "tools"))
-import gen_array  # noqa: E402
+# the array's wire loads, from the script that types out cells/array.spice
+_spec = importlib.util.spec_from_file_location("array_netlist", macro_deck.ROOT / "cells" / "array.py")
+array_netlist = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_netlist)
 
 # codes 0 to 19: the search's first pass plus two, with room past the first coarse boundary
 CODES = 20
-ROW_WIRE = f"{gen_array.WIRE_FF_PER_UM * gen_array.ROW_WIRE_UM:g}f"
-SAE_WIRE = f"{gen_array.WIRE_FF_PER_UM * gen_array.SAE_WIRE_UM:g}f"
+WINDOW_CODES = (CODES - 6, CODES - 1)
+ROW_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.ROW_WIRE_UM:g}f"
+SAE_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.SAE_WIRE_UM:g}f"
 START_EDGE = 0.2e-9
+WORDLINES = " ".join(f"wl{row}" for row in range(16))
+TRIMS = " ".join(f"trim{bit}" for bit in range(6))
 
 # SAE windows around the bitline opening, ps, and one read with SAE well before the wordline
 LADDER_PS = [-20, 0, 15, 30, 50, 75]
@@ -32,6 +38,11 @@ LONG_WINDOW_PS = 320
 # as long as SAE stays high in the macro at the slow corner
 SAE_WIDTH = 1.2e-9
 PILOT_WORDLINE_PS = 1000
+# the sense amplifier's threshold is bracketed to this, mV
+THRESHOLD_RESOLUTION_MV = 2.0
+REFINEMENTS = 6
+# the wordline's delays from the two window codes may differ by this much, ps
+WINDOW_SPREAD_PS = 15.0
 
 
 def header_lines(title, header, netlist):
@@ -46,82 +57,120 @@ def control_start(saves):
             "save " + " ".join(saves)]
 
 
-def timing_deck(header, netlist, vdd):
-    """One short transient a code, each from rest: the line, the decoder on row 0, the row and SAE loads."""
-    lines = header_lines("characterisation: delay line and wordline", header, netlist)
-    lines += macro_deck.driven("start", f"pulse(0 {{vdd}} {START_EDGE:g} {EDGE:g} {EDGE:g} 40n 80n)")
+def code_loop(vdd, codes, record, stop_after):
+    """A .control loop that runs one transient from rest for each code.
+
+    Each transient stops `stop_after` seconds past the line's output of the code before,
+    since D grows with the code.
+    """
+    lines = ["set window = 6e-9"]
+    for code in codes:
+        lines += [f"let code = {code}", "let rest = code", "let bit = 0", "while bit < 6",
+                  f"  let level = {vdd:g} * (rest - 2 * floor(rest / 2))",
+                  "  alter v_trim$&bit dc = $&level", "  let rest = floor(rest / 2)", "  let bit = bit + 1", "end",
+                  "tran 100p $window", f"wrdata {record}_{code} {' '.join(f'v({n})' for n in RECORDED[record])}",
+                  f"meas tran done when v(done_b)={vdd / 2:g} fall=1",
+                  f"let next = done + {stop_after:g}", "set window = \"$&next\"", "destroy all"]
+    return lines
+
+
+RECORDED = {"timing": ["start", "wler", "done_b"], "window": ["start", "wler", "done_b", "wl0", "sae"]}
+
+
+def line_and_decoder(vdd):
+    lines = macro_deck.driven("start", f"pulse(0 {{vdd}} {START_EDGE:g} {EDGE:g} {EDGE:g} 40n 80n)")
     for bit in range(6):
         lines += macro_deck.driven(f"trim{bit}", "dc 0")
-    trims = " ".join(f"trim{bit}" for bit in range(6))
-    wordlines = " ".join(f"wl{row}" for row in range(16))
-    lines += ["", "* line under test, decoder on row 0",
-              f"xdl start {trims} wler sae vdd 0 delay_line",
-              f"xdec 0 0 0 0 wler 0 {wordlines} vdd 0 row_decoder",
-              f"cw_wl0 wl0 0 {ROW_WIRE}", f"cw_sae sae 0 {SAE_WIRE}", "",
-              "* row 0 and the SAE load, one slice a column, bitlines held by their precharge",
-              "* Each output latch loads SAE with one 1.5 um NMOS gate, its enable foot; the copy here",
-              "* is that gate alone."]
+    return lines + ["", "* line under test, decoder on row 0",
+                    f"xdl start {TRIMS} wler done_b vdd 0 delay_line",
+                    f"xdec 0 0 0 0 wler 0 done_b {WORDLINES} sae vdd 0 row_decoder",
+                    f"cw_wl0 wl0 0 {ROW_WIRE}", f"cw_sae sae 0 {SAE_WIRE}"]
+
+
+def timing_deck(header, netlist, vdd, codes=range(CODES)):
+    """The line and its decoder, one short transient a code from rest."""
+    lines = header_lines("characterisation: delay line", header, netlist) + line_and_decoder(vdd)
+    lines += control_start(["start", "wler", "done_b"]) + code_loop(vdd, codes, "timing", 0.5e-9)
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def window_deck(header, netlist, vdd, codes=WINDOW_CODES):
+    """The line and decoder with row 0's cells and every column's SAE load."""
+    lines = header_lines("characterisation: wordline and SAE", header, netlist) + line_and_decoder(vdd)
+    lines += ["", "* row 0 and the SAE load, one slice a column, bitlines held by their precharge"]
     for column in range(16):
         lines += [f"xc{column} bl{column} blb{column} wl0 vdd 0 bitcell",
                   f"xp{column} bl{column} blb{column} 0 vdd precharge",
                   f"xs{column} bl{column} blb{column} sae s{column} sb{column} vdd 0 sense_amp",
-                  f"xfoot{column} foot{column} sae 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58"]
+                  f"xo{column} s{column} sb{column} dout{column} vdd 0 output_latch"]
         bit = column % 2
         lines.append(f".ic v(xc{column}.q)={bit * vdd:g} v(xc{column}.qb)={(1 - bit) * vdd:g}")
-    lines += control_start(["start", "sae", "wl0"])
-    lines += ["set window = 6e-9", "let code = 0", f"while code < {CODES}",
-              "  let rest = code", "  let bit = 0", "  while bit < 6",
-              f"    let level = {vdd:g} * (rest - 2 * floor(rest / 2))",
-              "    alter v_trim$&bit dc = $&level", "    let rest = floor(rest / 2)", "    let bit = bit + 1", "  end",
-              "  tran 100p $window", "  wrdata timing_$&code v(start) v(sae) v(wl0)",
-              "  * the next code stops 0.4 ns after this one's SAE, past its wordline",
-              f"  meas tran fired when v(sae)={vdd / 2:g} rise=1",
-              "  let next = fired + 0.4e-9", "  set window = \"$&next\"",
-              "  destroy all", "  let code = code + 1", "end", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += control_start(RECORDED["window"]) + code_loop(vdd, codes, "window", 0.8e-9)
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def timing_results(folder, vdd):
-    """D(code) in ps for every code, and the start-to-wordline delay in ps."""
+def edge(traces, name, level, direction, after=None):
+    return measure.crossing(traces["time"], traces[f"v({name})"], level, direction, after)
+
+
+def timing_results(folder, vdd, codes=range(CODES)):
+    """D(code), start to the line's output, in ps for every code, and the replica's delay in ps."""
     half = vdd / 2
     delays = []
-    openings = []
-    for code in range(CODES):
+    replicas = []
+    for code in codes:
         traces = measure.read_wrdata(pathlib.Path(folder) / f"timing_{code}")
-        time = traces["time"]
-        started = measure.crossing(time, traces["v(start)"], half, "rise")
-        fired = measure.crossing(time, traces["v(sae)"], half, "rise", started)
-        delays.append((fired - started) * 1e12)
-        # a runt wordline cut by SAE says nothing about the opening time
-        if max(traces["v(wl0)"]) > 0.9 * vdd:
-            opened = measure.crossing(time, traces["v(wl0)"], half, "rise", started)
-            openings.append((opened - started) * 1e12)
-    if len(openings) < 3:
-        raise measure.MeasureError(f"the wordline opened fully at only {len(openings)} codes")
-    # the opening moves a few ps with the code through the shared supply and start buffer;
-    # more than this means a wrong edge was taken
-    if max(openings) - min(openings) > 20.0:
-        raise measure.MeasureError(f"wordline opening moves by {max(openings) - min(openings):.1f} ps with the code")
-    return delays, statistics.median(openings)
+        started = edge(traces, "start", half, "rise")
+        delays.append((edge(traces, "done_b", half, "fall", started) - started) * 1e12)
+        # a runt wler cut by the line's output says nothing about the replica
+        if max(traces["v(wler)"]) > 0.9 * vdd:
+            replicas.append((edge(traces, "wler", half, "rise", started) - started) * 1e12)
+    if len(replicas) < 3:
+        raise measure.MeasureError(f"wler opened fully at only {len(replicas)} codes")
+    if max(replicas) - min(replicas) > 20.0:
+        raise measure.MeasureError(f"the replica moves by {max(replicas) - min(replicas):.1f} ps with the code")
+    return delays, statistics.median(replicas)
 
 
-def bitline_deck(header, netlist, vdd, reads, wl_delay_ps, sae_delay_ps):
+def window_results(folder, vdd, codes=WINDOW_CODES):
+    """Wordline rise after wler, wordline fall and SAE after the line's output, ps."""
+    half = vdd / 2
+    rises, falls, senses = [], [], []
+    for code in codes:
+        traces = measure.read_wrdata(pathlib.Path(folder) / f"window_{code}")
+        if max(traces["v(wl0)"]) < 0.9 * vdd:
+            raise measure.MeasureError(f"the wordline does not open fully at code {code}")
+        started = edge(traces, "start", half, "rise")
+        enabled = edge(traces, "wler", half, "rise", started)
+        done = edge(traces, "done_b", half, "fall", started)
+        opened = edge(traces, "wl0", half, "rise", started)
+        rises.append((opened - enabled) * 1e12)
+        falls.append((edge(traces, "wl0", half, "fall", opened) - done) * 1e12)
+        senses.append((edge(traces, "sae", half, "rise", started) - done) * 1e12)
+    for name, values in (("wordline rise", rises), ("wordline fall", falls), ("SAE", senses)):
+        if max(values) - min(values) > WINDOW_SPREAD_PS:
+            raise measure.MeasureError(f"{name} delay moves by {max(values) - min(values):.1f} ps with the code")
+    return statistics.mean(rises), statistics.mean(falls), statistics.mean(senses)
+
+
+def bitline_deck(header, netlist, vdd, reads, wl_delay_ps, sae_delay_ps, wler_lead_ps):
     """One column, one short transient a read from rest.
 
-    reads: (stored bit, window ps) pairs. Row 0 holds a 1 and row 1 a 0; SAE is
-    placed `window` after the wordline crossing.
+    reads: (stored bit, window ps) pairs. Row 0 holds a 1 and row 1 a 0; SAE is placed
+    `window` after the wordline crossing, and wler falls `wler_lead_ps` ahead of SAE, as the
+    line's output falls ahead of SAE in the macro, so the wordline closes where it would there.
     """
     lines = header_lines("characterisation: bitline and sense amplifier", header, netlist)
     lines += [f".include {macro_deck.ROOT / 'cells' / 'column.spice'}"]
-    wordlines = " ".join(f"wl{row}" for row in range(16))
     lines += macro_deck.driven("wler", f"pulse(0 {{vdd}} {START_EDGE:g} {EDGE:g} {EDGE:g} 1n 20n)")
     lines += macro_deck.driven("sae", f"pulse(0 {{vdd}} 1n {EDGE:g} {EDGE:g} {SAE_WIDTH:g} 20n)",
                                driver=macro_deck.CLOCK_DRIVER)
     lines += macro_deck.driven("pre_b", f"pulse(0 {{vdd}} 0.05n {EDGE:g} {EDGE:g} 20n 40n)")
     lines += macro_deck.driven("ra0", "dc 0")
-    lines += ["", "* column under test, row 0 or 1 opened by the real decoder",
-              f"xdec ra0 0 0 0 wler 0 {wordlines} vdd 0 row_decoder",
-              f"xcol {wordlines} pre_b 0 0 sae dout vdd 0 column",
+    lines += ["", "* column under test, row 0 or 1 opened by the real decoder; its dummy row rests",
+              f"xdec ra0 0 0 0 wler 0 vdd {WORDLINES} sae_dummy vdd 0 row_decoder",
+              f"cw_sae_dummy sae_dummy 0 {SAE_WIRE}",
+              f"xcol {WORDLINES} pre_b 0 0 sae dout vdd 0 column",
               f"xload dout 0 0 vdd vdd dout_next {macro_deck.LOAD}", f"cw_dout dout 0 {macro_deck.DOUT_WIRE}"]
     lines += [f"cw_wl{row} wl{row} 0 {ROW_WIRE}" for row in range(16)]
     lines += [f"cw_sae sae 0 {SAE_WIRE}", "", "* the other 15 cells of rows 0 and 1, on precharged pairs",
@@ -136,9 +185,9 @@ def bitline_deck(header, netlist, vdd, reads, wl_delay_ps, sae_delay_ps):
     for index, (stored, window) in enumerate(reads):
         sae = START_EDGE + (wl_delay_ps + window - sae_delay_ps) * 1e-12
         sae = max(sae, START_EDGE + 30e-12)
-        # SAE closes the wordline, as in the macro
-        wler_width = max(sae - START_EDGE + 30e-12, 50e-12)
-        stop = max(sae, START_EDGE + (wl_delay_ps + 350) * 1e-12) + SAE_WIDTH + 0.4e-9
+        fired = sae + sae_delay_ps * 1e-12
+        wler_width = max(fired - wler_lead_ps * 1e-12 - START_EDGE, 50e-12)
+        stop = max(fired, START_EDGE + (wl_delay_ps + 350) * 1e-12) + SAE_WIDTH + 0.4e-9
         lines += [f"alter v_ra0 dc = {(1 - stored) * vdd:g}",
                   f"alter @v_sae[pulse] = [ 0 {vdd:g} {sae:.5e} {EDGE:g} {EDGE:g} {SAE_WIDTH:g} 20n ]",
                   f"alter @v_wler[pulse] = [ 0 {vdd:g} {START_EDGE:g} {EDGE:g} {EDGE:g} {wler_width:.5e} 20n ]",
@@ -161,7 +210,7 @@ def sense_decision(traces, when, vdd):
     return s
 
 
-def bitline_read(folder, index, vdd, stored):
+def bitline_read(folder, index, vdd, stored, window=None):
     """Window (ps, None where the wordline never crossed), differential at SAE (mV), the sense
     amplifier's decision just before SAE falls, and SAE to dout (ps) where dout moved."""
     traces = measure.read_wrdata(pathlib.Path(folder) / f"read_{index}.txt")
@@ -177,27 +226,41 @@ def bitline_read(folder, index, vdd, stored):
     dout_delay = None
     if bit is not None:
         try:
-            edge = measure.crossing(time, traces["v(dout)"], half, "rise" if bit else "fall", fired, released)
-            dout_delay = (edge - fired) * 1e12
+            moved = measure.crossing(time, traces["v(dout)"], half, "rise" if bit else "fall", fired, released)
+            dout_delay = (moved - fired) * 1e12
         except measure.MeasureError:
             dout_delay = None
     return {"window": None if opened is None else (fired - opened) * 1e12, "differential": difference,
-            "bit": bit, "dout_delay": dout_delay, "traces": traces, "opened": opened, "fired": fired}
+            "bit": bit, "dout_delay": dout_delay, "traces": traces, "opened": opened, "fired": fired,
+            "asked": window, "stored": stored}
+
+
+def bracket(reads, stored):
+    """The largest failing and the smallest passing read above it; (None, pass) where none fails.
+
+    Reads with SAE ahead of the wordline test the zero-input decision, not the threshold, and
+    are left out.
+    """
+    reads = [r for r in reads if r.get("asked") != ZERO_INPUT_WINDOW_PS]
+    passing = [r for r in reads if r["bit"] == stored]
+    failing = [r for r in reads if r["bit"] != stored]
+    if not passing:
+        raise measure.MeasureError(f"no read of a stored {stored} passed")
+    if not failing:
+        return None, min(passing, key=lambda r: r["differential"])
+    high_fail = max(failing, key=lambda r: r["differential"])
+    above = [r for r in passing if r["differential"] > high_fail["differential"]]
+    if not above:
+        raise measure.MeasureError(f"stored {stored}: reads do not split at one differential")
+    return high_fail, min(above, key=lambda r: r["differential"])
 
 
 def threshold(reads, stored):
     """Differential between the largest failing and the smallest passing read, mV."""
-    passing = [r["differential"] for r in reads if r["bit"] == stored]
-    failing = [r["differential"] for r in reads if r["bit"] != stored]
-    if not passing:
-        raise measure.MeasureError(f"no read of a stored {stored} passed")
-    if not failing:
-        return min(0.0, min(passing))
-    high_fail = max(failing)
-    above = [p for p in passing if p > high_fail]
-    if not above:
-        raise measure.MeasureError(f"stored {stored}: reads do not split at one differential")
-    return 0.5 * (high_fail + min(above))
+    fail, passed = bracket(reads, stored)
+    if fail is None:
+        return min(0.0, passed["differential"])
+    return 0.5 * (fail["differential"] + passed["differential"])
 
 
 def bitline_opening(traces, opened):
@@ -215,19 +278,52 @@ def bitline_opening(traces, opened):
     return slew_mv_per_ps, 150.0 - early / slew_mv_per_ps
 
 
-def characterise(folder):
-    """Runs every deck in `folder` and writes model parameters; returns them as a dict."""
-    header, netlist, vdd = macro_deck.environment()
+def refinement(reads, stored):
+    """The window to try next for one polarity, or None once the bracket is within resolution."""
+    fail, passed = bracket(reads, stored)
+    if fail is None or passed["differential"] - fail["differential"] <= THRESHOLD_RESOLUTION_MV:
+        return None
+    return 0.5 * (fail["asked"] + passed["asked"])
+
+
+def sense_threshold(folder, header, netlist, vdd, open_offset_ps, delays):
+    """Every read made while both polarities' thresholds are bisected to THRESHOLD_RESOLUTION_MV."""
+    wl_delay_ps, sae_delay_ps, wler_lead_ps = delays
+    plan = [(1, ZERO_INPUT_WINDOW_PS), (0, ZERO_INPUT_WINDOW_PS)]
+    plan += [(stored, open_offset_ps + step) for stored in (1, 0) for step in LADDER_PS]
+    reads = []
+    for round_number in range(REFINEMENTS + 1):
+        place = folder / f"char_sense_{round_number}"
+        deck = bitline_deck(header, netlist, vdd, plan, wl_delay_ps, sae_delay_ps, wler_lead_ps)
+        macro_deck.run_ngspice(deck, place, "sense")
+        reads += [bitline_read(place, index, vdd, stored, window) for index, (stored, window) in enumerate(plan)]
+        plan = [(stored, refinement([r for r in reads if r["stored"] == stored], stored)) for stored in (1, 0)]
+        plan = [(stored, window) for stored, window in plan if window is not None]
+        if not plan:
+            return reads
+    raise measure.MeasureError(f"the sense threshold is not within {THRESHOLD_RESOLUTION_MV} mV "
+                               f"after {REFINEMENTS} refinements")
+
+
+def characterise(folder, header=None):
+    """Runs every deck in `folder` and writes model parameters; returns them as a dict.
+
+    header: the models and conditions to characterise at, by default the bench's own.
+    """
+    bench_header, netlist, vdd = macro_deck.environment()
+    header = header or bench_header
+    vdd = condition_vdd(header, vdd)
     folder = pathlib.Path(folder)
 
     macro_deck.run_ngspice(timing_deck(header, netlist, vdd), folder / "char_timing", "timing")
-    delays, t_wl = timing_results(folder / "char_timing", vdd)
+    delays, replica = timing_results(folder / "char_timing", vdd)
+    macro_deck.run_ngspice(window_deck(header, netlist, vdd), folder / "char_window", "window")
+    t_rise, t_fall, t_sae = window_results(folder / "char_window", vdd)
 
     # pilot read: decoder delay, SAE driver delay and bitline slew from one long window
     pilot = folder / "char_pilot"
-    # SAE goes late enough to follow the wordline at any corner; the real delays come from this read
-    macro_deck.run_ngspice(bitline_deck(header, netlist, vdd, [(1, LONG_WINDOW_PS)], PILOT_WORDLINE_PS, 0.0),
-                           pilot, "pilot")
+    macro_deck.run_ngspice(bitline_deck(header, netlist, vdd, [(1, LONG_WINDOW_PS)], PILOT_WORDLINE_PS, 0.0,
+                                        -PILOT_WORDLINE_PS), pilot, "pilot")
     read = bitline_read(pilot, 0, vdd, 1)
     if read["opened"] is None:
         raise measure.MeasureError("the pilot read never opened its wordline")
@@ -237,25 +333,22 @@ def characterise(folder):
         raise measure.MeasureError("the pilot read fired SAE before its slew window ended")
     slew_mv_per_ps, open_offset_ps = bitline_opening(read["traces"], read["opened"])
 
-    ladder = [(1, ZERO_INPUT_WINDOW_PS), (0, ZERO_INPUT_WINDOW_PS)]
-    ladder += [(stored, open_offset_ps + step) for stored in (1, 0) for step in LADDER_PS]
-    folder_ladder = folder / "char_ladder"
-    macro_deck.run_ngspice(bitline_deck(header, netlist, vdd, ladder, wl_delay_ps, sae_delay_ps), folder_ladder, "ladder")
-    reads = [bitline_read(folder_ladder, index, vdd, stored) for index, (stored, _) in enumerate(ladder)]
-
-    # the first two reads fire SAE before the wordline opens
-    zero_bits = {reads[0]["bit"], reads[1]["bit"]}
+    reads = sense_threshold(folder, header, netlist, vdd, open_offset_ps, (wl_delay_ps, sae_delay_ps, t_sae))
+    zero_bits = {r["bit"] for r in reads if r["asked"] == ZERO_INPUT_WINDOW_PS}
     if len(zero_bits) != 1 or None in zero_bits:
         raise measure.MeasureError(f"reads before the wordline opens do not resolve one way: {zero_bits}")
     dout_delays = [r["dout_delay"] for r in reads if r["dout_delay"] is not None]
     if not dout_delays:
-        raise measure.MeasureError("dout never moved in the ladder")
+        raise measure.MeasureError("dout never moved in the sense reads")
     parameters = {
-        "t_wl_ps": t_wl,
+        "replica_ps": replica,
+        "t_rise_ps": t_rise,
+        "t_fall_ps": t_fall,
+        "t_sae_ps": t_sae,
         "open_offset_ps": open_offset_ps,
         "slew_mv_per_ps": slew_mv_per_ps,
-        "threshold_one_mv": threshold([r for r, (b, _) in zip(reads, ladder) if b == 1], 1),
-        "threshold_zero_mv": threshold([r for r, (b, _) in zip(reads, ladder) if b == 0], 0),
+        "threshold_one_mv": threshold([r for r in reads if r["stored"] == 1], 1),
+        "threshold_zero_mv": threshold([r for r in reads if r["stored"] == 0], 0),
         "sae_to_dout_ps": max(dout_delays),
         "zero_input_bit": zero_bits.pop(),
     }
@@ -269,6 +362,33 @@ def characterise(folder):
     return parameters
 
 
+def condition_vdd(header, default):
+    """The supply that a header sets with '.param vdd=', or `default` where it sets none."""
+    for line in pathlib.Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == ".param" and words[1].startswith("vdd="):
+            return float(words[1][4:])
+    return default
+
+
+def trim_condition(header, folder, vdd, temp):
+    """A copy of `header` at another supply and temperature, for a trim made elsewhere than the read."""
+    lines = []
+    for line in pathlib.Path(header).read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".temp"]:
+            line = f".temp {temp:g}"
+        elif len(words) == 2 and words[0] == ".param" and words[1].startswith("vdd="):
+            line = f".param vdd={vdd:g}"
+        lines.append(line)
+    if not any(line.startswith(".temp ") for line in lines) or f".param vdd={vdd:g}" not in lines:
+        raise SimulationError(f"{header} sets no temperature or supply to replace")
+    path = pathlib.Path(folder) / "trim_header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def fine_step_ps(delays):
     """Mean fine step over the first fine segment, ps."""
     if len(delays) < 16:
@@ -278,7 +398,6 @@ def fine_step_ps(delays):
 
 def run_model(parameters_path, folder, start_code=0, last_row=15):
     """The model's search at this corner; returns its printed figures."""
-    import subprocess
     binary = pathlib.Path(folder) / "search.vvp"
     sources = [macro_deck.ROOT / "model" / "sram16x16_model.sv", macro_deck.ROOT / "model" / "search_tb.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],

@@ -102,27 +102,34 @@ def preset_cells(contents, vdd):
     return lines
 
 
-def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), stop=None, precise=True):
+def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), stop=None, precise=True,
+               top="sram16x16", supplies=("vdd_macro",)):
     """A deck that drives the macro through `operations` at trim `code`.
 
     operations: ("write", row, data), ("read", row) or ("idle",), one a cycle.
+    code: the trim code, or one code a cycle, launched on the falling edge like the other pins.
     precise tightens the truncation error for benches that time edges; a bench
     that only reads back data runs at the simulator's default.
+    top and supplies name another top level with its own supply pins, each fed by v_<pin>.
     """
     cycles = len(operations)
     stop = stop if stop is not None else edge_time(cycles) + 1e-9
     lines = [f"* sram16x16 {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in LEVELS_ABOVE]
     lines += ["", "* supplies: the macro apart from the bench's drivers and loads",
-              "v_macro vdd_macro 0 {vdd}", "v_bench vdd 0 {vdd}", "", "* drivers"]
+              *[f"v_{name.removeprefix('vdd_')} {name} 0 {{vdd}}" for name in supplies],
+              "v_bench vdd 0 {vdd}", "", "* drivers"]
     lines += driven("clk", clock_pwl(cycles + 1, vdd), driver=CLOCK_DRIVER)
     for pin, levels in pin_levels(operations).items():
         lines += driven(pin, pwl(levels, vdd))
+    codes = code if isinstance(code, (list, tuple)) else [code] * cycles
+    if len(codes) != cycles:
+        raise SimulationError(f"{len(codes)} trim codes for {cycles} cycles")
     for k in range(6):
-        lines += driven(f"trim{k}", f"dc {((code >> k) & 1) * vdd:g}")
+        lines += driven(f"trim{k}", pwl([(value >> k) & 1 for value in codes], vdd))
     ports = ["clk", "cen", "we"] + [f"addr{k}" for k in range(4)] + [f"din{k}" for k in range(BITS)]
-    ports += [f"trim{k}" for k in range(6)] + [f"dout{k}" for k in range(BITS)] + ["vdd_macro", "0"]
-    lines += ["", "* macro", "xdut " + " ".join(ports) + " sram16x16", "", "* dout loads: next stage and wire"]
+    ports += [f"trim{k}" for k in range(6)] + [f"dout{k}" for k in range(BITS)] + list(supplies) + ["0"]
+    lines += ["", "* macro", "xdut " + " ".join(ports) + f" {top}", "", "* dout loads: next stage and wire"]
     for k in range(BITS):
         lines += [f"xload_dout{k} dout{k} 0 0 vdd vdd dout{k}_next {LOAD}", f"cw_dout{k} dout{k} 0 {DOUT_WIRE}"]
     lines += [""] + list(extra)
@@ -133,10 +140,15 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
     return "\n".join(lines) + "\n"
 
 
+# The kit's usual ngspice behaviour; without it the kit's subcircuits expand about eight times slower.
+SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+
 def run_ngspice(deck, folder, name):
     """Runs one deck in `folder`; any error in the log is a failed simulation."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

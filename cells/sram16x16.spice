@@ -12,13 +12,13 @@ xctl clk cen we addr0 addr1 addr2 addr3
 + wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
 + pre_b wen start wlw vdd vss control
 
-* trimmed read timing: wordline enable and sense enable
-xdl start trim0 trim1 trim2 trim3 trim4 trim5 wler sae vdd vss delay_line
+* trimmed read timing: wordline enable and the line's output
+xdl start trim0 trim1 trim2 trim3 trim4 trim5 wler done_b vdd vss delay_line
 
-* row decode and wordline drivers
-xdec ra0 ra1 ra2 ra3 wler wlw
+* row decode, wordline drivers and the dummy row that fires sae
+xdec ra0 ra1 ra2 ra3 wler wlw done_b
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd vss row_decoder
++ sae vdd vss row_decoder
 
 * cells, bitline periphery and outputs
 xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

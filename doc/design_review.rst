@@ -125,3 +125,116 @@ Second round
        kick on the bitline; the access run at 1.62 V with low capacitance is still to come
      - partly: access bench prints ``swing_per_lsb_mv`` and the model's offset; the low-cap
        run is listed in ``signoff/pending``
+
+Third round
+-----------
+
+The third round read the first cut's netlists and the waveforms of a clean CI run of it
+(schematic, every corner and mismatch sample), together with short decks of single blocks.
+The read path was then redesigned as described in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At tt the wordline fell 434 ps after SAE because WLE's fall crossed the whole decoder,
+       so every read pulled the bitlines to 1.05 V (750 mV of swing) for 143 mV at SAE.
+     - defeats the product's purpose, costs read_energy
+     - the address is decoded statically and WLE acts at each row's gate, two stages from the
+       wordline; SAE fires through a dummy row that copies those two stages
+     - access rows ``wordline_closes_at_sae`` and ``bitline_overswing`` at every corner
+   * - 14
+     - The first passing code moved from 7 at tt to 14 at ss, -40 C, since the window held the
+       decoder's CMOS delay and the replica was a single NMOS-stack node. A die trimmed at
+       1.62 V, 25 C then read wrong at -40 C.
+     - costs the headline read after production trim
+     - production trim at 1.62 V, 25 C; the replica repeats the line's start buffer and
+       restorers at a smaller scale
+     - hold rows at 1.62 V, -40 C and 1.98 V, 85 C for every process; the full grid in
+       ``make records``
+   * - 15
+     - A read took 10.5 pJ at tt and 14.1 pJ at ff, against 5 pJ.
+     - costs read_energy
+     - line, decoder and drivers resized for their measured loads, a 4.5 pJ split by block
+     - ``read_energy`` and ``read_energy_budget`` rows; the split from ``benches/energy.py``
+   * - 16
+     - D0 was 1.95 ns, so clock to dout was 4.91 ns at ss, 85 C and the range ratio 2.55.
+     - costs clock_to_data_out and delay_range once drawn
+     - lighter loaded nodes (reset device, restorer input, wire) and a faster restorer
+     - ``delay_d0`` and ``delay_range_schematic`` rows; access prints clock to dout
+   * - 17
+     - Each macro run spent about 150 s expanding the kit's subcircuits, because the command
+       benches' ngspice ran without the kit's usual behaviour settings.
+     - CI too slow for a 2-core machine
+     - every run folder of the command benches gets a .spiceinit with those settings
+     - CI prints each bench's CPU time
+   * - 18
+     - The SA decided on sense nodes that lagged the bitlines by 35 mV at tt and 54 mV at ss,
+       -40 C, and read a 51 mV differential wrong there.
+     - costs the bitline rows' margin
+     - sense-node lag at most 10 mV, nominal need at most 25 mV, offset sigma at most 10 mV
+     - ``sense_lag`` and ``sense_need`` rows; the SA Monte Carlo in ``make records``
+   * - 19
+     - Mismatch in the one-per-die timing path moved the wordline-to-SAE window by up to 23%.
+     - costs bitline_differential_mismatch_high
+     - shorter paths and shared stages; window sigma budgeted at 5%
+     - ``timing_window_spread`` in ``records/records.toml``; access mismatch samples
+   * - 20
+     - The model's SA threshold was the midpoint of two ladder rungs up to 21 mV apart.
+     - costs search_lands
+     - each polarity's threshold is bisected to within 2 mV
+     - characterisation prints both thresholds; ``tests/test_benches.py`` tests the bisection
+   * - 21
+     - The delay bench loaded SAE with an ideal 150 fF and wler with 20 fF, and the control
+       bench put 290 fF on each wordline and called a row open at half the supply.
+     - every delay row measured on a stand-in load
+     - each block is loaded by its next stage; a row is open at 90% of the supply and a runt
+       above 10% is an error
+     - ``benches/delay.sp`` and ``benches/control.sp``
+   * - 22
+     - Writing is slowest at ss, 1.62 V, 85 C, and no trim run wrote there.
+     - costs function_corners at an allowed condition
+     - write pulse sized at that end
+     - ``function_slow_hot`` row
+   * - 23
+     - With SAE taken from WLE's fall, a code at or below the replica's count never fires SAE,
+       so the macro locks up at code 0 and at the transistor search's start.
+     - blocks production trim and the search rows
+     - SAE from the line's output through the dummy row at every code; WLE high only between
+       the replica's and the line's outputs; a reset pulse at each rising clock edge
+     - access reads at code 0 first, and ``access_reads`` requires the reads after it to pass
+   * - 24
+     - A two-node line puts 48 units on one node, and the switch lag that saturates with the
+       units grows the 31 to 32 and 47 to 48 steps to about 1.7 to 2.2 LSB.
+     - costs delay_coarse_boundary_high once drawn
+     - four nodes of 16 units are kept
+     - ``delay_boundary_aim_low`` and ``delay_boundary_aim_high`` at every corner
+   * - 25
+     - The wordline's rise and fall take different edges through its path, about 33 ps apart
+       at sf and fs inside a 180 ps window.
+     - costs model_agreement
+     - the model carries t_rise, t_fall and t_sae measured with full loads
+     - ``model_agreement`` at every corner
+   * - 26
+     - At ss, 1.62 V, 85 C, D(63) and dout took most of the cycle and the next start
+       overlapped the reset.
+     - costs the disturb rows
+     - codes 48 to 63 need one idle cycle after each access
+     - disturb bench at code 63 with the idle cycle
+   * - 27
+     - Two full wordlines (real and dummy), the WLE net and SAE alone took about 1.1 pJ.
+     - costs read_energy
+     - a quarter-scale dummy row, WLE only at the row gates, din registers clocked on writes
+     - the energy split from ``benches/energy.py``
+   * - 28
+     - The CPU table assumed 6 minutes for a trim bench that took about 15, so CI came to
+       about 275 CPU-minutes.
+     - blocks CI on a 2-core machine
+     - the device expansion removed, records moved out of CI into ``make records``
+     - CI prints each bench's CPU time and the total

@@ -1,11 +1,13 @@
 // Trim search on the real-number model: from start_code upward, write a
 // checkerboard into every row, read it back, and keep the first passing code
-// plus two. Prints its results as name = value lines.
+// plus two. Codes 48 to 63 leave one idle cycle after every access, as the
+// macro's timing rule asks. Prints its results as name = value lines.
 `timescale 1ps/1fs
 
 module search_tb;
 
   localparam real PERIOD_PS = 10000.0;
+  localparam int LONG_CODES = 48;
 
   logic        clk = 0;
   logic        cen = 0;
@@ -32,6 +34,7 @@ module search_tb;
     din = data;
     @(negedge clk);
     cen = 0;
+    if (trim >= LONG_CODES) @(negedge clk);
   endtask
 
   task automatic check_code(input int code, input int last_row, output int misses);
@@ -41,7 +44,7 @@ module search_tb;
     for (int row = 0; row <= last_row; row++) access(1, row, pattern(row));
     for (int row = 0; row <= last_row; row++) begin
       access(0, row, 16'h0);
-      // the read captured one edge ago is compared at the next rising edge
+      // the read captured one or two edges ago is compared at the next rising edge
       @(posedge clk);
       expected = pattern(row);
       if (dout !== expected) misses++;
@@ -73,7 +76,7 @@ module search_tb;
       $display("model_fail = 0");
       $display("model_c1 = %0d", first_pass);
       $display("model_code = %0d", code);
-      $display("model_wl_to_sae_ps = %.3f", macro.delay_ps[code] - macro.t_wl_ps);
+      $display("model_wl_to_sae_ps = %.3f", macro.wl_to_sae_ps(code));
       $display("model_dvbl_mv = %.3f", macro.differential_mv(code));
     end
     $display("model_unknown_codes = %0d", macro.unknown_codes);

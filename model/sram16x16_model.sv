@@ -1,16 +1,16 @@
-// Real-number model of the sram16x16 read path: delay line and bitline discharge.
+// Real-number model of the sram16x16 read path: delay line, wordline window and bitline discharge.
 //
-// A read opens the wordline at t_wl after the line starts and fires SAE at D(code).
-// The rising wordline first kicks the discharging bitline up through the access
-// device's channel charge, so the differential only starts to grow t_open after the
-// wordline crossing. Each column's differential at SAE is then
-// S * (D(code) - t_wl - t_open), and zero before that.
+// The replica's output opens the wordline t_rise after it arrives, and the line's output,
+// D(code) after start, closes it t_fall later and fires SAE t_sae later through the dummy row.
+// The rising wordline first kicks the discharging bitline up through the access device's
+// channel charge, so the differential only starts to grow t_open after the wordline crossing,
+// and it stops growing when the wordline falls. Each column's differential at SAE is then
+// S * (D(code) + min(t_fall, t_sae) - D_rep - t_rise - t_open), and zero where that is negative.
 //
-// A column with zero differential resolves as the sense amplifier does from zero
-// input. Once the differential has started but is still under the threshold for
-// the stored bit's polarity, the kick and the sense nodes' lag behind the bitlines
-// still outweigh it, and the column reads the wrong bit. At the threshold and above
-// it reads the stored bit. Parameters come from the characterisation decks of the
+// A column with zero differential resolves as the sense amplifier does from zero input. Once
+// the differential has started but is still under the threshold for the stored bit's
+// polarity, the kick still outweighs it and the column reads the wrong bit. At the threshold
+// and above it reads the stored bit. Parameters come from the characterisation decks of the
 // same corner, loaded by load_parameters().
 `timescale 1ps/1fs
 
@@ -25,11 +25,15 @@ module sram16x16_model (
 );
 
   localparam int CODES = 64;
+  localparam int SCALARS = 10;
 
   // characterised at the corner
   real delay_ps [0:CODES-1];
   bit  measured [0:CODES-1];
-  real t_wl_ps;
+  real replica_ps;
+  real t_rise_ps;
+  real t_fall_ps;
+  real t_sae_ps;
   real open_offset_ps;
   real slew_mv_per_ps;
   real threshold_one_mv;
@@ -42,7 +46,6 @@ module sram16x16_model (
 
   // last read, for the benches
   real last_differential_mv;
-  real last_wl_to_sae_ps;
   int  unknown_codes = 0;
 
   task automatic load_parameters(input string path);
@@ -64,7 +67,10 @@ module sram16x16_model (
       end else begin
         count = $fscanf(file, "%f", value);
         if (count != 1) $fatal(1, "no value for %s in %s", key, path);
-        if (key == "t_wl_ps") t_wl_ps = value;
+        if (key == "replica_ps") replica_ps = value;
+        else if (key == "t_rise_ps") t_rise_ps = value;
+        else if (key == "t_fall_ps") t_fall_ps = value;
+        else if (key == "t_sae_ps") t_sae_ps = value;
         else if (key == "open_offset_ps") open_offset_ps = value;
         else if (key == "slew_mv_per_ps") slew_mv_per_ps = value;
         else if (key == "threshold_one_mv") threshold_one_mv = value;
@@ -76,14 +82,20 @@ module sram16x16_model (
       end
     end
     $fclose(file);
-    if (found != 7) $fatal(1, "%s gives %0d of the 7 scalar parameters", path, found);
+    if (found != SCALARS) $fatal(1, "%s gives %0d of the %0d scalar parameters", path, found, SCALARS);
     if (!measured[0]) $fatal(1, "%s has no delay for code 0", path);
     loaded = 1;
   endtask
 
+  // wordline crossing to SAE, the figure compared with the transistors
+  function automatic real wl_to_sae_ps(input int code);
+    return delay_ps[code] + t_sae_ps - replica_ps - t_rise_ps;
+  endfunction
+
   function automatic real differential_mv(input int code);
-    real open_ps;
-    open_ps = delay_ps[code] - t_wl_ps - open_offset_ps;
+    real open_ps, close_ps;
+    close_ps = delay_ps[code] + ((t_fall_ps < t_sae_ps) ? t_fall_ps : t_sae_ps);
+    open_ps = close_ps - replica_ps - t_rise_ps - open_offset_ps;
     return (open_ps > 0.0) ? slew_mv_per_ps * open_ps : 0.0;
   endfunction
 
@@ -110,8 +122,7 @@ module sram16x16_model (
         for (int bit_index = 0; bit_index < 16; bit_index++)
           word[bit_index] = column_reads(memory[addr][bit_index], differential);
         last_differential_mv = differential;
-        last_wl_to_sae_ps = delay_ps[trim] - t_wl_ps;
-        dout <= #(delay_ps[trim] + sae_to_dout_ps) word;
+        dout <= #(delay_ps[trim] + t_sae_ps + sae_to_dout_ps) word;
       end
     end
   end

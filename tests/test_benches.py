@@ -109,3 +109,64 @@ def test_fine_step_from_table():
     assert characterise.fine_step_ps(delays) == pytest.approx(48.0)
     with pytest.raises(MeasureError):
         characterise.fine_step_ps(delays[:10])
+
+
+def test_widest_keeps_the_sign_in_both_orders():
+    assert access.widest([30.0, -60.0, 10.0]) == -60.0
+    assert access.widest([10.0, -60.0, 30.0]) == -60.0
+    assert access.widest([-20.0, 45.0]) == 45.0
+    assert access.widest([45.0, -20.0]) == 45.0
+    with pytest.raises(MeasureError):
+        access.widest([])
+
+
+def test_lowest_finds_the_dip_and_the_interpolated_ends():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [1.8, 1.7, 1.1, 1.6, 1.8]
+    assert access.lowest(time, values, 0.5, 3.5) == pytest.approx(1.1)
+    # a window that ends half way down a falling edge takes the interpolated end
+    assert access.lowest(time, values, 0.0, 1.5) == pytest.approx(1.4)
+
+
+def asked(triples):
+    return [{"differential": d, "bit": b, "asked": w} for d, b, w in triples]
+
+
+def test_refinement_bisects_between_the_bracketing_windows():
+    ladder = asked([(4.0, 0, 10.0), (31.0, 1, 40.0), (12.0, 0, 20.0), (60.0, 1, 70.0)])
+    assert characterise.refinement(ladder, 1) == pytest.approx(30.0)
+    assert characterise.refinement(list(reversed(ladder)), 1) == pytest.approx(30.0)
+    closed = asked([(20.0, 0, 25.0), (21.5, 1, 26.0)])
+    assert characterise.refinement(closed, 1) is None
+    assert characterise.refinement(asked([(5.0, 1, 10.0), (40.0, 1, 50.0)]), 1) is None
+
+
+def test_bracket_leaves_out_the_zero_input_reads():
+    window = characterise.ZERO_INPUT_WINDOW_PS
+    reads_ = asked([(0.0, 1, window), (10.0, 0, 20.0), (30.0, 1, 40.0)])
+    fail, passed = characterise.bracket(reads_, 1)
+    assert fail["differential"] == 10.0 and passed["differential"] == 30.0
+
+
+def test_trim_condition_replaces_supply_and_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib kit.lib ss\n.temp -40\n.param vdd=1.98\n")
+    moved = characterise.trim_condition(header, tmp_path / "trim", 1.62, 25)
+    text = moved.read_text().splitlines()
+    assert ".temp 25" in text and ".param vdd=1.62" in text
+    assert ".temp -40" not in text and ".lib kit.lib ss" in text
+    assert characterise.condition_vdd(moved, 1.8) == pytest.approx(1.62)
+    assert characterise.condition_vdd(header, 1.8) == pytest.approx(1.98)
+
+
+def test_trim_condition_refuses_a_header_without_conditions(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib kit.lib ss\n")
+    with pytest.raises(macro_deck.SimulationError):
+        characterise.trim_condition(header, tmp_path / "trim", 1.62, 25)
+    with pytest.raises(OSError):
+        characterise.trim_condition(tmp_path / "missing.spice", tmp_path / "trim", 1.62, 25)
+
+
+def test_trim_codes_start_at_zero():
+    assert access.trim_codes(9) == [0, 9, 9, 9, 9]
