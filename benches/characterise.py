@@ -236,23 +236,24 @@ def bitline_read(folder, index, vdd, stored, window=None):
 
 
 def bracket(reads, stored):
-    """The largest failing and the smallest passing read above it; (None, pass) where none fails.
+    """The failing read with the widest window and the passing read with the narrowest window
+    above it; (None, narrowest pass) where none fails.
 
-    Reads with SAE ahead of the wordline test the zero-input decision, not the threshold, and
-    are left out.
+    The windows, not the differentials, are ordered, because a window too short for the
+    wordline to open gives a differential near zero of either sign. Reads with SAE ahead of
+    the wordline test the zero-input decision, not the threshold, and are left out.
     """
-    reads = [r for r in reads if r.get("asked") != ZERO_INPUT_WINDOW_PS]
+    reads = [r for r in reads if r["asked"] != ZERO_INPUT_WINDOW_PS]
     passing = [r for r in reads if r["bit"] == stored]
     failing = [r for r in reads if r["bit"] != stored]
     if not passing:
         raise measure.MeasureError(f"no read of a stored {stored} passed")
     if not failing:
-        return None, min(passing, key=lambda r: r["differential"])
-    high_fail = max(failing, key=lambda r: r["differential"])
-    above = [r for r in passing if r["differential"] > high_fail["differential"]]
-    if not above:
-        raise measure.MeasureError(f"stored {stored}: reads do not split at one differential")
-    return high_fail, min(above, key=lambda r: r["differential"])
+        return None, min(passing, key=lambda r: r["asked"])
+    widest_fail = max(failing, key=lambda r: r["asked"])
+    if any(r["asked"] < widest_fail["asked"] for r in passing):
+        raise measure.MeasureError(f"stored {stored}: a read passes at a narrower window than one that fails")
+    return widest_fail, min(passing, key=lambda r: r["asked"])
 
 
 def threshold(reads, stored):
@@ -283,6 +284,9 @@ def refinement(reads, stored):
     fail, passed = bracket(reads, stored)
     if fail is None or passed["differential"] - fail["differential"] <= THRESHOLD_RESOLUTION_MV:
         return None
+    if passed["asked"] - fail["asked"] < 0.05:
+        raise measure.MeasureError(f"stored {stored}: the threshold jumps by "
+                                   f"{passed['differential'] - fail['differential']:.1f} mV within 0.05 ps")
     return 0.5 * (fail["asked"] + passed["asked"])
 
 

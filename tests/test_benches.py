@@ -66,7 +66,8 @@ def test_extremes_both_orders():
 
 
 def reads(pairs):
-    return [{"differential": d, "bit": b} for d, b in pairs]
+    """Reads whose window grows with the differential, as on a discharging bitline."""
+    return [{"differential": d, "bit": b, "asked": 100.0 + d} for d, b in pairs]
 
 
 def test_threshold_splits_between_fail_and_pass_in_any_order():
@@ -80,7 +81,7 @@ def test_threshold_all_passing_and_failing_cases():
     assert characterise.threshold(reads([(0.0, 0), (30.0, 0)]), 0) == pytest.approx(0.0)
     with pytest.raises(MeasureError):
         characterise.threshold(reads([(10.0, 0), (30.0, 0)]), 1)
-    # a pass below the highest fail does not split at one differential
+    # a pass at a narrower window than a fail does not split at one window
     with pytest.raises(MeasureError):
         characterise.threshold(reads([(10.0, 1), (30.0, 0)]), 1)
 
@@ -146,6 +147,16 @@ def test_bracket_leaves_out_the_zero_input_reads():
     reads_ = asked([(0.0, 1, window), (10.0, 0, 20.0), (30.0, 1, 40.0)])
     fail, passed = characterise.bracket(reads_, 1)
     assert fail["differential"] == 10.0 and passed["differential"] == 30.0
+
+
+def test_bracket_orders_windows_not_differentials():
+    # a window too short to open the wordline leaves a differential a little under the one
+    # before it; the bracket must still narrow to the widest failing window
+    reads_ = asked([(0.02, 0, 60.0), (5.8, 1, 80.0), (-0.05, 0, 70.0)])
+    fail, passed = characterise.bracket(reads_, 1)
+    assert fail["asked"] == 70.0 and passed["asked"] == 80.0
+    assert characterise.refinement(reads_, 1) == pytest.approx(75.0)
+    assert characterise.refinement(list(reversed(reads_)), 1) == pytest.approx(75.0)
 
 
 def test_trim_condition_replaces_supply_and_temperature(tmp_path):
