@@ -74,7 +74,7 @@ def code_loop(vdd, codes, record, stop_after):
     return lines
 
 
-RECORDED = {"timing": ["start", "wler", "done_b"], "window": ["start", "wler", "done_b", "wl0", "sae"]}
+RECORDED = {"timing": ["start", "wler", "done_b", "wl0"], "window": ["start", "wler", "done_b", "wl0", "sae"]}
 
 
 def line_and_decoder(vdd):
@@ -87,10 +87,20 @@ def line_and_decoder(vdd):
                     f"cw_wl0 wl0 0 {ROW_WIRE}", f"cw_sae sae 0 {SAE_WIRE}"]
 
 
+def row_cells(vdd):
+    """Row 0's cells, a checkerboard, on bitlines held at the supply: the selected wordline's load."""
+    lines = ["", "* row 0's cells"]
+    for column in range(16):
+        bit = column % 2
+        lines += [f"xc{column} vdd vdd wl0 vdd 0 bitcell",
+                  f".ic v(xc{column}.q)={bit * vdd:g} v(xc{column}.qb)={(1 - bit) * vdd:g}"]
+    return lines
+
+
 def timing_deck(header, netlist, vdd, codes=range(CODES)):
-    """The line and its decoder, one short transient a code from rest."""
-    lines = header_lines("characterisation: delay line", header, netlist) + line_and_decoder(vdd)
-    lines += control_start(["start", "wler", "done_b"]) + code_loop(vdd, codes, "timing", 0.5e-9)
+    """The line, its decoder and row 0's cells, one short transient a code from rest."""
+    lines = header_lines("characterisation: delay line", header, netlist) + line_and_decoder(vdd) + row_cells(vdd)
+    lines += control_start(RECORDED["timing"]) + code_loop(vdd, codes, "timing", 0.5e-9)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -114,14 +124,17 @@ def edge(traces, name, level, direction, after=None):
 
 
 def timing_results(folder, vdd, codes=range(CODES)):
-    """D(code), start to the line's output, in ps for every code, and the replica's delay in ps."""
+    """D(code), start to the line's output, in ps for every code, whether row 0's wordline reaches
+    90% of the supply at that code, and the replica's delay in ps."""
     half = vdd / 2
     delays = []
+    opens = []
     replicas = []
     for code in codes:
         traces = measure.read_wrdata(pathlib.Path(folder) / f"timing_{code}")
         started = edge(traces, "start", half, "rise")
         delays.append((edge(traces, "done_b", half, "fall", started) - started) * 1e12)
+        opens.append(max(traces["v(wl0)"]) >= 0.9 * vdd)
         # a runt wler cut by the line's output says nothing about the replica
         if max(traces["v(wler)"]) > 0.9 * vdd:
             replicas.append((edge(traces, "wler", half, "rise", started) - started) * 1e12)
@@ -129,7 +142,10 @@ def timing_results(folder, vdd, codes=range(CODES)):
         raise measure.MeasureError(f"wler opened fully at only {len(replicas)} codes")
     if max(replicas) - min(replicas) > 20.0:
         raise measure.MeasureError(f"the replica moves by {max(replicas) - min(replicas):.1f} ps with the code")
-    return delays, statistics.median(replicas)
+    if opens != sorted(opens):
+        raise measure.MeasureError(f"the wordline opens at codes {[c for c, o in zip(codes, opens) if o]}, "
+                                   "not at every code from the first")
+    return delays, opens, statistics.median(replicas)
 
 
 def window_results(folder, vdd, codes=WINDOW_CODES):
@@ -320,7 +336,7 @@ def characterise(folder, header=None):
     folder = pathlib.Path(folder)
 
     macro_deck.run_ngspice(timing_deck(header, netlist, vdd), folder / "char_timing", "timing")
-    delays, replica = timing_results(folder / "char_timing", vdd)
+    delays, opens, replica = timing_results(folder / "char_timing", vdd)
     macro_deck.run_ngspice(window_deck(header, netlist, vdd), folder / "char_window", "window")
     t_rise, t_fall, t_sae = window_results(folder / "char_window", vdd)
 
@@ -359,6 +375,8 @@ def characterise(folder, header=None):
     with open(folder / "model_parameters.txt", "w") as handle:
         for code, delay in enumerate(delays):
             handle.write(f"delay_ps {code} {delay:.3f}\n")
+        for code, opened in enumerate(opens):
+            handle.write(f"opens {code} {int(opened)}\n")
         for key, value in parameters.items():
             handle.write(f"{key} {value:.4f}\n")
     parameters["delays_ps"] = delays

@@ -5,7 +5,8 @@
 // The rising wordline first kicks the discharging bitline up through the access device's
 // channel charge, so the differential only starts to grow t_open after the wordline crossing,
 // and it stops growing when the wordline falls. Each column's differential at SAE is then
-// S * (D(code) + min(t_fall, t_sae) - D_rep - t_rise - t_open), and zero where that is negative.
+// S * (D(code) + min(t_fall, t_sae) - D_rep - t_rise - t_open), and zero where that is negative
+// or where the wordline pulse at that code is a runt that never reaches 90% of the supply.
 //
 // A column with zero differential resolves as the sense amplifier does from zero input. Once
 // the differential has started but is still under the threshold for the stored bit's
@@ -30,6 +31,7 @@ module sram16x16_model (
   // characterised at the corner
   real delay_ps [0:CODES-1];
   bit  measured [0:CODES-1];
+  bit  opens [0:CODES-1];
   real replica_ps;
   real t_rise_ps;
   real t_fall_ps;
@@ -53,7 +55,10 @@ module sram16x16_model (
     string key;
     real value;
     found = 0;
-    for (int k = 0; k < CODES; k++) measured[k] = 0;
+    for (int k = 0; k < CODES; k++) begin
+      measured[k] = 0;
+      opens[k] = 0;
+    end
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open model parameters %s", path);
     while (!$feof(file)) begin
@@ -64,6 +69,10 @@ module sram16x16_model (
         if (count != 2 || code < 0 || code >= CODES) $fatal(1, "bad delay line in %s", path);
         delay_ps[code] = value;
         measured[code] = 1;
+      end else if (key == "opens") begin
+        count = $fscanf(file, "%d %f", code, value);
+        if (count != 2 || code < 0 || code >= CODES) $fatal(1, "bad opens line in %s", path);
+        opens[code] = (value > 0.5);
       end else begin
         count = $fscanf(file, "%f", value);
         if (count != 1) $fatal(1, "no value for %s in %s", key, path);
@@ -94,6 +103,7 @@ module sram16x16_model (
 
   function automatic real differential_mv(input int code);
     real open_ps, close_ps;
+    if (!opens[code]) return 0.0;
     close_ps = delay_ps[code] + ((t_fall_ps < t_sae_ps) ? t_fall_ps : t_sae_ps);
     open_ps = close_ps - replica_ps - t_rise_ps - open_offset_ps;
     return (open_ps > 0.0) ? slew_mv_per_ps * open_ps : 0.0;
