@@ -24,8 +24,14 @@ def column_nets(column):
     return f"xdut.xarr.xcol{column}.bl", f"xdut.xarr.xcol{column}.blb"
 
 
+# levels every net must hold when the supplies have ramped up, before the first clock edge
+REST = {"xdut.start": 0, "xdut.sae": 0, "xdut.wler": 0, "xdut.done_b": 1, "xdut.pre_b": 0,
+        "xdut.wl0": 0, "xdut.wl15": 0}
+
+
 def saves():
-    names = ["clk", "xdut.sae", "xdut.wl0", "xdut.wl15", "i(v_macro)"] + [f"dout{k}" for k in range(BITS)]
+    names = ["clk", "xdut.sae", "xdut.wl0", "xdut.wl15", "xdut.start", "xdut.wler", "xdut.done_b", "xdut.pre_b",
+             "i(v_macro)"] + [f"dout{k}" for k in range(BITS)]
     for column in range(BITS):
         names += list(column_nets(column))
     return names
@@ -90,6 +96,24 @@ def read_figures(traces, vdd, cycle, row):
     }
 
 
+def rest_errors(traces, vdd, when):
+    """Nets away from their rest level at `when`, before the first access: the control and
+    timing nets, the wordlines, every bitline (precharged) and every dout (either rail)."""
+    time = traces["time"]
+    expected = dict(REST)
+    for column in range(BITS):
+        for net in column_nets(column):
+            expected[net] = 1
+    errors = 0
+    for net, level in expected.items():
+        if measure.logic_level(measure.value_at(time, traces[net], when), vdd) != level:
+            errors += 1
+    for column in range(BITS):
+        if measure.logic_level(measure.value_at(time, traces[f"dout{column}"], when), vdd) is None:
+            errors += 1
+    return errors
+
+
 def word_errors(traces, vdd, cycles, sequence=SEQUENCE):
     """Bit errors of the reads issued at `cycles`, each compared at the next rising edge."""
     names = [f"dout{k}" for k in range(BITS)]
@@ -116,7 +140,7 @@ def main():
     model = characterise.run_model(parameters["path"], folder)
     code = int(model["model_code"])
 
-    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)], vdd)
+    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)])
     deck = macro_deck.macro_deck("access: a read at code 0, then reads of rows 0 and 15", SEQUENCE,
                                  trim_codes(code), saves(), vdd, header, netlist, extra=preset)
     macro_deck.run_ngspice(deck, folder / "macro", "access")
@@ -137,6 +161,7 @@ def main():
     print(f"energy_pj = {max(r['energy_pj'] for r in reads):.4f}")
     print(f"model_error_pct = {abs(model_wl_to_sae - wl_to_sae) / wl_to_sae * 100:.2f}")
     print(f"errors = {word_errors(traces, vdd, CHECKED)}")
+    print(f"rest_errors = {rest_errors(traces, vdd, macro_deck.FIRST_EDGE - 0.2e-9)}")
     print(f"code = {code}")
     print(f"c1 = {int(model['model_c1'])}")
     print(f"wl_to_sae_ps = {wl_to_sae:.2f}")

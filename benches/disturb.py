@@ -3,18 +3,11 @@
 codes 48 to 63 need, every cell checked after."""
 import sys
 
-ROWS = 16
-BITS = 16
-PERIOD = 10e-9
-FIRST_EDGE = 3e-9
-EDGE = 100e-12
+from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, PRESET, ROWS, checkerboard, supply_ramp
+
 # read row 0, idle, read row 15, idle: a read at codes 48 to 63 takes two cycles
 READS = {0: 0, 2: 15}
 CYCLES = 4
-
-
-def checkerboard(row):
-    return 0x5555 if row % 2 == 0 else 0xAAAA
 
 
 def cell(row, column):
@@ -33,8 +26,8 @@ def deck():
         ".include $ROOT/cells/array.spice",
         ".include $ROOT/cells/sram16x16.spice",
         "",
-        "v_macro vdd_macro 0 {vdd}",
-        "v_bench vdd 0 {vdd}",
+        f"v_macro vdd_macro 0 {supply_ramp()}",
+        f"v_bench vdd 0 {supply_ramp()}",
         "",
         "* clock; reads of row 0 and row 15 with an idle cycle after each, launched on falling edges",
     ]
@@ -67,16 +60,16 @@ def deck():
     for bit in range(BITS):
         lines += [f"xload_dout{bit} dout{bit} 0 0 vdd vdd dout{bit}_next sky130_fd_sc_hd__inv_1",
                   f"cw_dout{bit} dout{bit} 0 10f"]
-    lines += ["", "* checkerboard preset"]
+    lines += ["", "* checkerboard, steered as the supplies ramp up"]
     for row in range(ROWS):
         for column in range(BITS):
             bit = (checkerboard(row) >> column) & 1
-            lines.append(f".ic v({cell(row, column)}.q)={{{bit}*vdd}} v({cell(row, column)}.qb)={{{1 - bit}*vdd}}")
+            lines.append(f".ic v({cell(row, column)}.q)={bit * PRESET:g} v({cell(row, column)}.qb)={(1 - bit) * PRESET:g}")
     stop = FIRST_EDGE + CYCLES * PERIOD + 0.2e-9
     nodes = ["clk", "xdut.wl0", "xdut.wl15", "xdut.sae", "vdd_macro"] + [f"dout{k}" for k in range(BITS)]
     nodes += ["xdut.xarr.xcol0.bl", "xdut.xarr.xcol0.blb", "xdut.xarr.xcol1.bl", "xdut.xarr.xcol1.blb"]
     nodes += [f"{cell(row, column)}.q" for row in range(ROWS) for column in range(BITS)]
-    lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1"]
+    lines += ["", f".tran 100p {stop:.4e} uic", ".control", "set num_threads=1"]
     lines += ["save " + " ".join(nodes[k:k + 16]) for k in range(0, len(nodes), 16)]
     lines += ["run", "let last = length(time) - 1", "let half = 0.5 * v(vdd_macro)[last]", "let flips = 0"]
     for row in range(ROWS):

@@ -49,7 +49,7 @@ def main():
     top.write_text(split_top((macro_deck.ROOT / "cells" / "sram16x16.spice").read_text()))
     supplies = tuple(BLOCKS.values())
     saves = access.saves() + [f"i(v_{name.removeprefix('vdd_')})" for name in supplies]
-    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)], vdd)
+    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)])
     deck = macro_deck.macro_deck("read energy by block", access.SEQUENCE, access.trim_codes(code), saves, vdd,
                                  header, netlist, extra=[f".include {top}"] + preset,
                                  top="sram16x16_split", supplies=supplies)

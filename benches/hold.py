@@ -25,7 +25,7 @@ def main():
     model = characterise.run_model(parameters["path"], folder)
     code = int(model["model_code"])
 
-    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)], vdd)
+    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)])
     deck = macro_deck.macro_deck("hold: reads of rows 0 and 15 with the code trimmed at 1.62 V, 25 C", SEQUENCE,
                                  code, access.saves(), vdd, header, netlist, extra=preset)
     macro_deck.run_ngspice(deck, folder / "macro", "hold")

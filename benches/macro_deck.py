@@ -17,6 +17,13 @@ CLOCK_DRIVER = "sky130_fd_sc_hd__buf_4"
 LOAD = "sky130_fd_sc_hd__inv_1"
 DOUT_WIRE = "10f"
 
+# The supplies ramp up from zero before the first clock edge, from a state in which every node
+# is at zero, and each cell starts with PRESET volts on the node that is to end high. The
+# operating point of the whole macro needs gmin stepping (about a minute, longer at -40 C),
+# while the ramp takes about 70 time points and leaves every cell and latch at rest.
+RAMP = (0.1e-9, 1.1e-9)
+PRESET = 0.3
+
 
 class SimulationError(Exception):
     pass
@@ -92,14 +99,19 @@ def cell_node(row, column, node):
     return f"xdut.xarr.xcol{column}.xc{row}.{node}"
 
 
-def preset_cells(contents, vdd):
-    """.ic lines setting every cell to contents[row]."""
+def preset_cells(contents):
+    """.ic lines that steer every cell to contents[row] as the supplies ramp up."""
     lines = []
     for row in range(ROWS):
         for column in range(BITS):
             bit = (contents[row] >> column) & 1
-            lines.append(f".ic v({cell_node(row, column, 'q')})={bit * vdd:g} v({cell_node(row, column, 'qb')})={(1 - bit) * vdd:g}")
+            lines.append(f".ic v({cell_node(row, column, 'q')})={bit * PRESET:g} "
+                         f"v({cell_node(row, column, 'qb')})={(1 - bit) * PRESET:g}")
     return lines
+
+
+def supply_ramp():
+    return f"pwl(0 0 {RAMP[0]:g} 0 {RAMP[1]:g} {{vdd}})"
 
 
 def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), stop=None, precise=True,
@@ -117,8 +129,8 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
     lines = [f"* sram16x16 {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in LEVELS_ABOVE]
     lines += ["", "* supplies: the macro apart from the bench's drivers and loads",
-              *[f"v_{name.removeprefix('vdd_')} {name} 0 {{vdd}}" for name in supplies],
-              "v_bench vdd 0 {vdd}", "", "* drivers"]
+              *[f"v_{name.removeprefix('vdd_')} {name} 0 {supply_ramp()}" for name in supplies],
+              f"v_bench vdd 0 {supply_ramp()}", "", "* drivers"]
     lines += driven("clk", clock_pwl(cycles + 1, vdd), driver=CLOCK_DRIVER)
     for pin, levels in pin_levels(operations).items():
         lines += driven(pin, pwl(levels, vdd))
@@ -134,7 +146,7 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
         lines += [f"xload_dout{k} dout{k} 0 0 vdd vdd dout{k}_next {LOAD}", f"cw_dout{k} dout{k} 0 {DOUT_WIRE}"]
     lines += [""] + list(extra)
     # a 100 ps ceiling on the step, and with precise a tight truncation error, keeps every edge resolved
-    lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1"] + (["option trtol=1"] if precise else [])
+    lines += ["", f".tran 100p {stop:.4e} uic", ".control", "set num_threads=1"] + (["option trtol=1"] if precise else [])
     lines += ["set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves), "run", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -44,7 +44,7 @@ def main():
     code = int(model["model_code"])
 
     # every cell starts at the complement of its checkerboard value, so each write flips it
-    preset = macro_deck.preset_cells([checkerboard(row) ^ 0xFFFF for row in range(ROWS)], vdd)
+    preset = macro_deck.preset_cells([checkerboard(row) ^ 0xFFFF for row in range(ROWS)])
     sequence = operations()
     saves = ["clk"] + [f"dout{k}" for k in range(BITS)]
     deck = macro_deck.macro_deck("trim: checkerboard write and read", sequence, code, saves, vdd, header, netlist,

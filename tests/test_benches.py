@@ -181,3 +181,32 @@ def test_trim_condition_refuses_a_header_without_conditions(tmp_path):
 
 def test_trim_codes_start_at_zero():
     assert access.trim_codes(9) == [0, 9, 9, 9, 9]
+
+
+def rest_traces(overrides=None):
+    levels = dict(access.REST)
+    for column in range(16):
+        for net in access.column_nets(column):
+            levels[net] = 1
+        levels[f"dout{column}"] = column % 2
+    levels.update(overrides or {})
+    traces = {"time": [0.0, 3e-9]}
+    for net, level in levels.items():
+        value = VDD * 0.5 if level is None else VDD * level
+        traces[net] = [value, value]
+    return traces
+
+
+def test_rest_errors_counts_each_net_off_its_level():
+    assert access.rest_errors(rest_traces(), VDD, 2.8e-9) == 0
+    assert access.rest_errors(rest_traces({"xdut.start": 1}), VDD, 2.8e-9) == 1
+    assert access.rest_errors(rest_traces({"xdut.done_b": 0, "xdut.xarr.xcol3.bl": 0}), VDD, 2.8e-9) == 2
+    # a dout may rest at either rail, but not between them
+    assert access.rest_errors(rest_traces({"dout5": None}), VDD, 2.8e-9) == 1
+
+
+def test_rest_errors_refuses_a_missing_net():
+    traces = rest_traces()
+    del traces["xdut.wler"]
+    with pytest.raises(KeyError):
+        access.rest_errors(traces, VDD, 2.8e-9)
