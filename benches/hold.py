@@ -1,5 +1,9 @@
 """Reads of rows 0 and 15 at the run's own supply and temperature with the code that the model's
-search chose at the production trim condition (1.62 V, 25 C) of the same process."""
+search chose at the production trim condition (1.62 V, 25 C) of the same process.
+
+With --own-c1 the model's search also runs at the run's own condition and prints its first
+passing code there, for the record of how far c1 moves within one die.
+"""
 import os
 import pathlib
 import sys
@@ -39,6 +43,9 @@ def main():
     print(f"code = {code}")
     print(f"c1_trim = {int(model['model_c1'])}")
     print(f"swing_mv = {max(s for r in reads for s in r['swings']):.2f}")
+    if "--own-c1" in sys.argv[1:]:
+        own = characterise.characterise(folder / "own_condition")
+        print(f"c1_own = {int(characterise.run_model(own['path'], folder / 'own_condition')['model_c1'])}")
     print(f"characterise_cpu_s = {characterised:.1f}")
     print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")
 
