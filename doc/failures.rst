@@ -173,3 +173,37 @@ bench, schematic). At that corner D(63), the end-of-read delay and the line's 2 
 fill the 10 ns cycle, which is the case the second review raised. No cell flips in the
 first read. The rows that need both reads stay pending until the sequence allows a
 second period at high codes or the line resets faster.
+
+Read path, second revision
+--------------------------
+
+Figures in this section come from the access bench's decks run with ``signoff sim`` at tt
+and at tt, -40 C on the schematic, while the line was still being resized, unless a
+bench is named.
+
+**The sense threshold bisection never closed at -40 C.**
+The SA now decides on a few mV, so the bracket sat between a read whose wordline never
+opened (0.02 mV) and one at 5.8 mV. Each midpoint window was still too short to open the
+wordline, gave -0.05 mV, and did not narrow a bracket ordered by differential. The
+bisection now orders the reads by their SAE window, which grows monotonically, and stops
+when the bracketing differentials are within 2 mV.
+
+**The model opened the wordline at codes where it was a runt.**
+With WLE high only between the replica's and the line's outputs, a code one or two steps
+above the replica's count gives a WLE pulse of under 100 ps, and the wordline peaked at
+0.36 V. The model, which took the window as D(code) - D_rep + t_fall - t_rise, gave
+42 mV there and chose code 4, where every stored 1 read as the zero-input 0. The timing
+deck now carries row 0's cells on the wordline and records at which codes the wordline
+reaches 90% of the supply, and the model gives no differential below that code.
+
+**The macro's operating point needed gmin stepping at every temperature.**
+A deck of the whole macro spent 124 s of its 320 s analysis in the operating point at tt
+(1,529 iterations of dynamic gmin stepping), and at -40 C dynamic gmin stepping failed
+before true gmin stepping converged. A .nodeset on the timing nets let Newton converge
+directly at tt (40 iterations) but not at -40 C, where the row decoder and the control
+block alone already need gmin stepping. Neither ``rshunt`` nor a larger ``gmin`` helped.
+The macro decks now start from zero with every node at 0 V (``uic``), ramp the supplies
+up over 1 ns and steer each cell with 0.3 V on its high node. This takes about 70 time
+points (14 s at -40 C, 17 s at tt), and every timing net, wordline, bitline and cell is
+at its rest level before the first clock edge; the access bench checks this
+(``access_starts_at_rest``).
