@@ -30,7 +30,9 @@ _spec.loader.exec_module(array_netlist)
 CODES = 20
 SCALARS = ("replica_ps", "t_rise_ps", "t_fall_ps", "t_sae_ps", "open_offset_ps", "slew_mv_per_ps",
            "threshold_one_mv", "threshold_zero_mv", "sae_to_dout_ps", "zero_input_bit")
-WINDOW_CODES = (CODES - 6, CODES - 1)
+# the wordline's delays are taken this many codes above the first code that opens it fully,
+# where the wordline is well open, and at most at the last characterised code
+WINDOW_ABOVE_OPENING = (3, 8)
 ROW_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.ROW_WIRE_UM:g}f"
 SAE_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.SAE_WIRE_UM:g}f"
 START_EDGE = 0.2e-9
@@ -110,7 +112,19 @@ def timing_deck(header, netlist, vdd, codes=range(CODES)):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def window_deck(header, netlist, vdd, codes=WINDOW_CODES):
+def window_codes(opens):
+    """Two codes well above the first at which the wordline opens fully."""
+    if True not in opens:
+        raise measure.MeasureError("the wordline opens fully at no characterised code")
+    first = opens.index(True)
+    codes = tuple(min(first + above, len(opens) - 1) for above in WINDOW_ABOVE_OPENING)
+    if codes[0] == codes[1]:
+        raise measure.MeasureError(f"the wordline first opens fully at code {first}, too close to the last "
+                                   f"characterised code {len(opens) - 1}")
+    return codes
+
+
+def window_deck(header, netlist, vdd, codes):
     """The line and decoder with row 0's cells and every column's SAE load."""
     lines = header_lines("characterisation: wordline and SAE", header, netlist) + line_and_decoder(vdd)
     lines += ["", "* row 0 and the SAE load, one slice a column, bitlines held by their precharge"]
@@ -154,7 +168,7 @@ def timing_results(folder, vdd, codes=range(CODES)):
     return delays, opens, statistics.median(replicas)
 
 
-def window_results(folder, vdd, codes=WINDOW_CODES):
+def window_results(folder, vdd, codes):
     """Wordline rise after wler, wordline fall and SAE after the line's output, ps."""
     half = vdd / 2
     rises, falls, senses = [], [], []
@@ -422,8 +436,9 @@ def run_characterisation(folder, header, netlist, vdd):
     """Runs every deck in `folder` and writes model parameters; returns them as a dict."""
     macro_deck.run_ngspice(timing_deck(header, netlist, vdd), folder / "char_timing", "timing")
     delays, opens, replica = timing_results(folder / "char_timing", vdd)
-    macro_deck.run_ngspice(window_deck(header, netlist, vdd), folder / "char_window", "window")
-    t_rise, t_fall, t_sae = window_results(folder / "char_window", vdd)
+    codes = window_codes(opens)
+    macro_deck.run_ngspice(window_deck(header, netlist, vdd, codes), folder / "char_window", "window")
+    t_rise, t_fall, t_sae = window_results(folder / "char_window", vdd, codes)
 
     # pilot read: decoder delay, SAE driver delay and bitline slew from one long window
     pilot = folder / "char_pilot"

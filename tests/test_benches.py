@@ -263,3 +263,12 @@ def test_shared_folder_sits_beside_the_spec_folder(monkeypatch, tmp_path):
     assert characterise.shared_folder() is None
     monkeypatch.delenv("SIGNOFF_DIR")
     assert characterise.shared_folder() is None
+
+
+def test_window_codes_sit_above_the_first_full_opening():
+    assert characterise.window_codes([False] * 5 + [True] * 15) == (8, 13)
+    assert characterise.window_codes([False] * 14 + [True] * 6) == (17, 19)
+    with pytest.raises(MeasureError):
+        characterise.window_codes([False] * 19 + [True])
+    with pytest.raises(MeasureError):
+        characterise.window_codes([False] * 20)

@@ -18,16 +18,17 @@ characterisation decks run at the same corner.
                      |                                        |
               +------v-------+   start    +-------------------v--------------+
               |   control    |----------->|  delay_line                      |
-              | registers,   |<-----------|  4-to-15 decoder, fine node,     |
-              | read/write   |    sae     |  coarse nodes, WLE replica       |
+              | registers,   |            |  4-to-15 decoder, fine node,     |
+              | read/write   |            |  coarse nodes, WLE replica       |
               | sequence     |            +-------+--------------------+-----+
-              +--+--+--+--+--+                wler|                 sae|
-          ra[3:0]|  |  |  |wlw                   |                    |
-              +--v--v--+  |  +--------------------v--+                 |
-              | row_decoder <------------------------+                 |
-              +--+---------+  pre_b, wen, wd[15:0]                     |
-           wl[15:0]           |                                        |
-              +--v------------v----------------------------------------v---+
+              +--+--+--+--^--+                wler|              done_b|
+          ra[3:0]|  |  |  | sae                   |                    |
+              +--v--v--+--+-----------------------v--------------------v---+
+              | row_decoder: static predecode, row gate and driver per row, |
+              | dummy row and SAE driver                                    |
+              +--+------------------------------------------------------+---+
+           wl[15:0]      pre_b, wen, wd[15:0]                        sae|
+              +--v------------------------------------------------------v---+
               |  array: 16 columns of 16 bitcells, precharge, write driver, |
               |  latch sense amplifier, output latch                        |
               +------------------------------+------------------------------+
@@ -45,6 +46,43 @@ characterisation decks run at the same corner.
 | trim | in | 6 | delay code {coarse[1:0], fine[3:0]}, static during accesses |
 | dout | out | 16 | read data, held until the next read |
 | vdd, vss | supply | | 1.62 to 1.98 V, -40 to 85 C |
+
+## Read sequence
+
+The address is registered on the rising edge of clk and decoded statically, so each
+row's select line has settled before anything else moves. The control block then
+releases the precharge and raises start. The delay line and its WLE replica run from
+start together. The line's output, done_b, falls D(code) after start, and the replica
+arrives a fixed count of steps earlier. WLE (wler) is high only between the two, and it
+acts at the selected row's gate, two stages from the wordline, so the wordline is open
+for D(code) - D_rep and closes as done_b falls. The same edge of done_b fires SAE through
+a dummy row (a quarter-scale copy of the row gate and driver) and the SAE driver, so the
+wordline falls close to SAE and the bitlines swing little past the differential that the
+sense amplifier resolves.
+
+A fixed delay after SAE the precharge returns and start falls, which resets the line and
+the replica and ends SAE. Start also falls for a short pulse at each rising clock edge,
+so an access never inherits a half-reset line. At a code at or below the replica's count
+WLE never rises, but SAE still fires and the read returns the sense amplifier's
+zero-input decision, so a search that starts at code 0 moves on cleanly.
+
+A write uses a fixed wordline pulse (wlw) from the control block, sized where the cell
+flips slowest, so writing does not depend on the code.
+
+| Rule | Value |
+|---|---|
+| Inputs captured | rising edge of clk, setup and hold about 0.3 ns |
+| Codes 0 to 47 | one access every 10 ns cycle, at every corner |
+| Codes 48 to 63 | one idle cycle after each access |
+| Production trim | at 1.62 V and 25 C; the stored code then holds over the supply and temperature range |
+
+No block has feedback amplification or a bias of its own. The sense amplifier, the
+output latch, the registers and the cells are regenerative latches, the delay line is
+a chain of restoring gates into switched capacitors, and every gate runs from the rails,
+so there is no loop whose stability or start-up a bench would have to show. The latches'
+start is shown instead: the macro decks ramp the supplies up from zero and the access
+bench checks that every timing net, wordline, bitline and dout is at rest before the
+first clock edge (`access_starts_at_rest`).
 
 ## Results
 
