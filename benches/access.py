@@ -13,8 +13,10 @@ import macro_deck
 import measure
 from macro_deck import BITS, ROWS, checkerboard
 
-# row 15 first so that dout holds its pattern; rows 0 and 15 then toggle every bit
-SEQUENCE = [("read", 15), ("read", 15), ("read", 0), ("read", 15), ("idle",)]
+# row 15 first so that dout holds its pattern; rows 0 and 15 then toggle every bit. Codes 48
+# to 63 would need an idle cycle after each read, which this sequence does not leave.
+SEQUENCE = [("read", 15), ("read", 15), ("read", 0), ("read", 15)]
+LONG_CODES = 48
 ZERO_CODE_CYCLES = 1
 MEASURED = [2, 3]
 CHECKED = [1, 2, 3]
@@ -139,6 +141,8 @@ def main():
     characterised = macro_deck.bench_cpu_seconds()
     model = characterise.run_model(parameters["path"], folder)
     code = int(model["model_code"])
+    if code >= LONG_CODES:
+        raise macro_deck.SimulationError(f"the model chose code {code}, and this bench reads only below {LONG_CODES}")
 
     preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)])
     deck = macro_deck.macro_deck("access: a read at code 0, then reads of rows 0 and 15", SEQUENCE,

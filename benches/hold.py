@@ -16,7 +16,7 @@ from macro_deck import ROWS, checkerboard
 
 TRIM_VDD = 1.62
 TRIM_TEMP = 25
-SEQUENCE = [("read", 15), ("read", 0), ("read", 15), ("idle",)]
+SEQUENCE = [("read", 15), ("read", 0), ("read", 15)]
 MEASURED = [1, 2]
 
 
@@ -28,6 +28,9 @@ def main():
     characterised = macro_deck.bench_cpu_seconds()
     model = characterise.run_model(parameters["path"], folder)
     code = int(model["model_code"])
+    if code >= access.LONG_CODES:
+        raise macro_deck.SimulationError(f"the model chose code {code}, and this bench reads only below "
+                                         f"{access.LONG_CODES}")
 
     preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)])
     deck = macro_deck.macro_deck("hold: reads of rows 0 and 15 with the code trimmed at 1.62 V, 25 C", SEQUENCE,

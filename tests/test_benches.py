@@ -180,7 +180,7 @@ def test_trim_condition_refuses_a_header_without_conditions(tmp_path):
 
 
 def test_trim_codes_start_at_zero():
-    assert access.trim_codes(9) == [0, 9, 9, 9, 9]
+    assert access.trim_codes(9) == [0, 9, 9, 9]
 
 
 def rest_traces(overrides=None):
