@@ -13,13 +13,15 @@ import macro_deck
 import measure
 from macro_deck import BITS, ROWS, checkerboard
 
-# row 15 first so that dout holds its pattern; rows 0 and 15 then toggle every bit. Codes 48
-# to 63 would need an idle cycle after each read, which this sequence does not leave.
-SEQUENCE = [("read", 15), ("read", 15), ("read", 0), ("read", 15)]
+# The read at code 0 leaves the zero-input word on dout; row 0 then changes half the bits and
+# row 15 every bit, and the energy is taken from that last read. Codes 48 to 63 would need an
+# idle cycle after each read, which this sequence does not leave.
+SEQUENCE = [("read", 15), ("read", 0), ("read", 15)]
 LONG_CODES = 48
 ZERO_CODE_CYCLES = 1
-MEASURED = [2, 3]
-CHECKED = [1, 2, 3]
+MEASURED = [1, 2]
+CHECKED = [1, 2]
+ENERGY = 2
 
 
 def column_nets(column):
@@ -83,10 +85,18 @@ def read_figures(traces, vdd, cycle, row):
         swing = (vdd - min(lowest(time, traces[bl], clock, end), lowest(time, traces[blb], clock, end))) * 1e3
         differentials.append(differential)
         swings.append(swing)
+    # clock to dout over the bits that change
+    held = measure.read_word(traces, [f"dout{k}" for k in range(BITS)], clock, vdd)
+    if held is None:
+        raise measure.MeasureError(f"dout holds no word at the clock edge of cycle {cycle}")
     arrivals = []
     for column in range(BITS):
         bit = (stored >> column) & 1
-        arrivals.append(measure.crossing(time, traces[f"dout{column}"], half, "rise" if bit else "fall", clock, end))
+        if bit != (held >> column) & 1:
+            arrivals.append(measure.crossing(time, traces[f"dout{column}"], half, "rise" if bit else "fall",
+                                             clock, end))
+    if not arrivals:
+        raise measure.MeasureError(f"no dout bit changes in cycle {cycle}")
     return {
         "differentials": differentials,
         "swings": swings,
@@ -162,7 +172,7 @@ def main():
     print(f"overswing_mv = {max(s for r in reads for s in r['overswings']):.2f}")
     print(f"wl_fall_after_sae_ps = {widest([r['wl_fall_after_sae_ps'] for r in reads]):.2f}")
     print(f"tcq_ns = {max(r['tcq_ns'] for r in reads):.4f}")
-    print(f"energy_pj = {max(r['energy_pj'] for r in reads):.4f}")
+    print(f"energy_pj = {reads[MEASURED.index(ENERGY)]['energy_pj']:.4f}")
     print(f"model_error_pct = {abs(model_wl_to_sae - wl_to_sae) / wl_to_sae * 100:.2f}")
     print(f"errors = {word_errors(traces, vdd, CHECKED)}")
     print(f"rest_errors = {rest_errors(traces, vdd, macro_deck.FIRST_EDGE - 0.2e-9)}")

@@ -58,13 +58,12 @@ def main():
     traces = measure.read_wrdata(folder / "macro" / "waves.txt")
 
     print(f"code = {code}")
-    # mean of the measured reads, each from its clock edge to the next
+    # the read that changes every dout bit, from its clock edge to the next
     total = {}
     for name in supplies:
         block = name.removeprefix("vdd_")
-        energies = [measure.supply_energy(traces, f"i(v_{block})", vdd, macro_deck.edge_time(cycle),
-                                          macro_deck.edge_time(cycle + 1)) * 1e12 for cycle in access.MEASURED]
-        total[block] = sum(energies) / len(energies)
+        total[block] = measure.supply_energy(traces, f"i(v_{block})", vdd, macro_deck.edge_time(access.ENERGY),
+                                             macro_deck.edge_time(access.ENERGY + 1)) * 1e12
         print(f"{block}_pj = {total[block]:.4f}")
     print(f"sum_pj = {sum(total.values()):.4f}")
     print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")

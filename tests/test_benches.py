@@ -180,7 +180,7 @@ def test_trim_condition_refuses_a_header_without_conditions(tmp_path):
 
 
 def test_trim_codes_start_at_zero():
-    assert access.trim_codes(9) == [0, 9, 9, 9]
+    assert access.trim_codes(9) == [0, 9, 9]
 
 
 def rest_traces(overrides=None):
@@ -272,3 +272,49 @@ def test_window_codes_sit_above_the_first_full_opening():
         characterise.window_codes([False] * 19 + [True])
     with pytest.raises(MeasureError):
         characterise.window_codes([False] * 20)
+
+
+def read_cycle_traces(held, stored, sae_at, wl_close_at, dout_at, dvbl=0.12):
+    """One read in cycle 1: wordline 0 open from 0.6 ns to wl_close_at after the edge, SAE at sae_at,
+    dout changing from `held` to `stored` at dout_at, column bitlines pulled down by dvbl."""
+    edge = macro_deck.edge_time(1)
+    points = [k * 1e-12 for k in range(int((macro_deck.edge_time(2) + 0.5e-9) / 1e-12))]
+    traces = {"time": points}
+
+    def step(at, before, after):
+        return [before if t < edge + at else after for t in points]
+
+    traces["clk"] = [VDD if edge <= t < edge + 5e-9 else 0.0 for t in points]
+    traces["xdut.sae"] = step(sae_at, 0.0, VDD)
+    traces["xdut.wl0"] = [VDD if edge + 0.6e-9 <= t < edge + wl_close_at else 0.0 for t in points]
+    traces["i(v_macro)"] = [-1e-3 if edge <= t < edge + 3e-9 else 0.0 for t in points]
+    for column in range(16):
+        bit = (stored >> column) & 1
+        bl, blb = access.column_nets(column)
+        low = [VDD - dvbl * min(1.0, max(0.0, (t - edge - 0.6e-9) / (sae_at - 0.6e-9))) for t in points]
+        traces[bl], traces[blb] = ([VDD] * len(points), low) if bit else (low, [VDD] * len(points))
+        old = (held >> column) & 1
+        traces[f"dout{column}"] = step(dout_at, VDD * old, VDD * bit)
+    return traces
+
+
+def test_read_figures_known_read():
+    traces = read_cycle_traces(0x0000, 0x5555, 1.0e-9, 1.03e-9, 2.5e-9)
+    figures = access.read_figures(traces, VDD, 1, 0)
+    assert min(figures["differentials"]) == pytest.approx(120.0, abs=1.0)
+    assert figures["wl_fall_after_sae_ps"] == pytest.approx(30.0, abs=2.0)
+    assert figures["tcq_ns"] == pytest.approx(2.5, abs=0.01)
+    assert figures["energy_pj"] == pytest.approx(1e-3 * 3e-9 * VDD * 1e12, rel=0.01)
+    # swing: the lowest bitline is the differential here, so no overswing
+    assert max(figures["overswings"]) == pytest.approx(0.0, abs=1.0)
+
+
+def test_read_figures_wordline_before_sae_is_negative():
+    traces = read_cycle_traces(0xAAAA, 0x5555, 1.0e-9, 0.96e-9, 2.5e-9)
+    assert access.read_figures(traces, VDD, 1, 0)["wl_fall_after_sae_ps"] == pytest.approx(-40.0, abs=2.0)
+
+
+def test_read_figures_refuses_a_read_that_changes_nothing():
+    traces = read_cycle_traces(0x5555, 0x5555, 1.0e-9, 1.03e-9, 2.5e-9)
+    with pytest.raises(MeasureError):
+        access.read_figures(traces, VDD, 1, 0)
