@@ -45,11 +45,11 @@ xb15 bl wl bl vss sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.
 cw wl vss 10f
 .ends decoder_wordline_load
 
-* row address: row 10 at rest, row 5 from 0.5 ns, row 10 again from 4.8 ns
-va0 ra0_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 4.8n {vdd} 4.9n 0)
-va1 ra1_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 4.8n 0 4.9n {vdd})
-va2 ra2_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 4.8n {vdd} 4.9n 0)
-va3 ra3_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 4.8n 0 4.9n {vdd})
+* row address: row 10 at rest, row 5 from 0.5 ns, row 10 again from 5 ns
+va0 ra0_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 5.0n {vdd} 5.1n 0)
+va1 ra1_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 5.0n 0 5.1n {vdd})
+va2 ra2_src 0 pwl(0 0 0.5n 0 0.6n {vdd} 5.0n {vdd} 5.1n 0)
+va3 ra3_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 5.0n 0 5.1n {vdd})
 xba0 ra0_src 0 0 vdrv vdrv ra0 sky130_fd_sc_hd__buf_2
 xba1 ra1_src 0 0 vdrv vdrv ra1 sky130_fd_sc_hd__buf_2
 xba2 ra2_src 0 0 vdrv vdrv ra2 sky130_fd_sc_hd__buf_2
@@ -62,7 +62,7 @@ xbwler wler_src 0 0 vdrv vdrv wler_pin sky130_fd_sc_hd__buf_2
 xbdone done_src 0 0 vdrv vdrv done_pin sky130_fd_sc_hd__buf_2
 
 * write pulse on row 10
-vwlw wlw_src 0 pwl(0 0 5.6n 0 5.7n {vdd} 6.6n {vdd} 6.7n 0)
+vwlw wlw_src 0 pwl(0 0 5.8n 0 5.9n {vdd} 6.8n {vdd} 6.9n 0)
 xbwlw wlw_src 0 0 vdrv vdrv wlw sky130_fd_sc_hd__buf_2
 
 * current probes on the enable inputs and on sae
@@ -148,7 +148,7 @@ cwout15 dout15 0 10f
 set num_threads=1
 save v(wler) v(done_b) v(wlw) v(sae) i(vdec) i(vpwler) i(vpdone) i(vpsae) i(vpwl5) v(wl0) v(wl1) v(wl2) v(wl3)
 + v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(dout0)
-tran 2p 8n
+tran 2p 8.2n
 
 let vh = vhalf
 let vdd1 = 2 * vhalf
@@ -193,8 +193,8 @@ meas tran t_wlw_wl_fall when v(wl10)=$&vh fall=1 > /dev/null
 
 * the selected row's peak and every other row's, read window then write window
 compose selected values 5 10
-compose window_start values 0 4.7e-9
-compose window_stop values 4.7e-9 8e-9
+compose window_start values 0 4.95e-9
+compose window_stop values 4.95e-9 8.2e-9
 let unselected_peak = 0
 let selected_peak = vector(2)
 let phase = 0
@@ -232,11 +232,11 @@ let i_wler = (i(vpwler) + abs(i(vpwler))) / 2
 let i_done = (i(vpdone) + abs(i(vpdone))) / 2
 let i_sae = (i(vpsae) + abs(i(vpsae))) / 2
 let i_wl = (i(vpwl5) + abs(i(vpwl5))) / 2
-meas tran e_decoder integ i(vdec) from=0.3n to=4.7n > /dev/null
-meas tran q_wler integ i_wler from=0.3n to=4.7n > /dev/null
-meas tran q_done integ i_done from=0.3n to=4.7n > /dev/null
-meas tran q_sae integ i_sae from=0.3n to=4.7n > /dev/null
-meas tran q_wl integ i_wl from=0.3n to=4.7n > /dev/null
+meas tran e_decoder integ i(vdec) from=0.3n to=4.95n > /dev/null
+meas tran q_wler integ i_wler from=0.3n to=4.95n > /dev/null
+meas tran q_done integ i_done from=0.3n to=4.95n > /dev/null
+meas tran q_sae integ i_sae from=0.3n to=4.95n > /dev/null
+meas tran q_wl integ i_wl from=0.3n to=4.95n > /dev/null
 
 foreach name t_wler_rise t_wler_fall t_done_fall t_done_rise t_wl_rise t_wl_fall t_sae_rise t_sae_fall wl_rise_10_90 wl_fall_90_10 sae_rise_10_90 t_wlw_rise t_wlw_fall t_wlw_wl_rise t_wlw_wl_fall e_decoder q_wler q_done q_sae q_wl
   if $name eq none
@@ -269,9 +269,27 @@ let out_e_sae_line_pj = q_sae * pj
 let out_e_read_pj = out_e_decoder_pj + out_e_inputs_pj - out_e_sae_line_pj
 let out_sae_load_ff = 1e15 * q_sae / vdd1
 let out_wordline_load_ff = 1e15 * q_wl / vdd1
+let out_wler_load_ff = 1e15 * q_wler / vdd1
+let out_done_b_load_ff = 1e15 * q_done / vdd1
+
+* targets: wordline against sae, runts and glitches
+let target_misses = 0
+if abs(out_wl_fall_minus_sae_ps) gt 50
+  let target_misses = target_misses + 1
+end
+if out_unselected_peak_pct gt 10
+  let target_misses = target_misses + 1
+end
+if out_read_peak_pct lt 90
+  let target_misses = target_misses + 1
+end
+if out_write_peak_pct lt 90
+  let target_misses = target_misses + 1
+end
 
 echo missing_measures = $&missing
-foreach name t_rise_ps t_fall_ps t_sae_ps wl_fall_minus_sae_ps bench_wl_fall_minus_sae_ps input_skew_ps sae_reset_ps wl_rise_10_90_ps wl_fall_90_10_ps sae_rise_10_90_ps wlw_to_wl_rise_ps wlw_to_wl_fall_ps unselected_peak_pct read_peak_pct write_peak_pct e_decoder_pj e_inputs_pj e_sae_line_pj e_read_pj sae_load_ff wordline_load_ff
+echo target_misses = $&target_misses
+foreach name t_rise_ps t_fall_ps t_sae_ps wl_fall_minus_sae_ps bench_wl_fall_minus_sae_ps input_skew_ps sae_reset_ps wl_rise_10_90_ps wl_fall_90_10_ps sae_rise_10_90_ps wlw_to_wl_rise_ps wlw_to_wl_fall_ps unselected_peak_pct read_peak_pct write_peak_pct e_decoder_pj e_inputs_pj e_sae_line_pj e_read_pj sae_load_ff wordline_load_ff wler_load_ff done_b_load_ff
   let value = out_$name
   echo $name = $&value
 end
