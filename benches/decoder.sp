@@ -146,7 +146,7 @@ cwout15 dout15 0 10f
 
 .control
 set num_threads=1
-save v(wler) v(done_b) v(wlw) v(sae) i(vdec) i(vpwler) i(vpdone) i(vpsae) i(vpwl5) v(wl0) v(wl1) v(wl2) v(wl3)
+save v(ra0) v(xdec.xrow5.sel) v(wler) v(done_b) v(wlw) v(sae) i(vdec) i(vpwler) i(vpdone) i(vpsae) i(vpwl5) v(wl0) v(wl1) v(wl2) v(wl3)
 + v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(dout0)
 tran 2p 8.2n
 
@@ -166,9 +166,13 @@ let t_wl_rise = none
 let t_wl_fall = none
 let t_sae_rise = none
 let t_sae_fall = none
+let t_ra = none
+let t_sel = none
 let wl_rise_10_90 = none
 let wl_fall_90_10 = none
 let sae_rise_10_90 = none
+meas tran t_ra when v(ra0)=$&vh rise=1 > /dev/null
+meas tran t_sel when v(xdec.xrow5.sel)=$&vh rise=1 > /dev/null
 meas tran t_wler_rise when v(wler)=$&vh rise=1 > /dev/null
 meas tran t_wler_fall when v(wler)=$&vh fall=1 > /dev/null
 meas tran t_done_fall when v(done_b)=$&vh fall=1 > /dev/null
@@ -238,7 +242,7 @@ meas tran q_done integ i_done from=0.3n to=4.95n > /dev/null
 meas tran q_sae integ i_sae from=0.3n to=4.95n > /dev/null
 meas tran q_wl integ i_wl from=0.3n to=4.95n > /dev/null
 
-foreach name t_wler_rise t_wler_fall t_done_fall t_done_rise t_wl_rise t_wl_fall t_sae_rise t_sae_fall wl_rise_10_90 wl_fall_90_10 sae_rise_10_90 t_wlw_rise t_wlw_fall t_wlw_wl_rise t_wlw_wl_fall e_decoder q_wler q_done q_sae q_wl
+foreach name t_ra t_sel t_wler_rise t_wler_fall t_done_fall t_done_rise t_wl_rise t_wl_fall t_sae_rise t_sae_fall wl_rise_10_90 wl_fall_90_10 sae_rise_10_90 t_wlw_rise t_wlw_fall t_wlw_wl_rise t_wlw_wl_fall e_decoder q_wler q_done q_sae q_wl
   if $name eq none
     let missing = missing + 1
     echo measure failed: $name
@@ -248,6 +252,7 @@ end
 * figures
 let ps = 1e12
 let pj = 1e12 * vdd1
+let out_address_to_select_ps = (t_sel - t_ra) * ps
 let out_t_rise_ps = (t_wl_rise - t_wler_rise) * ps
 let out_t_fall_ps = (t_wl_fall - t_wler_fall) * ps
 let out_t_sae_ps = (t_sae_rise - t_done_fall) * ps
@@ -289,7 +294,7 @@ end
 
 echo missing_measures = $&missing
 echo target_misses = $&target_misses
-foreach name t_rise_ps t_fall_ps t_sae_ps wl_fall_minus_sae_ps bench_wl_fall_minus_sae_ps input_skew_ps sae_reset_ps wl_rise_10_90_ps wl_fall_90_10_ps sae_rise_10_90_ps wlw_to_wl_rise_ps wlw_to_wl_fall_ps unselected_peak_pct read_peak_pct write_peak_pct e_decoder_pj e_inputs_pj e_sae_line_pj e_read_pj sae_load_ff wordline_load_ff wler_load_ff done_b_load_ff
+foreach name address_to_select_ps t_rise_ps t_fall_ps t_sae_ps wl_fall_minus_sae_ps bench_wl_fall_minus_sae_ps input_skew_ps sae_reset_ps wl_rise_10_90_ps wl_fall_90_10_ps sae_rise_10_90_ps wlw_to_wl_rise_ps wlw_to_wl_fall_ps unselected_peak_pct read_peak_pct write_peak_pct e_decoder_pj e_inputs_pj e_sae_line_pj e_read_pj sae_load_ff wordline_load_ff wler_load_ff done_b_load_ff
   let value = out_$name
   echo $name = $&value
 end
