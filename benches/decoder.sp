@@ -250,6 +250,10 @@ foreach name t_ra t_sel t_wler_rise t_wler_fall t_done_fall t_done_rise t_wl_ris
 end
 
 * figures
+* Each path is timed from its own input pin. The buf_2 on wler drives about 43 fF and the one on
+* done_b about 3 fF, so here wler crosses half supply 50 to 95 ps after done_b. In the macro the
+* two arrive together, so wl_fall_minus_sae_ps (t_fall - t_sae) is the figure to hold to 50 ps and
+* bench_wl_fall_minus_sae_ps includes this bench's input skew.
 let ps = 1e12
 let pj = 1e12 * vdd1
 let out_address_to_select_ps = (t_sel - t_ra) * ps
