@@ -207,3 +207,43 @@ up over 1 ns and steer each cell with 0.3 V on its high node. This takes about 7
 points (14 s at -40 C, 17 s at tt), and every timing net, wordline, bitline and cell is
 at its rest level before the first clock edge; the access bench checks this
 (``access_starts_at_rest``).
+
+Row decoder (``benches/decoder.sp``, wler, done_b and wlw from kit buffers, schematic)
+
+**Sense enable far behind the wordline.**
+The first dummy row was a quarter copy of the row gate and driver. At tt, 1.8 V, 27 C the
+wordline fell 231 ps after wler but sae rose 442 ps after done_b, so sae came 211 ps late. The
+dummy driver carries the sae driver's input as well as its quarter wordline, which roughly
+doubles its load, and the sae driver is a third stage that the wordline path does not have. We
+made the dummy gate and driver larger than a quarter, so the dummy wordline falls early by about
+the sae driver's delay.
+
+**Write wordline short of the rail at ss.**
+The first row gate was one OAI21 with the wler and wlw PMOS in series. To speed the read fall we
+widened the wlw PMOS to 3 um, which put about 95 fF on wlw. At ss, 1.62 V, -40 C the write
+wordline then rose 585 ps after wlw and reached only 77% of the supply in a 1 ns pulse. With both
+PMOS at 2 um instead, the wordline fell 57 ps after sae at the same corner. We split the row gate
+into a read NAND and a write NAND and made the driver a NAND2, so the read fall goes through one
+PMOS and wlw no longer loads the read path.
+
+**Read pulse shorter than the wordline rise.**
+With a 500 ps wler pulse at its source the wordline never crossed half the supply at ss, 1.62 V,
+-40 C, and reached 33% at sf, 1.62 V, 85 C, because the rise takes 350 to 470 ps there (wler
+itself rises in about 300 to 400 ps from a buf_2 into the 16 read gates). The bench now holds wler
+for 1 ns. In the macro a window shorter than t_rise leaves the wordline as a runt, which the
+trim covers by choosing a longer code, but the model must use t_rise and t_fall from the same
+loads.
+
+**Energy at the budget's edge.**
+With a 1.8 um read pull-up and a 0.84 um read pull-down in every row, wler carried 50 fF and a
+read with a four-bit address change took 0.995 pJ at tt, against 1.0 pJ. The address change
+alone is 0.14 pJ of that. We cut the row's read gate to 1.5 um and 0.64 um (wler 43 fF) and
+slowed the dummy row by the same amount, which gives 0.965 pJ with sae still within 2 ps of the
+wordline fall at tt. A smaller write pull-up in the driver (3 um) saved another 0.02 pJ but left
+the write wordline at 84% at ss, 1.62 V, -40 C, so we did not take it.
+
+**Write wordline marginal at sf and -40 C.**
+With a 4 um write pull-up and a 0.84 um write gate stack, the write wordline peaked at 90.6% of
+the supply in a 1 ns wlw pulse at sf, 1.62 V, -40 C, where the slow NMOS stack pulls write_b down
+late. We widened the write gate to 1.0 um (wlw side) and 1.26 um (select side) and the pull-up to
+5 um, which gives 97.7% there for 0.003 pJ more a read at tt.
