@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay-line figures from the table that benches/delay.sp writes in its run folder."""
+"""Delay-line figures from the two tables that benches/delay.sp writes in its run folder."""
 
 import math
 import os
@@ -10,6 +10,12 @@ SEGMENT = 16
 TABLE = "delays.txt"
 HEADER = ["code", "delay_ps", "wler_ps"]
 NO_PULSE = "-"
+CYCLE = "cycle.txt"
+CYCLE_HEADER = ["name", "value"]
+CYCLE_NAMES = ["done_b_d0_ps", "energy_fj", "first_ps", "low_ps", "fall_gap_ps"]
+# A second read that never ends, because the line did not come back to rest
+# in time, leaves its row out.
+SECOND_READS = ["after_full_ps", "after_half_ps"]
 
 
 class TableError(Exception):
@@ -55,6 +61,38 @@ def read_table(path):
     return delays, wordline
 
 
+def read_cycle(path):
+    """Return the named values of the cycle runs, every one of them present."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+    if not lines or lines[0] != CYCLE_HEADER:
+        raise TableError(f"{path}: header is not {' '.join(CYCLE_HEADER)}")
+    values = {}
+    for fields in lines[1:]:
+        if len(fields) != 2:
+            raise TableError(f"{path}: row {' '.join(fields)} has {len(fields)} fields")
+        name, text = fields
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise TableError(f"{path}: {name}: {error}") from error
+        if not math.isfinite(value):
+            raise TableError(f"{path}: {name} is {value}")
+        if name in values:
+            raise TableError(f"{path}: {name} appears twice")
+        values[name] = value
+    missing = [name for name in CYCLE_NAMES if name not in values]
+    if missing:
+        raise TableError(f"{path}: missing {missing}, a cycle run failed")
+    for name in CYCLE_NAMES + [name for name in SECOND_READS if name in values]:
+        if name != "fall_gap_ps" and values[name] <= 0:
+            raise TableError(f"{path}: {name} is not positive ({values[name]})")
+    return values
+
+
 def steps(delays):
     return [later - earlier for earlier, later in zip(delays, delays[1:])]
 
@@ -86,7 +124,7 @@ def wordline_codes(wordline):
     return present
 
 
-def figures(delays, wordline):
+def figures(delays, wordline, cycle):
     if len(delays) != CODES or len(wordline) != CODES:
         raise TableError(f"need {CODES} codes")
     if delays[0] <= 0:
@@ -111,6 +149,18 @@ def figures(delays, wordline):
     }
     for code, value in bounds.items():
         result[f"boundary_{code}_{code + 1}_lsb"] = value
+
+    # The wordline's pulse at a code is about D(code) - wler_ps, so it
+    # closes at replica_count codes above 0.
+    result["done_b_d0_ps"] = cycle["done_b_d0_ps"]
+    result["replica_count"] = (result["wler_ps"] - cycle["done_b_d0_ps"]) / result["lsb_ps"]
+    result["energy_pj"] = cycle["energy_fj"] / 1000
+    found = [cycle[name] for name in SECOND_READS if name in cycle]
+    result["reset_reads_found"] = len(found)
+    if found:
+        result["reset_error_ps"] = max(abs(value - cycle["first_ps"]) for value in found)
+    result["reset_low_ps"] = cycle["low_ps"]
+    result["fall_gap_ps"] = cycle["fall_gap_ps"]
     return result
 
 
@@ -121,7 +171,8 @@ def main():
         return 1
     try:
         delays, wordline = read_table(os.path.join(folder, TABLE))
-        result = figures(delays, wordline)
+        cycle = read_cycle(os.path.join(folder, CYCLE))
+        result = figures(delays, wordline, cycle)
     except TableError as error:
         print(f"delay_post: {error}", file=sys.stderr)
         return 1

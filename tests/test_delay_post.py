@@ -15,10 +15,21 @@ spec.loader.exec_module(delay_post)
 
 D0 = 500.0
 DELTA = 46.0
+CYCLE = {"done_b_d0_ps": 400.0, "energy_fj": 1200.0, "first_ps": 3400.0,
+         "after_full_ps": 3398.0, "after_half_ps": 3403.0, "low_ps": 300.0,
+         "fall_gap_ps": 2.0}
 
 
 def ideal(coarse_units=16):
     return [D0 + (coarse_units * (code // 16) + code % 16) * DELTA for code in range(64)]
+
+
+def write_cycle(folder, values=None, header="name value"):
+    values = CYCLE if values is None else values
+    lines = [header] + [f"{name} {value}" for name, value in values.items()]
+    path = folder / "cycle.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def write(folder, delays, wordline=None, header="code delay_ps wler_ps", skip=()):
@@ -29,6 +40,7 @@ def write(folder, delays, wordline=None, header="code delay_ps wler_ps", skip=()
             lines.append(f"{code} {delay} {wler}")
     path = folder / "delays.txt"
     path.write_text("\n".join(lines) + "\n")
+    write_cycle(folder)
     return path
 
 
@@ -41,7 +53,7 @@ def run(folder):
 # known answers
 
 def test_ideal_line():
-    result = delay_post.figures(ideal(), [900.0] * 64)
+    result = delay_post.figures(ideal(), [900.0] * 64, CYCLE)
     assert result["min_step_ps"] == pytest.approx(DELTA)
     assert result["lsb_ps"] == pytest.approx(DELTA)
     assert result["boundary_min_lsb"] == pytest.approx(1.0)
@@ -56,7 +68,7 @@ def test_ideal_line():
 
 def test_coarse_step_twice_too_large():
     # 32 units a coarse step: each boundary is 32 - 15 = 17 fine steps
-    result = delay_post.figures(ideal(coarse_units=32), [900.0] * 64)
+    result = delay_post.figures(ideal(coarse_units=32), [900.0] * 64, CYCLE)
     assert result["boundary_min_lsb"] == pytest.approx(17.0)
     assert result["step_coarse0_ps"] == pytest.approx(2 * DELTA)
     assert result["lsb_ps"] == pytest.approx(DELTA)
@@ -66,7 +78,7 @@ def test_coarse_msb_with_one_bank():
     # coarse bit 1 worth 16 units instead of 32: 31 to 32 steps back 15 units
     delays = [D0 + (16 * ((code >> 4) & 1) + 16 * ((code >> 5) & 1) + code % 16) * DELTA
               for code in range(64)]
-    result = delay_post.figures(delays, [900.0] * 64)
+    result = delay_post.figures(delays, [900.0] * 64, CYCLE)
     assert result["min_step_ps"] == pytest.approx(-15 * DELTA)
     assert result["boundary_31_32_lsb"] == pytest.approx(-15.0)
     assert result["boundary_15_16_lsb"] == pytest.approx(1.0)
@@ -79,7 +91,7 @@ def test_steps_are_later_minus_earlier():
 
 def test_falling_line_has_no_lsb():
     with pytest.raises(delay_post.TableError):
-        delay_post.figures(list(reversed(ideal())), [900.0] * 64)
+        delay_post.figures(list(reversed(ideal())), [900.0] * 64, CYCLE)
 
 
 # the worst is picked wherever it is
@@ -91,7 +103,7 @@ def test_smallest_step_found(small, other):
         delays[code] -= 30.0
     for code in range(other + 1, 64):
         delays[code] -= 10.0
-    result = delay_post.figures(delays, [900.0] * 64)
+    result = delay_post.figures(delays, [900.0] * 64, CYCLE)
     assert result["min_step_ps"] == pytest.approx(DELTA - 30.0)
 
 
@@ -102,7 +114,7 @@ def test_worst_boundaries_found(low, high):
         delays[code] -= 0.5 * DELTA
     for code in range(high + 1, 64):
         delays[code] += 0.5 * DELTA
-    result = delay_post.figures(delays, [900.0] * 64)
+    result = delay_post.figures(delays, [900.0] * 64, CYCLE)
     assert result["boundary_min_lsb"] == pytest.approx(0.5)
     assert result["boundary_max_lsb"] == pytest.approx(1.5)
     assert result[f"boundary_{low}_{low + 1}_lsb"] == pytest.approx(0.5)
@@ -171,7 +183,7 @@ def test_wordline_late_at_low_codes(tmp_path):
     wordline = ["-"] * 5 + [900.0] * 59
     write(tmp_path, ideal(), wordline)
     delays, read_wordline = delay_post.read_table(tmp_path / "delays.txt")
-    result = delay_post.figures(delays, read_wordline)
+    result = delay_post.figures(delays, read_wordline, CYCLE)
     assert result["wler_first_code"] == 5
     assert result["wler_ps"] == pytest.approx(900.0)
 
@@ -181,7 +193,7 @@ def test_wordline_gap_or_missing_at_top_fails(tmp_path, gone):
     wordline = ["-" if code in gone else 900.0 for code in range(64)]
     write(tmp_path, ideal(), wordline)
     with pytest.raises(delay_post.TableError):
-        delay_post.figures(*delay_post.read_table(tmp_path / "delays.txt"))
+        delay_post.figures(*delay_post.read_table(tmp_path / "delays.txt"), CYCLE)
     assert run(tmp_path).returncode != 0
 
 
@@ -190,3 +202,76 @@ def test_no_run_folder_fails():
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# replica count, energy and reset from the cycle table
+
+def test_replica_count_and_cycle_figures():
+    # wler rises 630 ps after start, done_b falls 400 ps after it at code 0:
+    # the pulse closes 230 / 46 = 5 codes up
+    wordline = [None] * 6 + [630.0] * 58
+    result = delay_post.figures(ideal(), wordline, CYCLE)
+    assert result["replica_count"] == pytest.approx(5.0)
+    assert result["done_b_d0_ps"] == pytest.approx(400.0)
+    assert result["energy_pj"] == pytest.approx(1.2)
+    assert result["reset_error_ps"] == pytest.approx(3.0)
+    assert result["fall_gap_ps"] == pytest.approx(2.0)
+
+
+def test_replica_count_sign():
+    # wler ahead of done_b at code 0 cannot happen with the line's structure,
+    # but the figure must then go negative, not fold over
+    result = delay_post.figures(ideal(), [308.0] * 64, CYCLE)
+    assert result["replica_count"] == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("full, half", [(3350.0, 3410.0), (3410.0, 3350.0)])
+def test_worst_reset_error_found(full, half):
+    cycle = dict(CYCLE, after_full_ps=full, after_half_ps=half)
+    result = delay_post.figures(ideal(), [900.0] * 64, cycle)
+    assert result["reset_error_ps"] == pytest.approx(50.0)
+
+
+def test_missing_cycle_table_fails(tmp_path):
+    write(tmp_path, ideal())
+    (tmp_path / "cycle.txt").unlink()
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("text", [
+    "name value\nenergy_fj 1200\n",
+    "name value\n" + "".join(f"{name} abc\n" for name in CYCLE),
+    "name value\n" + "".join(f"{name} {value}\n" for name, value in CYCLE.items() if name != "energy_fj"),
+    "name value\n" + "".join(f"{name} -1\n" for name in CYCLE),
+    "value name\n" + "".join(f"{name} {value}\n" for name, value in CYCLE.items()),
+    "",
+])
+def test_garbled_cycle_table_fails(tmp_path, text):
+    write(tmp_path, ideal())
+    (tmp_path / "cycle.txt").write_text(text)
+    with pytest.raises(delay_post.TableError):
+        delay_post.read_cycle(tmp_path / "cycle.txt")
+    assert run(tmp_path).returncode != 0
+
+
+def test_script_prints_new_figures(tmp_path):
+    write(tmp_path, ideal(), [630.0] * 64)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["d0_ps"]) == pytest.approx(D0)
+    assert float(printed["lsb_ps"]) == pytest.approx(DELTA)
+    assert float(printed["replica_count"]) == pytest.approx(5.0)
+
+
+def test_second_read_missing_is_counted():
+    cycle = {name: value for name, value in CYCLE.items() if name != "after_half_ps"}
+    result = delay_post.figures(ideal(), [900.0] * 64, cycle)
+    assert result["reset_reads_found"] == 1
+    assert result["reset_error_ps"] == pytest.approx(2.0)
+    cycle.pop("after_full_ps")
+    result = delay_post.figures(ideal(), [900.0] * 64, cycle)
+    assert result["reset_reads_found"] == 0
+    assert "reset_error_ps" not in result
