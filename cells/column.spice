@@ -27,5 +27,5 @@ cw_blb blb vss 15.3f
 xpre bl blb pre_b vdd precharge
 xwd bl blb din wen vdd vss write_driver
 xsa bl blb sae s sb vdd vss sense_amp
-xol s sb sae dout vdd vss output_latch
+xol s sb dout vdd vss output_latch
 .ends column

@@ -1,5 +1,5 @@
-* Output latch on the active-low sense amplifier outputs
-.subckt output_latch s sb sae dout vdd vss
+* Output latch on the sense amplifier outputs
+.subckt output_latch s sb dout vdd vss
 
 * sense buffers, equal loads on s and sb whatever the latch holds
 * Each is skewed low (strong NMOS) so the common-mode dip of s and sb as the sense amplifier
@@ -9,12 +9,13 @@ xrn r s vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.8
 xtp t sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtn t sb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-* set and reset, enabled by sae alone so a write that drags s or sb down cannot reach the latch
-xen foot sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xset mb t foot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrst m r foot vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* set and reset
+* s and sb are both precharged high while sae is low, so r and t stay low through writes and
+* precharge and the latch needs no enable of its own.
+xset mb t vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrst m r vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* holding latch, weak enough for the set stacks to overpower
+* holding latch, weak enough for the set devices to overpower
 xmp m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
