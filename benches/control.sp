@@ -1,7 +1,8 @@
-control and row decoder, write, read, idle, read, timed-out read, read, register setup and hold
+control and row decoder: write, read, idle, read, read without sae, read, then writes for register setup and hold
 
-* supplies: blocks on vdd, input drivers on vdrv
+* supplies: control on vdd, row decoder on vdec, input drivers on vdrv
 vdd vdd 0 {vdd}
+vdec vdec 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * clock, 100 MHz, rising at 5 ns
@@ -9,9 +10,9 @@ vclk clk_src 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 xbclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 
 * access inputs, launched on the falling edge
-vcen cen_src 0 pwl(0 {vdd} 20.000n {vdd} 20.100n 0 30.000n 0 30.100n {vdd} 60.000n {vdd} 60.100n 0)
+vcen cen_src 0 pwl(0 {vdd} 20.000n {vdd} 20.100n 0 30.000n 0 30.100n {vdd})
 xbcen cen_src 0 0 vdrv vdrv cen sky130_fd_sc_hd__buf_2
-vwe we_src 0 pwl(0 {vdd} 10.000n {vdd} 10.100n 0)
+vwe we_src 0 pwl(0 {vdd} 10.000n {vdd} 10.100n 0 60.000n 0 60.100n {vdd})
 xbwe we_src 0 0 vdrv vdrv we sky130_fd_sc_hd__buf_2
 va0 addr0_src 0 pwl(0 {vdd} 30.000n {vdd} 30.100n 0 40.000n 0 40.100n {vdd} 50.000n {vdd} 50.100n 0)
 xba0 addr0_src 0 0 vdrv vdrv addr0 sky130_fd_sc_hd__buf_2
@@ -67,25 +68,25 @@ cw_sae sae 0 150f $ 16 sense amp enables of 8 fF and 40 um of met1
 xctl clk cen we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11
 + din12 din13 din14 din15 sae ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12
 + wd13 wd14 wd15 pre_b wen start wlw vdd 0 control
-xdec ra0 ra1 ra2 ra3 wler wlw wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+xdec ra0 ra1 ra2 ra3 wler wlw wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec 0 row_decoder
 
 * loads
-cw_wl0 wl0 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl1 wl1 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl2 wl2 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl3 wl3 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl4 wl4 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl5 wl5 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl6 wl6 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl7 wl7 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl8 wl8 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl9 wl9 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl10 wl10 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl11 wl11 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl12 wl12 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl13 wl13 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl14 wl14 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
-cw_wl15 wl15 0 290f $ 32 access gates of 0.45/1.8 and 35 um of wordline
+cl_wl0 wl0 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl1 wl1 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl2 wl2 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl3 wl3 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl4 wl4 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl5 wl5 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl6 wl6 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl7 wl7 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl8 wl8 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl9 wl9 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl10 wl10 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl11 wl11 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl12 wl12 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl13 wl13 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl14 wl14 0 100f $ 16 cells of two access gates and the wordline wire
+cl_wl15 wl15 0 100f $ 16 cells of two access gates and the wordline wire
 cw_pre_b pre_b 0 105f $ 16 columns of 3 precharge PMOS gates and 50 um of met1
 cw_wen wen 0 56f $ 16 columns of 2 write-driver NMOS gates and 50 um of met1
 cw_wd0 wd0 0 6f $ 2 write-driver gates and 20 um of met1
@@ -108,7 +109,7 @@ cw_start start 0 10f $ delay-line start input and 20 um of met1
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(start) v(pre_b) v(wen) v(wlw) v(wler) v(sae) i(vdd) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wd0) v(wd1) v(wd2) v(wd3) v(wd4) v(wd5) v(wd6) v(wd7) v(wd8) v(wd9) v(wd10) v(wd11) v(wd12) v(wd13) v(wd14) v(wd15) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15)
+save v(vdd) v(clk) v(start) v(pre_b) v(wen) v(wlw) v(wler) v(sae) i(vdd) i(vdec) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wd0) v(wd1) v(wd2) v(wd3) v(wd4) v(wd5) v(wd6) v(wd7) v(wd8) v(wd9) v(wd10) v(wd11) v(wd12) v(wd13) v(wd14) v(wd15) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9) v(din10) v(din11) v(din12) v(din13) v(din14) v(din15)
 tran 5p 78n
 
 let vdd1 = v(vdd)[0]
@@ -119,7 +120,8 @@ let none = -1e9
 let missing = 0
 
 * wordlines: expected row per cycle, 99 for none
-compose rows values 5 5 99 10 99 12 99 99
+* A row counts as open only above 90% of the supply, and every other row must stay under 10%.
+compose rows values 5 5 99 10 99 12 0 0
 let wl_errors = 0
 let cycle = 0
 while cycle < 8
@@ -132,11 +134,17 @@ while cycle < 8
     if top eq none
       let missing = missing + 1
     end
-    let open = top gt vh
     let wanted = rows[cycle] eq row
-    if open ne wanted
-      let wl_errors = wl_errors + 1
-      echo wrong wordline state: cycle $&cycle row $&row
+    if wanted
+      if top lt vhi
+        let wl_errors = wl_errors + 1
+        echo wordline not fully open: cycle $&cycle row $&row
+      end
+    else
+      if top gt vlo
+        let wl_errors = wl_errors + 1
+        echo runt on a closed wordline: cycle $&cycle row $&row
+      end
     end
     let row = row + 1
   end
@@ -144,12 +152,12 @@ while cycle < 8
 end
 
 * registered data one ns after each of the first six edges
-compose data values 42435 23100 65535 0 3855 61680
+* Only the first of them is a write, so the word written there must hold through the reads.
 let wd_errors = 0
 let cycle = 0
 while cycle < 6
   let t1 = 6e-9 + cycle * 10e-9
-  let word = data[cycle]
+  let word = 42435
   let bit = 0
   while bit < 16
     let level = none
@@ -205,11 +213,15 @@ meas tran wlw_fall when v(wlw)=$&vh fall=1 > /dev/null
 meas tran wen_fall when v(wen)=$&vh fall=1 > /dev/null
 meas tran pre_b_fall when v(pre_b)=$&vh fall=1 > /dev/null
 
-* timed-out read, cycle 5
-let timeout_ps = none
-let timeout_pre_b_ps = none
-meas tran timeout_ps trig v(clk) val=$&vh rise=5 targ v(start) val=$&vh fall=3 > /dev/null
-meas tran timeout_pre_b_ps trig v(clk) val=$&vh rise=5 targ v(pre_b) val=$&vh fall=4 > /dev/null
+* read without sae, cycle 5: start stays high until the next edge pulses it low
+let clk6 = none
+let reset_fall = none
+let reset_rise = none
+meas tran clk6 when v(clk)=$&vh rise=6 > /dev/null
+meas tran reset_fall when v(start)=$&vh fall=1 from=$&clk6 > /dev/null
+meas tran reset_rise when v(start)=$&vh rise=1 from=$&clk6 > /dev/null
+let timeout_ps = reset_fall - clk6
+let timeout_pre_b_ps = reset_rise - reset_fall
 
 * supply energy per cycle, from just before one edge to just before the next
 let e_write_pj = none
@@ -218,6 +230,8 @@ let e_idle_pj = none
 let e_read_other_pj = none
 meas tran e_write_pj integ i(vdd) from=4.8n to=14.8n > /dev/null
 meas tran e_read_pj integ i(vdd) from=14.8n to=24.8n > /dev/null
+let e_read_decoder_pj = none
+meas tran e_read_decoder_pj integ i(vdec) from=14.8n to=24.8n > /dev/null
 meas tran e_idle_pj integ i(vdd) from=24.8n to=34.8n > /dev/null
 meas tran e_read_other_pj integ i(vdd) from=34.8n to=44.8n > /dev/null
 
@@ -300,10 +314,11 @@ let out_wlw_width_ps = wlw_width_ps * ps
 let out_wl_write_width_ps = wl_write_width_ps * ps
 let out_wen_after_wlw_ps = (wen_fall - wlw_fall) * ps
 let out_pre_b_after_wen_ps = (pre_b_fall - wen_fall) * ps
-let out_timeout_ps = timeout_ps * ps
-let out_timeout_pre_b_ps = timeout_pre_b_ps * ps
+let out_clk_to_start_reset_ps = timeout_ps * ps
+let out_start_reset_pulse_ps = timeout_pre_b_ps * ps
 let out_e_write_pj = e_write_pj * pj
 let out_e_read_pj = e_read_pj * pj
+let out_e_read_decoder_pj = e_read_decoder_pj * pj
 let out_e_idle_pj = e_idle_pj * pj
 let out_e_read_other_pj = e_read_other_pj * pj
 let out_setup_ps = setup_ps * ps
@@ -311,7 +326,7 @@ let out_setup_fail_ps = setup_fail_ps * ps
 let out_hold_ps = hold_ps * ps
 let out_hold_fail_ps = hold_fail_ps * ps
 
-foreach name clk_to_start_ps clk_to_pre_b_ps wler_to_wl_rise_ps wler_to_wl_fall_ps wl_rise_ps wl_fall_ps sae_to_pre_b_fall_ps sae_to_start_fall_ps clk_to_pre_b_write_ps clk_to_wl_write_ps wlw_width_ps wl_write_width_ps wlw_fall wen_fall pre_b_fall timeout_ps timeout_pre_b_ps e_write_pj e_read_pj e_idle_pj e_read_other_pj clk7 clk8 setup_ps setup_fail_ps hold_ps hold_fail_ps
+foreach name clk_to_start_ps clk_to_pre_b_ps wler_to_wl_rise_ps wler_to_wl_fall_ps wl_rise_ps wl_fall_ps sae_to_pre_b_fall_ps sae_to_start_fall_ps clk_to_pre_b_write_ps clk_to_wl_write_ps wlw_width_ps wl_write_width_ps wlw_fall wen_fall pre_b_fall clk6 reset_fall reset_rise e_write_pj e_read_pj e_read_decoder_pj e_idle_pj e_read_other_pj clk7 clk8 setup_ps setup_fail_ps hold_ps hold_fail_ps
   if $name eq none
     let missing = missing + 1
     echo measure failed: $name
@@ -323,7 +338,7 @@ echo wordline_errors = $&wl_errors
 echo data_errors = $&wd_errors
 echo sweep_errors = $&sweep_errors
 echo missing_measures = $&missing
-foreach name clk_to_start_ps clk_to_pre_b_ps clk_to_pre_b_write_ps wler_to_wl_rise_ps wler_to_wl_fall_ps wl_rise_ps wl_fall_ps clk_to_wl_write_ps wlw_width_ps wl_write_width_ps wen_after_wlw_ps pre_b_after_wen_ps sae_to_pre_b_fall_ps sae_to_start_fall_ps start_after_pre_b_ps timeout_ps timeout_pre_b_ps setup_ps setup_fail_ps hold_ps hold_fail_ps e_write_pj e_read_pj e_idle_pj e_read_other_pj
+foreach name clk_to_start_ps clk_to_pre_b_ps clk_to_pre_b_write_ps wler_to_wl_rise_ps wler_to_wl_fall_ps wl_rise_ps wl_fall_ps clk_to_wl_write_ps wlw_width_ps wl_write_width_ps wen_after_wlw_ps pre_b_after_wen_ps sae_to_pre_b_fall_ps sae_to_start_fall_ps start_after_pre_b_ps clk_to_start_reset_ps start_reset_pulse_ps setup_ps setup_fail_ps hold_ps hold_fail_ps e_write_pj e_read_pj e_read_decoder_pj e_idle_pj e_read_other_pj
   let value = out_$name
   echo $name = $&value
 end
