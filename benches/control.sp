@@ -58,9 +58,10 @@ vd15 din15_src 0 pwl(0 {vdd} 10.000n {vdd} 10.100n 0 20.000n 0 20.100n {vdd} 30.
 xbd15 din15_src 0 0 vdrv vdrv din15 sky130_fd_sc_hd__buf_2
 
 * delay-line stand-in: wler opens the wordline, sae follows and ends with start
-vwler wler_src 0 pwl(0 0 15.60n 0 15.70n {vdd} 16.15n {vdd} 16.25n 0 35.60n 0 35.70n {vdd} 36.15n {vdd} 36.25n 0 55.60n 0 55.70n {vdd} 56.15n {vdd} 56.25n 0)
+* Both come 1.6 ns after the edge, after start at ss, 1.62 V, -40 C, as the line's would.
+vwler wler_src 0 pwl(0 0 16.60n 0 16.70n {vdd} 17.15n {vdd} 17.25n 0 36.60n 0 36.70n {vdd} 37.15n {vdd} 37.25n 0 56.60n 0 56.70n {vdd} 57.15n {vdd} 57.25n 0)
 xbwler wler_src 0 0 vdrv vdrv wler sky130_fd_sc_hd__buf_4
-vsae sae_src 0 pwl(0 0 16.15n 0 16.25n {vdd} 19.00n {vdd} 19.10n 0 36.15n 0 36.25n {vdd} 39.00n {vdd} 39.10n 0 56.15n 0 56.25n {vdd} 59.00n {vdd} 59.10n 0)
+vsae sae_src 0 pwl(0 0 17.15n 0 17.25n {vdd} 20.00n {vdd} 20.10n 0 37.15n 0 37.25n {vdd} 40.00n {vdd} 40.10n 0 57.15n 0 57.25n {vdd} 60.00n {vdd} 60.10n 0)
 xbsae sae_src start 0 0 vdrv vdrv sae sky130_fd_sc_hd__and2_4
 cw_sae sae 0 150f $ 16 sense amp enables of 8 fF and 40 um of met1
 
