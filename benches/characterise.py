@@ -26,8 +26,8 @@ _spec = importlib.util.spec_from_file_location("array_netlist", macro_deck.ROOT 
 array_netlist = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(array_netlist)
 
-# codes 0 to 19: the search's first pass plus two, with room past the first coarse boundary
-CODES = 20
+# codes 0 to 23: the search's first pass plus two, with room past the first coarse boundary
+CODES = 24
 SCALARS = ("replica_ps", "t_rise_ps", "t_fall_ps", "t_sae_ps", "open_offset_ps", "slew_mv_per_ps",
            "threshold_one_mv", "threshold_zero_mv", "sae_to_dout_ps", "zero_input_bit")
 # the wordline's delays are taken this many codes above the first code that opens it fully,
@@ -155,8 +155,9 @@ def timing_results(folder, vdd, codes=range(CODES)):
         started = edge(traces, "start", half, "rise")
         delays.append((edge(traces, "done_b", half, "fall", started) - started) * 1e12)
         opens.append(max(traces["v(wl0)"]) >= 0.9 * vdd)
-        # a runt wler cut by the line's output says nothing about the replica
-        if max(traces["v(wler)"]) > 0.9 * vdd:
+        # wler cut short by the line's output says nothing about the replica, so only codes
+        # that open the wordline fully count
+        if opens[-1]:
             replicas.append((edge(traces, "wler", half, "rise", started) - started) * 1e12)
     if len(replicas) < 3:
         raise measure.MeasureError(f"wler opened fully at only {len(replicas)} codes")
