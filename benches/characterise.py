@@ -68,7 +68,7 @@ def control_start(saves):
 def code_loop(vdd, codes, record, stop_after):
     """A .control loop that runs one transient from rest for each code.
 
-    Each transient stops `stop_after` seconds past the line's output of the code before,
+    Each transient stops `stop_after` seconds past the line's output of the code before in `codes`,
     since D grows with the code.
     """
     lines = ["set window = 6e-9"]
@@ -135,7 +135,7 @@ def window_deck(header, netlist, vdd, codes):
                   f"xo{column} s{column} sb{column} dout{column} vdd 0 output_latch"]
         bit = column % 2
         lines.append(f".ic v(xc{column}.q)={bit * vdd:g} v(xc{column}.qb)={(1 - bit) * vdd:g}")
-    lines += control_start(RECORDED["window"]) + code_loop(vdd, codes, "window", 0.8e-9)
+    lines += control_start(RECORDED["window"]) + code_loop(vdd, codes, "window", 1.6e-9)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
