@@ -36,6 +36,10 @@ WINDOW_ABOVE_OPENING = (3, 8)
 ROW_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.ROW_WIRE_UM:g}f"
 SAE_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.SAE_WIRE_UM:g}f"
 START_EDGE = 0.2e-9
+# The line's decks start from zero with the supply ramping up, as the macro decks do, because
+# an operating point gives the floating plates of the line's off units a gmin-defined voltage
+# that moves D by over 1% against the macro. Start rises once the supply has settled.
+LINE_START = 2.5e-9
 WORDLINES = " ".join(f"wl{row}" for row in range(16))
 TRIMS = " ".join(f"trim{bit}" for bit in range(6))
 
@@ -53,11 +57,12 @@ REFINEMENTS = 6
 WINDOW_SPREAD_PS = 15.0
 
 
-def header_lines(title, header, netlist):
+def header_lines(title, header, netlist, ramp=False):
+    supply = macro_deck.supply_ramp() if ramp else "{vdd}"
     return [f"* sram16x16 {title}", f".include {header}",
             "* the code is the corner's nominal one, so no mismatch here",
             ".param MC_MM_SWITCH=0", f".include {netlist}", "",
-            "v_bench vdd 0 {vdd}"]
+            f"v_bench vdd 0 {supply}"]
 
 
 def control_start(saves):
@@ -71,13 +76,13 @@ def code_loop(vdd, codes, record, stop_after):
     Each transient stops `stop_after` seconds past the line's output of the code before in `codes`,
     since D grows with the code.
     """
-    lines = ["set window = 6e-9"]
+    lines = [f"set window = {LINE_START + 6e-9:g}"]
     for code in codes:
         lines += [f"let code = {code}", "let rest = code", "let bit = 0", "while bit < 6",
                   f"  let level = {vdd:g} * (rest - 2 * floor(rest / 2))",
                   "  alter v_trim$&bit dc = $&level", "  let rest = floor(rest / 2)", "  let bit = bit + 1", "end",
-                  "tran 100p $window", f"wrdata {record}_{code} {' '.join(f'v({n})' for n in RECORDED[record])}",
-                  f"meas tran done when v(done_b)={vdd / 2:g} fall=1",
+                  "tran 100p $window uic", f"wrdata {record}_{code} {' '.join(f'v({n})' for n in RECORDED[record])}",
+                  f"meas tran done when v(done_b)={vdd / 2:g} fall=1 td={LINE_START:g}",
                   f"let next = done + {stop_after:g}", "set window = \"$&next\"", "destroy all"]
     return lines
 
@@ -86,7 +91,7 @@ RECORDED = {"timing": ["start", "wler", "done_b", "wl0"], "window": ["start", "w
 
 
 def line_and_decoder(vdd):
-    lines = macro_deck.driven("start", f"pulse(0 {{vdd}} {START_EDGE:g} {EDGE:g} {EDGE:g} 40n 80n)")
+    lines = macro_deck.driven("start", f"pulse(0 {{vdd}} {LINE_START:g} {EDGE:g} {EDGE:g} 40n 80n)")
     for bit in range(6):
         lines += macro_deck.driven(f"trim{bit}", "dc 0")
     return lines + ["", "* line under test, decoder on row 0",
@@ -101,13 +106,14 @@ def row_cells(vdd):
     for column in range(16):
         bit = column % 2
         lines += [f"xc{column} vdd vdd wl0 vdd 0 bitcell",
-                  f".ic v(xc{column}.q)={bit * vdd:g} v(xc{column}.qb)={(1 - bit) * vdd:g}"]
+                  f".ic v(xc{column}.q)={bit * macro_deck.PRESET:g} v(xc{column}.qb)={(1 - bit) * macro_deck.PRESET:g}"]
     return lines
 
 
 def timing_deck(header, netlist, vdd, codes=range(CODES)):
     """The line, its decoder and row 0's cells, one short transient a code from rest."""
-    lines = header_lines("characterisation: delay line", header, netlist) + line_and_decoder(vdd) + row_cells(vdd)
+    lines = (header_lines("characterisation: delay line", header, netlist, ramp=True) + line_and_decoder(vdd)
+             + row_cells(vdd))
     lines += control_start(RECORDED["timing"]) + code_loop(vdd, codes, "timing", 0.5e-9)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -126,7 +132,7 @@ def window_codes(opens):
 
 def window_deck(header, netlist, vdd, codes):
     """The line and decoder with row 0's cells and every column's SAE load."""
-    lines = header_lines("characterisation: wordline and SAE", header, netlist) + line_and_decoder(vdd)
+    lines = header_lines("characterisation: wordline and SAE", header, netlist, ramp=True) + line_and_decoder(vdd)
     lines += ["", "* row 0 and the SAE load, one slice a column, bitlines held by their precharge"]
     for column in range(16):
         lines += [f"xc{column} bl{column} blb{column} wl0 vdd 0 bitcell",
@@ -134,7 +140,7 @@ def window_deck(header, netlist, vdd, codes):
                   f"xs{column} bl{column} blb{column} sae s{column} sb{column} vdd 0 sense_amp",
                   f"xo{column} s{column} sb{column} dout{column} vdd 0 output_latch"]
         bit = column % 2
-        lines.append(f".ic v(xc{column}.q)={bit * vdd:g} v(xc{column}.qb)={(1 - bit) * vdd:g}")
+        lines.append(f".ic v(xc{column}.q)={bit * macro_deck.PRESET:g} v(xc{column}.qb)={(1 - bit) * macro_deck.PRESET:g}")
     lines += control_start(RECORDED["window"]) + code_loop(vdd, codes, "window", 1.6e-9)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -154,7 +160,7 @@ def timing_results(folder, vdd, codes=range(CODES)):
         traces = measure.read_wrdata(pathlib.Path(folder) / f"timing_{code}")
         started = edge(traces, "start", half, "rise")
         delays.append((edge(traces, "done_b", half, "fall", started) - started) * 1e12)
-        opens.append(max(traces["v(wl0)"]) >= 0.9 * vdd)
+        opens.append(max(v for time, v in zip(traces["time"], traces["v(wl0)"]) if time > started) >= 0.9 * vdd)
         # wler cut short by the line's output says nothing about the replica, so only codes
         # that open the wordline fully count
         if opens[-1]:
