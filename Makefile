@@ -11,25 +11,23 @@ SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 all: generated model
 
 # netlists and decks typed out by scripts; the committed copies must match
+GENERATED := cells/array.spice cells/control.spice cells/row_decoder.spice cells/delay_line.spice benches/disturb.sp
+
 netlists:
-	$(PYTHON) tools/gen_array.py > cells/array.spice
-	$(PYTHON) tools/gen_control.py > cells/control.spice
-	$(PYTHON) tools/gen_row_decoder.py > cells/row_decoder.spice
-	$(PYTHON) tools/gen_delay_line.py cells/delay_line.spice
-	$(PYTHON) tools/gen_disturb.py > benches/disturb.sp
+	$(PYTHON) cells/array.py > cells/array.spice
+	$(PYTHON) cells/control.py > cells/control.spice
+	$(PYTHON) cells/row_decoder.py > cells/row_decoder.spice
+	$(PYTHON) cells/delay_line.py cells/delay_line.spice
+	cd benches && $(PYTHON) disturb.py > disturb.sp
 
 generated:
 	mkdir -p $(BUILD)/generated
-	$(PYTHON) tools/gen_array.py > $(BUILD)/generated/array.spice
-	$(PYTHON) tools/gen_disturb.py > $(BUILD)/generated/disturb.sp
-	$(PYTHON) tools/gen_control.py > $(BUILD)/generated/control.spice
-	$(PYTHON) tools/gen_row_decoder.py > $(BUILD)/generated/row_decoder.spice
-	$(PYTHON) tools/gen_delay_line.py $(BUILD)/generated/delay_line.spice
-	diff -u cells/array.spice $(BUILD)/generated/array.spice
-	diff -u cells/control.spice $(BUILD)/generated/control.spice
-	diff -u cells/row_decoder.spice $(BUILD)/generated/row_decoder.spice
-	diff -u cells/delay_line.spice $(BUILD)/generated/delay_line.spice
-	diff -u benches/disturb.sp $(BUILD)/generated/disturb.sp
+	$(PYTHON) cells/array.py > $(BUILD)/generated/array.spice
+	$(PYTHON) cells/control.py > $(BUILD)/generated/control.spice
+	$(PYTHON) cells/row_decoder.py > $(BUILD)/generated/row_decoder.spice
+	$(PYTHON) cells/delay_line.py $(BUILD)/generated/delay_line.spice
+	cd benches && $(PYTHON) disturb.py > ../$(BUILD)/generated/disturb.sp
+	for file in $(GENERATED); do diff -u $$file $(BUILD)/generated/$$(basename $$file) || exit 1; done
 
 model:
 	mkdir -p $(BUILD)/model
@@ -53,14 +51,8 @@ check: all test
 	exit $$status
 
 # one bench at one corner, while designing
-trim-tt:
-	signoff sim signoff/sram16x16.toml trim --corner tt
-access-tt:
-	signoff sim signoff/sram16x16.toml access --corner tt
-delay-tt:
-	signoff sim signoff/sram16x16.toml delay --corner tt
-disturb-tt:
-	signoff sim signoff/sram16x16.toml disturb --corner tt
+trim-tt access-tt delay-tt disturb-tt:
+	signoff sim signoff/sram16x16.toml $(@:-tt=) --corner tt
 
 clean:
 	rm -rf $(BUILD)

@@ -8,21 +8,29 @@ measure the bitline slew and the window that the sense amplifier needs.
 In a mismatch sample every deck here runs with the mismatch switched off, so
 that the code is the corner's nominal one.
 """
+import fcntl
+import hashlib
+import importlib.util
+import os
 import pathlib
+import shutil
 import statistics
-import sys
 
 import macro_deck
 import measure
 from macro_deck import EDGE, SimulationError
 
-sys.path.insert(0, str(macro_deck.ROOT / "tools"))
-import gen_array  # noqa: E402
+# the array's wire loads, from the script that types out cells/array.spice
+_spec = importlib.util.spec_from_file_location("array_netlist", macro_deck.ROOT / "cells" / "array.py")
+array_netlist = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_netlist)
 
 # codes 0 to 19: the search's first pass plus two, with room past the first coarse boundary
 CODES = 20
-ROW_WIRE = f"{gen_array.WIRE_FF_PER_UM * gen_array.ROW_WIRE_UM:g}f"
-SAE_WIRE = f"{gen_array.WIRE_FF_PER_UM * gen_array.SAE_WIRE_UM:g}f"
+SCALARS = ("t_wl_ps", "open_offset_ps", "slew_mv_per_ps", "threshold_one_mv", "threshold_zero_mv",
+           "sae_to_dout_ps", "zero_input_bit")
+ROW_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.ROW_WIRE_UM:g}f"
+SAE_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.SAE_WIRE_UM:g}f"
 START_EDGE = 0.2e-9
 
 # SAE windows around the bitline opening, ps, and one read with SAE well before the wordline
@@ -216,10 +224,90 @@ def bitline_opening(traces, opened):
 
 
 def characterise(folder):
-    """Runs every deck in `folder` and writes model parameters; returns them as a dict."""
+    """Model parameters at the bench's corner, written to `folder`/model_parameters.txt and
+    returned as a dict.
+
+    Within one sign-off run every bench and sample at the same corner gets the same
+    parameters, because the decks run without mismatch, so the first run to need them
+    characterises and leaves a copy that the others take.
+    """
     header, netlist, vdd = macro_deck.environment()
     folder = pathlib.Path(folder)
+    cache = shared_folder()
+    if cache is None:
+        return run_characterisation(folder, header, netlist, vdd)
+    key = condition_key(header, netlist)
+    cache.mkdir(parents=True, exist_ok=True)
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = cache / f"{key}.txt"
+        if not kept.is_file():
+            made = run_characterisation(folder, header, netlist, vdd)
+            shutil.copyfile(made["path"], kept)
+            (cache / f"{key}.from").write_text(f"{folder}\n")
+            return made
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kept, folder / "model_parameters.txt")
+    (folder / "model_parameters.from").write_text((cache / f"{key}.from").read_text())
+    return read_parameters(folder / "model_parameters.txt")
 
+
+def shared_folder():
+    """Where the runs of one sign-off run share their characterisation, or None outside one."""
+    run = os.environ.get("SIGNOFF_DIR")
+    if not run:
+        return None
+    parents = pathlib.Path(run).resolve().parents
+    if len(parents) < 3 or parents[1].name != "spec":
+        return None
+    return parents[2] / "characterisation"
+
+
+def condition_key(header, netlist):
+    """A digest of everything the decks depend on but the mismatch seed and switch: the header's
+    models and conditions, the cells, and the bench code and subcircuits that build the decks."""
+    digest = hashlib.sha256()
+    for line in pathlib.Path(header).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[1:2] and (words[0], words[1].split("=")[0]) in ((".option", "seed"), (".param", "MC_MM_SWITCH")):
+            continue
+        digest.update((line.strip() + "\n").encode())
+    digest.update(pathlib.Path(netlist).read_bytes())
+    for path in sorted(macro_deck.ROOT.joinpath("benches").glob("*.py")) + sorted(
+            macro_deck.ROOT.joinpath("cells").glob("*")):
+        digest.update(path.name.encode() + path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def read_parameters(path):
+    """The dict that characterise() returns, read back from a model_parameters.txt."""
+    delays, parameters = {}, {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            if words[0] == "delay_ps" and len(words) == 3:
+                delays[int(words[1])] = float(words[2])
+            elif len(words) == 2:
+                parameters[words[0]] = float(words[1])
+            else:
+                raise ValueError("wrong number of fields")
+        except (ValueError, IndexError) as error:
+            raise measure.MeasureError(f"{path}:{number}: {line!r}: {error}") from error
+    if sorted(delays) != list(range(CODES)):
+        raise measure.MeasureError(f"{path}: delays missing for some of codes 0 to {CODES - 1}")
+    missing = set(SCALARS) - set(parameters)
+    if missing:
+        raise measure.MeasureError(f"{path}: no {', '.join(sorted(missing))}")
+    parameters["zero_input_bit"] = int(parameters["zero_input_bit"])
+    parameters["delays_ps"] = [delays[code] for code in range(CODES)]
+    parameters["path"] = pathlib.Path(path)
+    return parameters
+
+
+def run_characterisation(folder, header, netlist, vdd):
+    """Runs every deck in `folder` and writes model parameters; returns them as a dict."""
     macro_deck.run_ngspice(timing_deck(header, netlist, vdd), folder / "char_timing", "timing")
     delays, t_wl = timing_results(folder / "char_timing", vdd)
 
@@ -264,9 +352,7 @@ def characterise(folder):
             handle.write(f"delay_ps {code} {delay:.3f}\n")
         for key, value in parameters.items():
             handle.write(f"{key} {value:.4f}\n")
-    parameters["delays_ps"] = delays
-    parameters["path"] = folder / "model_parameters.txt"
-    return parameters
+    return read_parameters(folder / "model_parameters.txt")
 
 
 def fine_step_ps(delays):

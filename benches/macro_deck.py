@@ -17,6 +17,12 @@ CLOCK_DRIVER = "sky130_fd_sc_hd__buf_4"
 LOAD = "sky130_fd_sc_hd__inv_1"
 DOUT_WIRE = "10f"
 
+# The disturb deck starts from zero with every node at 0 V and ramps the supplies up before the
+# first clock edge, each cell steered by PRESET volts on the node that is to end high. Its
+# operating point at -40 C needed gmin stepping for tens of minutes.
+RAMP = (0.1e-9, 1.1e-9)
+PRESET = 0.3
+
 
 class SimulationError(Exception):
     pass
@@ -102,6 +108,10 @@ def preset_cells(contents, vdd):
     return lines
 
 
+def supply_ramp():
+    return f"pwl(0 0 {RAMP[0]:g} 0 {RAMP[1]:g} {{vdd}})"
+
+
 def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), stop=None, precise=True):
     """A deck that drives the macro through `operations` at trim `code`.
 
@@ -133,10 +143,15 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
     return "\n".join(lines) + "\n"
 
 
+# The kit's usual ngspice behaviour; without it the kit's subcircuits expand about eight times slower.
+SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+
 def run_ngspice(deck, folder, name):
     """Runs one deck in `folder`; any error in the log is a failed simulation."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

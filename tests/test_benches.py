@@ -109,3 +109,56 @@ def test_fine_step_from_table():
     assert characterise.fine_step_ps(delays) == pytest.approx(48.0)
     with pytest.raises(MeasureError):
         characterise.fine_step_ps(delays[:10])
+
+
+def write_parameters(path, drop=None):
+    lines = [f"delay_ps {code} {1000 + 46 * code}" for code in range(characterise.CODES)]
+    lines += [f"{key} 1.5" for key in characterise.SCALARS if key != drop]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_parameters_gives_back_what_was_written(tmp_path):
+    parameters = characterise.read_parameters(write_parameters(tmp_path / "p.txt"))
+    assert parameters["delays_ps"][0] == 1000 and parameters["delays_ps"][19] == 1000 + 46 * 19
+    assert parameters["t_wl_ps"] == 1.5 and parameters["zero_input_bit"] == 1
+
+
+def test_read_parameters_refuses_a_missing_or_garbled_entry(tmp_path):
+    with pytest.raises(MeasureError):
+        characterise.read_parameters(write_parameters(tmp_path / "p.txt", drop="open_offset_ps"))
+    path = write_parameters(tmp_path / "q.txt")
+    path.write_text(path.read_text().replace("delay_ps 7 1322", "delay_ps 7 fast"))
+    with pytest.raises(MeasureError):
+        characterise.read_parameters(path)
+    path = write_parameters(tmp_path / "r.txt")
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if line != "delay_ps 12 1552") + "\n")
+    with pytest.raises(MeasureError):
+        characterise.read_parameters(path)
+
+
+def test_condition_key_ignores_only_the_mismatch_draw(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt x a\n.ends\n")
+    base = ".param MC_MM_SWITCH=0\n.lib kit tt\n.option seed=1\n.temp 25\n.param vdd=1.8\n"
+    keys = {}
+    for name, text in {"base": "* tt\n" + base,
+                       "sample": "* tt sample 3\n" + base.replace("SWITCH=0", "SWITCH=1").replace("seed=1", "seed=7"),
+                       "cold": base.replace(".temp 25", ".temp -40"),
+                       "low": base.replace("vdd=1.8", "vdd=1.62")}.items():
+        header = tmp_path / f"{name}.spice"
+        header.write_text(text)
+        keys[name] = characterise.condition_key(header, netlist)
+    assert keys["base"] == keys["sample"]
+    assert len({keys["base"], keys["cold"], keys["low"]}) == 3
+    netlist.write_text(".subckt x a b\n.ends\n")
+    assert characterise.condition_key(tmp_path / "base.spice", netlist) != keys["base"]
+
+
+def test_shared_folder_sits_beside_the_spec_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff" / "sram16x16" / "spec" / "access" / "tt"))
+    assert characterise.shared_folder() == (tmp_path / "signoff" / "sram16x16" / "characterisation").resolve()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert characterise.shared_folder() is None
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert characterise.shared_folder() is None
