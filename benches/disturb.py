@@ -3,7 +3,7 @@
 codes 48 to 63 need, every cell checked after."""
 import sys
 
-from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, PRESET, ROWS, checkerboard, supply_ramp
+from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, ROWS, checkerboard
 
 # read row 0, idle, read row 15, idle: a read at codes 48 to 63 takes two cycles
 READS = {0: 0, 2: 15}
@@ -26,8 +26,8 @@ def deck():
         ".include $ROOT/cells/array.spice",
         ".include $ROOT/cells/sram16x16.spice",
         "",
-        f"v_macro vdd_macro 0 {supply_ramp()}",
-        f"v_bench vdd 0 {supply_ramp()}",
+        "v_macro vdd_macro 0 {vdd}",
+        "v_bench vdd 0 {vdd}",
         "",
         "* clock; reads of row 0 and row 15 with an idle cycle after each, launched on falling edges",
     ]
@@ -36,14 +36,16 @@ def deck():
         rise = FIRST_EDGE + cycle * PERIOD
         clock += [(rise - EDGE / 2, 0), (rise + EDGE / 2, "{vdd}"), (rise + PERIOD / 2 - EDGE / 2, "{vdd}"),
                   (rise + PERIOD / 2 + EDGE / 2, 0)]
-    enable, address = [(0.0, "{vdd}")], [(0.0, 0)]
+    first_row = READS[min(READS)]
+    enable = [(0.0, "{vdd}" if 0 in READS else 0)]
+    address = [(0.0, "{vdd}" if first_row else 0)]
     for cycle in range(1, CYCLES):
         launch = FIRST_EDGE + cycle * PERIOD - PERIOD / 2
         was, now = cycle - 1 in READS, cycle in READS
         if was != now:
             enable += [(launch, "{vdd}" if was else 0), (launch + EDGE, "{vdd}" if now else 0)]
-        if now and READS[cycle] != READS[0]:
-            address += [(launch, 0), (launch + EDGE, "{vdd}")]
+        if now and READS[cycle] != first_row:
+            address += [(launch, "{vdd}" if first_row else 0), (launch + EDGE, 0 if first_row else "{vdd}")]
     sources = {"clk": pwl(clock), "cen": pwl(enable), "we": "dc 0"}
     for bit in range(4):
         sources[f"addr{bit}"] = pwl(address)
@@ -60,16 +62,16 @@ def deck():
     for bit in range(BITS):
         lines += [f"xload_dout{bit} dout{bit} 0 0 vdd vdd dout{bit}_next sky130_fd_sc_hd__inv_1",
                   f"cw_dout{bit} dout{bit} 0 10f"]
-    lines += ["", "* checkerboard, steered as the supplies ramp up"]
+    lines += ["", "* checkerboard preset"]
     for row in range(ROWS):
         for column in range(BITS):
             bit = (checkerboard(row) >> column) & 1
-            lines.append(f".ic v({cell(row, column)}.q)={bit * PRESET:g} v({cell(row, column)}.qb)={(1 - bit) * PRESET:g}")
+            lines.append(f".ic v({cell(row, column)}.q)={{{bit}*vdd}} v({cell(row, column)}.qb)={{{1 - bit}*vdd}}")
     stop = FIRST_EDGE + CYCLES * PERIOD + 0.2e-9
     nodes = ["clk", "xdut.wl0", "xdut.wl15", "xdut.sae", "vdd_macro"] + [f"dout{k}" for k in range(BITS)]
     nodes += ["xdut.xarr.xcol0.bl", "xdut.xarr.xcol0.blb", "xdut.xarr.xcol1.bl", "xdut.xarr.xcol1.blb"]
     nodes += [f"{cell(row, column)}.q" for row in range(ROWS) for column in range(BITS)]
-    lines += ["", f".tran 100p {stop:.4e} uic", ".control", "set num_threads=1"]
+    lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1"]
     lines += ["save " + " ".join(nodes[k:k + 16]) for k in range(0, len(nodes), 16)]
     lines += ["run", "let last = length(time) - 1", "let half = 0.5 * v(vdd_macro)[last]", "let flips = 0"]
     for row in range(ROWS):
@@ -100,8 +102,10 @@ def deck():
         "echo \"pulse_ratio = $&pulse_ratio\"",
         "* the line is back at rest between the reads: the second SAE lands where the first did,",
         "* and the bitlines are equal again before the second wordline opens",
-        "meas tran sense_first trig v(clk) val=$&half rise=1 targ v(xdut.sae) val=$&half rise=1",
-        "meas tran sense_second trig v(clk) val=$&half rise=3 targ v(xdut.sae) val=$&half rise=2",
+        f"meas tran sense_first trig v(clk) val=$&half rise=1 td={first_read - EDGE:.4e} "
+        f"targ v(xdut.sae) val=$&half rise=1 td={first_read:.4e}",
+        f"meas tran sense_second trig v(clk) val=$&half rise=1 td={second_read - EDGE:.4e} "
+        f"targ v(xdut.sae) val=$&half rise=1 td={second_read:.4e}",
         "let sae_shift_ps = abs(sense_second - sense_first) * 1e12",
         "echo \"sae_shift_ps = $&sae_shift_ps\"",
         "let opening = 0.2 * half",

@@ -17,12 +17,6 @@ CLOCK_DRIVER = "sky130_fd_sc_hd__buf_4"
 LOAD = "sky130_fd_sc_hd__inv_1"
 DOUT_WIRE = "10f"
 
-# The disturb deck starts from zero with every node at 0 V and ramps the supplies up before the
-# first clock edge, each cell steered by PRESET volts on the node that is to end high. Its
-# operating point at -40 C needed gmin stepping for tens of minutes.
-RAMP = (0.1e-9, 1.1e-9)
-PRESET = 0.3
-
 
 class SimulationError(Exception):
     pass
@@ -106,10 +100,6 @@ def preset_cells(contents, vdd):
             bit = (contents[row] >> column) & 1
             lines.append(f".ic v({cell_node(row, column, 'q')})={bit * vdd:g} v({cell_node(row, column, 'qb')})={(1 - bit) * vdd:g}")
     return lines
-
-
-def supply_ramp():
-    return f"pwl(0 0 {RAMP[0]:g} 0 {RAMP[1]:g} {{vdd}})"
 
 
 def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), stop=None, precise=True):

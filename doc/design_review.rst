@@ -125,3 +125,121 @@ Second round
        kick on the bitline; the access run at 1.62 V with low capacitance is still to come
      - partly: access bench prints ``swing_per_lsb_mv`` and the model's offset; the low-cap
        run is listed in ``signoff/pending``
+
+Third round
+-----------
+
+The third round read the first cut's netlists and the waveforms of a clean CI run of it
+(schematic, every corner and mismatch sample), together with short decks of single blocks.
+A second read path was then designed and simulated on the schematic (``doc/failures.rst``,
+"Read path, second revision"). It is not in the macro yet, because the redesigned macro's
+clock to dout at ss, 1.62 V, 85 C was 6.53 ns against the 5 ns that the first cut meets.
+"Open" means the case is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At tt the wordline falls 434 ps after SAE because WLE's fall crosses the whole decoder,
+       so every read pulls the bitlines to 1.05 V (750 mV of swing) for 143 mV at SAE.
+     - defeats the product's purpose, costs read_energy
+     - designed: static decode, WLE at each row's gate, SAE through a dummy row. The
+       decoder bench puts the wordline fall within 8 ps of SAE at the five corners, and the
+       redesigned macro within 19 to 36 ps, but its sense amplifier then pulled the bitlines
+       263 to 369 mV past the differential through its isolation devices
+     - open
+   * - 14
+     - The first passing code moves from 7 at tt to 14 at ss, -40 C, so a die trimmed at
+       1.62 V, 25 C reads wrong at -40 C.
+     - costs the headline read after production trim
+     - designed: a half-scale replica of the whole line. Its count moved from 4.5 to 8.9 codes
+       across the corners (delay bench of the second revision), so it does not track yet
+     - open
+   * - 15
+     - A read takes 10.5 pJ at tt and 14.1 pJ at ff, against 5 pJ.
+     - costs read_energy
+     - designed: blocks resized; the redesigned macro took 7.0 pJ at tt and 9.4 pJ at ff, the
+       line alone 2.7 pJ against its 1.3 pJ budget
+     - open (``read_energy``)
+   * - 16
+     - D0 is 1.95 ns, so clock to dout is 4.91 ns at ss, 85 C and the range ratio 2.55.
+     - costs clock_to_data_out and delay_range once drawn
+     - tried: a four-node line with four stacks a node gave 1.77 ns to the line's output; a
+       two-node line gave 1.16 ns but steps of 0.12 and -0.68 LSB at its coarse boundaries
+     - open
+   * - 17
+     - Each macro run spends about 150 s expanding the kit's subcircuits, because the command
+       benches' ngspice runs without the kit's usual behaviour settings.
+     - CI too slow for a 2-core machine
+     - every run folder of the command benches gets a .spiceinit with those settings
+     - CI prints each bench's CPU time
+   * - 18
+     - The SA decides on sense nodes that lag the bitlines by 35 mV at tt and 54 mV at ss,
+       -40 C, and reads a 51 mV differential wrong there.
+     - costs the bitline rows' margin
+     - designed: 5 um isolation closed a buffer delay after SAE. Its sense bench gives a lag of
+       6 to 12 mV, a need of at most 9 mV and an offset sigma of 8.0 mV (20 samples at tt)
+     - open
+   * - 19
+     - Mismatch in the one-per-die timing path moves the wordline-to-SAE window by up to 23%.
+     - costs bitline_differential_mismatch_high
+     - not run yet
+     - open
+   * - 20
+     - The model's SA threshold is the midpoint of two ladder rungs up to 21 mV apart.
+     - costs search_lands
+     - designed: bisection of each polarity to 2 mV on the SAE window, in the second
+       revision's characterisation
+     - open
+   * - 21
+     - The delay bench loads SAE with an ideal 150 fF and wler with 20 fF, and the control
+       bench calls a row open at half the supply.
+     - every delay row measured on a stand-in load
+     - designed: the second revision's delay bench carries the decoder and 16 sense amplifier
+       and output latch slices, and its control bench calls a row open at 90% with a runt
+       check at 10%
+     - open
+   * - 22
+     - Writing is slowest at ss, 1.62 V, 85 C, and no trim run writes there.
+     - costs function_corners at an allowed condition
+     - designed: the second revision's write pulse is 3.19 ns there
+     - open
+   * - 23
+     - With SAE from WLE's fall, a code at or below the replica's count never fires SAE.
+     - blocks production trim and the search rows
+     - designed: SAE from the line's output at every code; the redesigned macro read right
+       after a read at code 0 at tt, ff and ss, 85 C
+     - open
+   * - 24
+     - A two-node line's switch lag makes its top coarse boundaries 1.7 to 2.2 LSB.
+     - costs delay_coarse_boundary_high once drawn
+     - compared at tt and ss: the two-node line went backwards at its top boundaries, so four
+       nodes of 16 units are kept
+     - ``doc/failures.rst``
+   * - 25
+     - The wordline's rise and fall take different edges, about 33 ps apart at sf and fs.
+     - costs model_agreement
+     - designed: the second revision's model carries t_rise, t_fall and t_sae
+     - open
+   * - 26
+     - At ss, 1.62 V, 85 C, D(63) and dout fill the cycle and the next start overlaps the reset.
+     - costs the disturb rows
+     - codes 48 to 63 take one idle cycle after each access; the disturb bench reads with it
+     - disturb rows at every process corner, 1.62 V, both temperature ends
+   * - 27
+     - Two full wordlines, the WLE net and SAE alone take about 1.1 pJ.
+     - costs read_energy
+     - designed: a quarter-scale dummy row and din registers clocked only on writes
+     - open
+   * - 28
+     - CI came to about 275 CPU-minutes, past a 2-core machine's 120 minutes.
+     - blocks CI on a 2-core machine
+     - kit settings in every run folder, characterisation shared within a run, the disturb
+       bench from a supply ramp
+     - CI prints each bench's CPU time and the total

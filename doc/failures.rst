@@ -173,3 +173,301 @@ bench, schematic). At that corner D(63), the end-of-read delay and the line's 2 
 fill the 10 ns cycle, which is the case the second review raised. No cell flips in the
 first read. The rows that need both reads stay pending until the sequence allows a
 second period at high codes or the line resets faster.
+
+Read path, second revision
+--------------------------
+
+A second read path was designed and simulated on the schematic: a row decoder with the
+wordline enable at each row's gate and a dummy row that fires SAE, a delay line whose output
+closes the wordline, a sense amplifier with wide isolation devices, and a control block with
+a reset pulse at each clock edge. Its blocks, benches and model are in the project's history
+but not in the macro, because the whole macro misses a row that the first cut meets (the
+first entry below). The macro still carries the first cut's blocks. Figures in this section
+come from the access bench's decks run with ``signoff sim`` on the schematic of that read
+path, unless a bench is named.
+
+**Clock to dout of 6.5 ns at ss, 1.62 V, 85 C.**
+The redesigned macro read every row at tt, ff and ss, 85 C, but its clock to dout at ss,
+1.62 V, 85 C was 6.53 ns against the 5 ns that the first cut meets (4.91 ns). The read
+broke down as 1.28 ns from clk to start (the reset pulse at the edge and the new register),
+4.27 ns of line at code 13 (D0 about 3.3 ns there), 0.32 ns through the dummy row and SAE
+driver, and 0.66 ns from SAE to dout. D0 did not come down (next entries), the reset pulse
+added about 0.8 ns to the start of every read, and the wordline's runt region put the first
+passing code about six codes above the replica's count. The same runs gave a bitline swing
+263 to 369 mV past the differential at SAE, because the latch pulls both bitlines down
+through the isolation devices before they close, and read energy of 7.0 pJ at tt and 9.4 pJ
+at ff.
+
+**The line's delay depended on how the deck started.**
+The model put the line's output 32 ps later than the macro at ff (D(12) of 2101 ps against
+2069 ps), and model agreement was 14%. The off units' far plates float, and an operating
+point gives them a gmin-defined voltage, while the macro deck started from a supply ramp
+with every node at 0 V. A deck of the line started the same way gave 2069 ps, so that read
+path's characterisation decks were moved onto the same ramp. The lasting fix is to hold an
+off unit's plate at a rail.
+
+**The sense threshold bisection never closed at -40 C.**
+The SA now decides on a few mV, so the bracket sat between a read whose wordline never
+opened (0.02 mV) and one at 5.8 mV. Each midpoint window was still too short to open the
+wordline, gave -0.05 mV, and did not narrow a bracket ordered by differential. The
+bisection now orders the reads by their SAE window, which grows monotonically, and stops
+when the bracketing differentials are within 2 mV. This bisection belongs to the second
+revision's characterisation; the first cut's model keeps its ladder.
+
+**The model opened the wordline at codes where it was a runt.**
+With WLE high only between the replica's and the line's outputs, a code one or two steps
+above the replica's count gives a WLE pulse of under 100 ps, and the wordline peaked at
+0.36 V. The model, which took the window as D(code) - D_rep + t_fall - t_rise, gave
+42 mV there and chose code 4, where every stored 1 read as the zero-input 0. The second
+revision's timing deck carries row 0's cells on the wordline and records at which codes the
+wordline reaches 90% of the supply, and its model gives no differential below that code.
+
+**The macro's operating point needed gmin stepping at every temperature.**
+A deck of the whole macro spent 124 s of its 320 s analysis in the operating point at tt
+(1,529 iterations of dynamic gmin stepping), and at -40 C dynamic gmin stepping failed
+before true gmin stepping converged. A .nodeset on the timing nets let Newton converge
+directly at tt (40 iterations) but not at -40 C, where the row decoder and the control
+block alone already need gmin stepping. Neither ``rshunt`` nor a larger ``gmin`` helped.
+A deck that starts from zero with every node at 0 V (``uic``), ramps the supplies up
+over 1 ns and steers each cell with 0.3 V on its high node took about 70 time points (14 s
+at -40 C, 17 s at tt), and every timing net, wordline, bitline and cell was at its rest
+level before the first clock edge in the redesigned macro. The first cut's disturb deck
+started this way lost its first read at ss and sf, 1.62 V, -40 C (the wordline never opened,
+8 bit errors), so the first cut keeps its operating point, which with the kit settings in
+the run folder took 226 s for the whole disturb run at ss, 1.62 V, -40 C.
+
+Row decoder (``benches/decoder.sp``, wler, done_b and wlw from kit buffers, schematic)
+
+**Sense enable far behind the wordline.**
+The first dummy row was a quarter copy of the row gate and driver. At tt, 1.8 V, 27 C the
+wordline fell 231 ps after wler but sae rose 442 ps after done_b, so sae came 211 ps late. The
+dummy driver carries the sae driver's input as well as its quarter wordline, which roughly
+doubles its load, and the sae driver is a third stage that the wordline path does not have. We
+made the dummy gate and driver larger than a quarter, so the dummy wordline falls early by about
+the sae driver's delay.
+
+**Write wordline short of the rail at ss.**
+The first row gate was one OAI21 with the wler and wlw PMOS in series. To speed the read fall we
+widened the wlw PMOS to 3 um, which put about 95 fF on wlw. At ss, 1.62 V, -40 C the write
+wordline then rose 585 ps after wlw and reached only 77% of the supply in a 1 ns pulse. With both
+PMOS at 2 um instead, the wordline fell 57 ps after sae at the same corner. We split the row gate
+into a read NAND and a write NAND and made the driver a NAND2, so the read fall goes through one
+PMOS and wlw no longer loads the read path.
+
+**Read pulse shorter than the wordline rise.**
+With a 500 ps wler pulse at its source the wordline never crossed half the supply at ss, 1.62 V,
+-40 C, and reached 33% at sf, 1.62 V, 85 C, because the rise takes 350 to 470 ps there (wler
+itself rises in about 300 to 400 ps from a buf_2 into the 16 read gates). The bench now holds wler
+for 1 ns. In the macro a window shorter than t_rise leaves the wordline as a runt, which the
+trim covers by choosing a longer code, but the model must use t_rise and t_fall from the same
+loads.
+
+**Energy at the budget's edge.**
+With a 1.8 um read pull-up and a 0.84 um read pull-down in every row, wler carried 50 fF and a
+read with a four-bit address change took 0.995 pJ at tt, against 1.0 pJ. The address change
+alone is 0.14 pJ of that. We cut the row's read gate to 1.5 um and 0.64 um (wler 43 fF) and
+slowed the dummy row by the same amount, which gives 0.965 pJ with sae still within 2 ps of the
+wordline fall at tt. A smaller write pull-up in the driver (3 um) saved another 0.02 pJ but left
+the write wordline at 84% at ss, 1.62 V, -40 C, so we did not take it.
+
+**Write wordline marginal at sf and -40 C.**
+With a 4 um write pull-up and a 0.84 um write gate stack, the write wordline peaked at 90.6% of
+the supply in a 1 ns wlw pulse at sf, 1.62 V, -40 C, where the slow NMOS stack pulls write_b down
+late. We widened the write gate to 1.0 um (wlw side) and 1.26 um (select side) and the pull-up to
+5 um, which gives 97.7% there for 0.003 pJ more a read at tt.
+
+Delay line, second revision
+---------------------------
+
+Each entry gives what went wrong on the way, why, and what was done. Figures are schematic, from benches/delay.sp (or a single-code probe of the line alone where marked) with the row decoder, sense amplifiers and output latches as loads.
+
+**D0 of the four-node line.**
+
+The four-node line from the first cut, with 4 stacks and smaller units, gave
+D(0) = 1.77 ns from start to done_b at tt, 1.8 V, 25 C and 2.85 ns at ss,
+1.62 V, -40 C, against an aim of 1.15 ns. A single-code probe shows where a
+stage's 420 ps goes: about 60 ps for the restorer's edge into the long access
+gates, about 250 ps for the node to fall to the restorer's trip (0.55 V) and
+about 110 ps through the restorer. Going from 4 to 6 stacks saved only 16 ps a
+stage, because the access devices bring their own drain and Miller load with
+their current, and larger restorer drivers saved about 40 ps a stage. No
+sizing of this structure reaches 1.15 ns with four nodes, so the line stays
+at about 1.76 ns and D0 is listed as missed.
+
+**Two-node line, compared at tt and ss.**
+
+A two-node line (fine node of 16 units, one coarse node of 48) reached
+D(0) = 1.16 ns at tt. The unit switches were changed for it: the node sits on
+the top plates, an on unit's bottom plate goes to vss through an NMOS at full
+gate drive (lag of a few ps), and an off unit's plate is precharged to vdd
+while start is low and floats while the line runs. Its coarse-boundary steps
+were 0.97, 0.12 and -0.68 LSB at tt and 1.03, -0.12 and -0.90 LSB at ss,
+1.62 V, -40 C, so the line was not monotonic. Each further bank of 16 units
+on the coarse node was worth less than the one before (726, 684 and 649 ps at
+tt), and the node's own crossing of a fixed voltage was already concave
+(660, 653 and 628 ps at 0.9 V), so the loss is in the ramp and not only in the
+restorer. With nodes of 16 units every boundary swaps one whole node for
+another and the curvature cancels. The two-node line was rejected and the
+four-node line kept.
+
+**Off-unit plates on the two-node line.**
+
+With the precharge PMOS of each off unit left on while the line ran, every off
+plate saw the PMOS channel and the shared rail, and each off unit loaded the
+node like 0.23 of an on unit (the coarse node took 847 ps with no unit on).
+Gating the precharge off while start is high brought that to 655 ps.
+Precharging the off plates while the node was still low then charged every
+off unit on each reset, at the cost of an on unit. The precharge was moved
+behind the node's own restorer (a node back above the trip enables it).
+
+**Stopping the node at its trip level.**
+
+Driving each stack's pull-down gate from the restorer's NAND output, so the
+node stops near the trip level instead of falling to vss, cut little energy
+and added 65 ps to D(0). It was removed.
+
+**Coarse units worth less than fine units.**
+
+With equal units, the four-node line's boundary steps were 0.70, 0.66 and
+0.63 LSB at tt and 0.61, 0.38 and 0.33 LSB at ss, 1.62 V, -40 C. A coarse unit
+was worth about 2% less than a fine one, and each boundary is 16 coarse units
+against 15 fine ones, so 2% moves it by 0.3 LSB. The coarse units are now
+drawn 2% wider (1.53 um against 1.50 um), which puts the 15 to 16 step at
+0.94 LSB on the tt probe.
+
+**wler falling late.**
+
+With equal NOR2 gates for wler and done_b, wler fell 76 ps after done_b at
+tt, because wler carries 16 row gates and done_b one small gate. The wler
+NOR's pull-down is now 3 um and done_b's 0.42 um.
+
+**Bench results lost after a transient.**
+
+The first cycle runs of the bench wrote nothing. A vector made by `let` after
+a transient belongs to that transient's plot and `destroy all` removes it, so
+every later step read an empty vector. Values that a later step needs are now
+kept in `set` variables.
+
+**Reset within the 300 ps start pulse.**
+
+The line is not back at rest within a 300 ps low pulse of start. On the
+two-node line at tt a second read at code 63 after such a pulse came 1.58 ns
+early with reset devices of 3 um (fine node) and 8 um (coarse node), and
+0.23 ns early with 6 um and 16 um. At ss, 1.62 V, -40 C the second read was
+not found at all. A fully discharged node holds up to 300 fF of
+units, and each mV short of vdd at the next start costs about 3 ps of delay,
+so the node would need several time constants of its reset device inside
+the pulse. This is listed as missed. The figures for the four-node line are
+in the delay bench's reset_error_ps.
+
+On the four-node line the second read at code 63 ends 4.6 ns early at tt,
+1.8 V, 25 C (reset_error_ps), so the nodes are far from vdd when start rises
+again after about 280 ps low.
+
+**Read energy.**
+
+The line with its replica and decoder draws 2.67 pJ a read at code 40 at tt,
+1.8 V, 25 C, against a budget of 1.3 pJ. The units are only about a third of
+it. A probe of the two-node line drew 1.5 pJ at code 0, half of it while the
+line ran (the long access gates of every stack, start_buf with its reset
+gates, the restorers) and half in the reset (node junctions and wire, the
+precharge lines). This is listed as missed.
+
+Sense amplifier and control, second revision
+--------------------------------------------
+
+Each failure met on the way, with its cause and the fix. Figures are schematic, from
+``benches/sense.sp`` (one column slice) or ``tools/sense_mc.py`` (sense amplifier and
+output latch alone, ideal bitlines), at the corner, supply and temperature named.
+
+*Sense amplifier*
+
+**Sense nodes lagged the bitlines through the isolation devices.**
+The first cut's 1.0 um PMOS isolation, gated by sae itself, left the sense nodes 35 mV
+behind a bitline falling at 1 mV/ps at tt. About two thirds of that builds up during
+the sae edge, while the isolation devices turn off and the bitline keeps moving; the
+rest is the RC of the isolation device into the sense node. A wider device only helps
+the second part (43, 36 and 37 mV for 1, 2 and 3 um at tt, ideal 1 mV/ps ramp).
+The isolation gates are now driven by a two-inverter copy of sae, so the latch fires
+while the sense nodes still follow the bitlines, and the devices are 5 um with the
+sense node on the shared middle diffusion. The RC part is then what remains.
+
+**Zero input read 1 at ss, 1.62 V, -40 C.**
+With 1 ns of precharge between the bench's two reads, the bitline discharged by read A
+was still a little low at read B, and the "zero" input was not zero. The reads are now
+4 ns apart and the bench prints the differential it actually applied. The NMOS skew
+was also raised from 1.2% to 3% so the zero-input decision is quicker (351 ps to s at
+10% of the supply at ss, 1.62 V, -40 C).
+
+**A StrongARM latch with the bitlines on its input gates matched poorly.**
+With bitlines on the input gates there is no lag, but the input pair sits at vdd on its
+gates and gains about one before the cross-coupled pair takes over, so the latch's own
+mismatch sets the offset: 27 mV sigma at tt over 20 samples with a 2.0/0.3 input pair
+and 1.0/0.15 latch. Reaching 8 to 10 mV took a 4.0/0.5 input pair, a 2.0/0.5 latch and
+a weak tail, and then the sense amplifier alone drew 130 to 160 fJ a read, took 0.8
+to 1.1 ns from sae to dout at tt, and kicked the bitlines down by 300 mV. That
+topology was dropped for the isolated latch above (8.6 mV, about 60 fJ, 0.3 to 0.4 ns).
+
+**Writes would have reached the output latch.**
+With isolation open while sae is low, a write pulls s or sb to ground and the output
+latch, which has no enable of its own, would follow the written data. The sense
+amplifier's outputs are now held high by a small PMOS until the isolation closes, and
+pass the sense node through an NMOS after that, so s and sb only fall on a decision.
+
+*Bench*
+
+**Reads near the threshold aborted at the end of the transient.**
+With the output latch barely moving, ngspice's step collapsed at the stop time
+("timestep too small" on the sae probe). A 20 ps maximum step avoids it.
+
+**Read A did not toggle dout.**
+Read A opened the same row as read B, so dout never toggled and three measures found
+no edge. Read A now opens the other row.
+
+*Offset record*
+
+``tools/sense_mc.py`` at tt, 1.8 V, 25 C, seeds 1 to 20, MC_MM_SWITCH=1, bitlines held
+50 mV under vdd, bisected to 0.5 mV: mean +5.7 mV, sigma 8.0 mV, worst +21.4 mV
+(seed 13). The mean is the 3% skew that fixes the zero-input decision.
+
+*Control*
+
+**A read at a short code could leave the delay line half way.**
+start used to rise after the clock edge and fall only after sae, so a read whose sae
+came late or never left the line running into the next access. start is now the read
+state gated by a clock-edge pulse (five inverters after the clock buffer, 330 ps at tt
+and 513 ps at ss, 1.62 V, 85 C in ``benches/control.sp``), so the line is reset at every
+edge, and an access is marked done a fixed delay after sae (four slow inverters).
+
+**The data registers cost energy on every read.**
+The 16 din registers now run on a clock gated by we, so they capture only on writes.
+Their masters stay transparent between writes, so din toggling during reads still
+charges the master nodes; the bench's read cycle, din toggling included, costs
+0.84 pJ at tt against the 0.8 pJ aimed for.
+
+**The control bench loaded each wordline with 290 fF and called a row open at half the supply.**
+The wordline load is now 100 fF, a row counts as open above 90% of the supply, and any
+other row above 10% is reported as a runt. The new stimulus writes in cycles 7 and 8 so
+the register setup and hold sweeps still see a captured din, and those writes go to
+row 0 because the address has moved there.
+
+*Sense bench record*
+
+``benches/sense.sp`` at the five sign-off corners, schematic. The lag is taken at the
+sae crossing with the column's own bitline slope; divided by that slope it gives the
+lag a 1 mV/ps bitline would see.
+
+======  ==========  ===========  ===============  =================  ============  ===========
+Corner  Lag (mV)    Slope        Lag at 1 mV/ps   Need 1 / 0 (mV)    Zero input    SAE to dout
+======  ==========  ===========  ===============  =================  ============  ===========
+tt      10.9        1.16 mV/ps   9.4              6.9 / -0.05        0, 251 ps     444 ps
+ss      6.1         0.54 mV/ps   11.3             5.4 / 0.09         0, 351 ps     706 ps
+ff      9.8         1.39 mV/ps   7.0              6.5 / -7.2         0, 216 ps     333 ps
+sf      9.0         0.86 mV/ps   10.5             5.5 / -0.05        0, 306 ps     548 ps
+fs      12.0        1.56 mV/ps   7.7              9.0 / 0.03         0, 213 ps     365 ps
+======  ==========  ===========  ===============  =================  ============  ===========
+
+The lag still misses 10 mV at tt and fs on their own slopes, and at ss and sf once
+scaled to 1 mV/ps. The isolation devices' own capacitance now sets most of it, so a
+wider device buys little (11.3, 10.4 and 9.6 mV at ss for 5, 6 and 7 um on an ideal
+1 mV/ps ramp) while its gate charge, switched on every read, grows with it.
