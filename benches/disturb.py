@@ -5,9 +5,14 @@ import sys
 
 from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, ROWS, checkerboard
 
-# read row 0, idle, read row 15, idle: a read at codes 48 to 63 takes two cycles
-READS = {0: 0, 2: 15}
-CYCLES = 4
+# The supplies ramp up from zero with every node at 0 V and each cell steered by PRESET volts
+# on its high node, because the operating point at -40 C needs gmin stepping for up to half an
+# hour. The line and control then take an idle cycle to settle before row 0 is read. A read at
+# codes 48 to 63 takes two cycles, so each read is followed by an idle one.
+RAMP = "pwl(0 0 0.1n 0 1.1n {vdd})"
+PRESET = 0.3
+READS = {1: 0, 3: 15}
+CYCLES = 5
 
 
 def cell(row, column):
@@ -26,10 +31,10 @@ def deck():
         ".include $ROOT/cells/array.spice",
         ".include $ROOT/cells/sram16x16.spice",
         "",
-        "v_macro vdd_macro 0 {vdd}",
-        "v_bench vdd 0 {vdd}",
+        f"v_macro vdd_macro 0 {RAMP}",
+        f"v_bench vdd 0 {RAMP}",
         "",
-        "* clock; reads of row 0 and row 15 with an idle cycle after each, launched on falling edges",
+        "* clock; an idle cycle, then reads of row 0 and row 15 with an idle cycle after each",
     ]
     clock = [(0.0, 0)]
     for cycle in range(CYCLES + 1):
@@ -62,16 +67,16 @@ def deck():
     for bit in range(BITS):
         lines += [f"xload_dout{bit} dout{bit} 0 0 vdd vdd dout{bit}_next sky130_fd_sc_hd__inv_1",
                   f"cw_dout{bit} dout{bit} 0 10f"]
-    lines += ["", "* checkerboard preset"]
+    lines += ["", "* checkerboard, steered as the supplies ramp up"]
     for row in range(ROWS):
         for column in range(BITS):
             bit = (checkerboard(row) >> column) & 1
-            lines.append(f".ic v({cell(row, column)}.q)={{{bit}*vdd}} v({cell(row, column)}.qb)={{{1 - bit}*vdd}}")
+            lines.append(f".ic v({cell(row, column)}.q)={bit * PRESET:g} v({cell(row, column)}.qb)={(1 - bit) * PRESET:g}")
     stop = FIRST_EDGE + CYCLES * PERIOD + 0.2e-9
     nodes = ["clk", "xdut.wl0", "xdut.wl15", "xdut.sae", "vdd_macro"] + [f"dout{k}" for k in range(BITS)]
     nodes += ["xdut.xarr.xcol0.bl", "xdut.xarr.xcol0.blb", "xdut.xarr.xcol1.bl", "xdut.xarr.xcol1.blb"]
     nodes += [f"{cell(row, column)}.q" for row in range(ROWS) for column in range(BITS)]
-    lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1"]
+    lines += ["", f".tran 100p {stop:.4e} uic", ".control", "set num_threads=1"]
     lines += ["save " + " ".join(nodes[k:k + 16]) for k in range(0, len(nodes), 16)]
     lines += ["run", "let last = length(time) - 1", "let half = 0.5 * v(vdd_macro)[last]", "let flips = 0"]
     for row in range(ROWS):

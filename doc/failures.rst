@@ -233,8 +233,12 @@ over 1 ns and steers each cell with 0.3 V on its high node took about 70 time po
 at -40 C, 17 s at tt), and every timing net, wordline, bitline and cell was at its rest
 level before the first clock edge in the redesigned macro. The first cut's disturb deck
 started this way lost its first read at ss and sf, 1.62 V, -40 C (the wordline never opened,
-8 bit errors), so the first cut keeps its operating point, which with the kit settings in
-the run folder took 226 s for the whole disturb run at ss, 1.62 V, -40 C.
+8 bit errors), because its line and control were not yet at rest at the first clock edge.
+With an idle cycle ahead of the first read, every run of that deck at ss, sf and tt, both
+temperatures, read both rows with no flip in 135 to 165 s, where its operating point alone
+had taken over 13 minutes at tt, 1.62 V, -40 C (``signoff sim`` of the disturb bench,
+schematic). The command benches of the first cut keep their operating point, because their
+model was characterised from one and a ramp moves the line's delay by about 1.5%.
 
 Row decoder (``benches/decoder.sp``, wler, done_b and wlw from kit buffers, schematic)
 
