@@ -236,9 +236,9 @@ started this way lost its first read at ss and sf, 1.62 V, -40 C (the wordline n
 8 bit errors), because its line and control were not yet at rest at the first clock edge.
 With an idle cycle ahead of the first read, every run of that deck at ss, sf and tt, both
 temperatures, read both rows with no flip in 135 to 165 s, where its operating point alone
-had taken over 13 minutes at tt, 1.62 V, -40 C (``signoff sim`` of the disturb bench,
+had not finished after 29 minutes at tt, 1.62 V, -40 C (``signoff sim`` of the disturb bench,
 schematic). The command benches of the first cut keep their operating point, because their
-model was characterised from one and a ramp moves the line's delay by about 1.5%.
+model was characterised from one, and a ramp moved the second revision's line delay by 1.5%.
 
 Row decoder (``benches/decoder.sp``, wler, done_b and wlw from kit buffers, schematic)
 
