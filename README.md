@@ -46,6 +46,22 @@ characterisation decks run at the same corner.
 | dout | out | 16 | read data, held until the next read |
 | vdd, vss | supply | | 1.62 to 1.98 V, -40 to 85 C |
 
+## Timing rules
+
+| Rule | Value |
+|---|---|
+| Inputs captured | rising edge of clk, setup and hold about 0.3 ns |
+| Codes 0 to 47 | one access every 10 ns cycle |
+| Codes 48 to 63 | one idle cycle after each access, because D(63) and the read's end fill most of a cycle on a slow die at 1.62 V |
+
+No block has feedback amplification or a bias of its own. The sense amplifier, the output
+latch, the registers and the cells are regenerative latches, the delay line is a chain of
+restoring gates into switched capacitors, and every gate runs from the rails, so there is
+no loop whose stability or start-up a bench would have to show. The latches' start is
+shown instead where a bench starts from zero: the disturb deck ramps the supplies up with
+every node at 0 V, and its reads and its check of every cell show that the cells, the
+registers and the line came up where they should.
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), made by `signoff run` in
@@ -143,9 +159,10 @@ met or not built yet are listed, each with its reason, in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file; array, control, row_decoder and delay_line are typed out by the scripts in tools/ |
-| benches/ | plain ngspice decks (delay, disturb, column, control) and the command benches (trim, access) with their characterisation decks and measurements |
+| cells/ | one subcircuit a file; array, control, row_decoder and delay_line are typed out by the script of the same name beside each |
+| benches/ | plain ngspice decks (delay, column, control, and disturb typed out by disturb.py) and the command benches (trim, access) with their characterisation decks and measurements |
 | model/ | the real-number model and its search testbench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests, test inputs (cases) and planted faults |
 | doc/ | design review, design failures |
+| tools/ | the CPU report that CI prints |
