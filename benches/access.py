@@ -9,7 +9,7 @@ import measure
 from macro_deck import BITS, ROWS, checkerboard
 
 # row 15 first so that dout holds its pattern; rows 0 and 15 then toggle every bit
-SEQUENCE = [("read", 15), ("read", 0), ("read", 15), ("idle",)]
+SEQUENCE = [("read", 15), ("read", 0), ("read", 15)]
 MEASURED = [1, 2]
 
 
@@ -68,7 +68,9 @@ def main():
     code = int(model["model_code"])
 
     preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)], vdd)
+    # the run stops just past the edge that strobes the last read
     deck = macro_deck.macro_deck("access: reads of rows 0 and 15", SEQUENCE, code, saves(), vdd, header, netlist,
+                                 stop=macro_deck.edge_time(len(SEQUENCE)) + 0.1e-9,
                                  extra=preset)
     macro_deck.run_ngspice(deck, folder / "macro", "access")
     traces = measure.read_wrdata(folder / "macro" / "waves.txt")
