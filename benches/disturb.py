@@ -3,11 +3,16 @@
 codes 48 to 63 need, every cell checked after."""
 import sys
 
-from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, PRESET, ROWS, checkerboard, supply_ramp
+from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, ROWS, checkerboard
 
-# read row 0, idle, read row 15, idle: a read at codes 48 to 63 takes two cycles
-READS = {0: 0, 2: 15}
-CYCLES = 4
+# The supplies ramp up from zero with every node at 0 V and each cell steered by PRESET volts
+# on its high node, because the operating point at -40 C needs gmin stepping for up to half an
+# hour. The line and control then take an idle cycle to settle before row 0 is read. A read at
+# codes 48 to 63 takes two cycles, so each read is followed by an idle one.
+RAMP = "pwl(0 0 0.1n 0 1.1n {vdd})"
+PRESET = 0.3
+READS = {1: 0, 3: 15}
+CYCLES = 5
 
 
 def cell(row, column):
@@ -26,24 +31,26 @@ def deck():
         ".include $ROOT/cells/array.spice",
         ".include $ROOT/cells/sram16x16.spice",
         "",
-        f"v_macro vdd_macro 0 {supply_ramp()}",
-        f"v_bench vdd 0 {supply_ramp()}",
+        f"v_macro vdd_macro 0 {RAMP}",
+        f"v_bench vdd 0 {RAMP}",
         "",
-        "* clock; reads of row 0 and row 15 with an idle cycle after each, launched on falling edges",
+        "* clock; an idle cycle, then reads of row 0 and row 15 with an idle cycle after each",
     ]
     clock = [(0.0, 0)]
     for cycle in range(CYCLES + 1):
         rise = FIRST_EDGE + cycle * PERIOD
         clock += [(rise - EDGE / 2, 0), (rise + EDGE / 2, "{vdd}"), (rise + PERIOD / 2 - EDGE / 2, "{vdd}"),
                   (rise + PERIOD / 2 + EDGE / 2, 0)]
-    enable, address = [(0.0, "{vdd}")], [(0.0, 0)]
+    first_row = READS[min(READS)]
+    enable = [(0.0, "{vdd}" if 0 in READS else 0)]
+    address = [(0.0, "{vdd}" if first_row else 0)]
     for cycle in range(1, CYCLES):
         launch = FIRST_EDGE + cycle * PERIOD - PERIOD / 2
         was, now = cycle - 1 in READS, cycle in READS
         if was != now:
             enable += [(launch, "{vdd}" if was else 0), (launch + EDGE, "{vdd}" if now else 0)]
-        if now and READS[cycle] != READS[0]:
-            address += [(launch, 0), (launch + EDGE, "{vdd}")]
+        if now and READS[cycle] != first_row:
+            address += [(launch, "{vdd}" if first_row else 0), (launch + EDGE, 0 if first_row else "{vdd}")]
     sources = {"clk": pwl(clock), "cen": pwl(enable), "we": "dc 0"}
     for bit in range(4):
         sources[f"addr{bit}"] = pwl(address)
@@ -100,8 +107,10 @@ def deck():
         "echo \"pulse_ratio = $&pulse_ratio\"",
         "* the line is back at rest between the reads: the second SAE lands where the first did,",
         "* and the bitlines are equal again before the second wordline opens",
-        "meas tran sense_first trig v(clk) val=$&half rise=1 targ v(xdut.sae) val=$&half rise=1",
-        "meas tran sense_second trig v(clk) val=$&half rise=3 targ v(xdut.sae) val=$&half rise=2",
+        f"meas tran sense_first trig v(clk) val=$&half rise=1 td={first_read - EDGE:.4e} "
+        f"targ v(xdut.sae) val=$&half rise=1 td={first_read:.4e}",
+        f"meas tran sense_second trig v(clk) val=$&half rise=1 td={second_read - EDGE:.4e} "
+        f"targ v(xdut.sae) val=$&half rise=1 td={second_read:.4e}",
         "let sae_shift_ps = abs(sense_second - sense_first) * 1e12",
         "echo \"sae_shift_ps = $&sae_shift_ps\"",
         "let opening = 0.2 * half",

@@ -131,7 +131,10 @@ Third round
 
 The third round read the first cut's netlists and the waveforms of a clean CI run of it
 (schematic, every corner and mismatch sample), together with short decks of single blocks.
-The read path was then redesigned as described in the README.
+A second read path was then designed and simulated on the schematic (``doc/failures.rst``,
+"Read path, second revision"). It is not in the macro yet, because the redesigned macro's
+clock to dout at ss, 1.62 V, 85 C was 6.53 ns against the 5 ns that the first cut meets.
+"Open" means the case is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -143,98 +146,100 @@ The read path was then redesigned as described in the README.
      - Fix
      - Covered by
    * - 13
-     - At tt the wordline fell 434 ps after SAE because WLE's fall crossed the whole decoder,
-       so every read pulled the bitlines to 1.05 V (750 mV of swing) for 143 mV at SAE.
+     - At tt the wordline falls 434 ps after SAE because WLE's fall crosses the whole decoder,
+       so every read pulls the bitlines to 1.05 V (750 mV of swing) for 143 mV at SAE.
      - defeats the product's purpose, costs read_energy
-     - the address is decoded statically and WLE acts at each row's gate, two stages from the
-       wordline; SAE fires through a dummy row that copies those two stages
-     - access rows ``wordline_closes_at_sae`` and ``bitline_overswing`` at every corner
+     - designed: static decode, WLE at each row's gate, SAE through a dummy row. The
+       decoder bench puts the wordline fall within 8 ps of SAE at the five corners, and the
+       redesigned macro within 19 to 36 ps, but its sense amplifier then pulled the bitlines
+       263 to 369 mV past the differential through its isolation devices
+     - open
    * - 14
-     - The first passing code moved from 7 at tt to 14 at ss, -40 C, since the window held the
-       decoder's CMOS delay and the replica was a single NMOS-stack node. A die trimmed at
-       1.62 V, 25 C then read wrong at -40 C.
+     - The first passing code moves from 7 at tt to 14 at ss, -40 C, so a die trimmed at
+       1.62 V, 25 C reads wrong at -40 C.
      - costs the headline read after production trim
-     - production trim at 1.62 V, 25 C; the replica repeats the line's start buffer and
-       restorers at a smaller scale
-     - hold rows at 1.62 V, -40 C and 1.98 V, 85 C for every process; the full grid in
-       ``make records``
+     - designed: a half-scale replica of the whole line. Its count moved from 4.5 to 8.9 codes
+       across the corners (delay bench of the second revision), so it does not track yet
+     - open
    * - 15
-     - A read took 10.5 pJ at tt and 14.1 pJ at ff, against 5 pJ.
+     - A read takes 10.5 pJ at tt and 14.1 pJ at ff, against 5 pJ.
      - costs read_energy
-     - line, decoder and drivers resized for their measured loads, a 4.5 pJ split by block
-     - ``read_energy`` and ``read_energy_budget`` rows; the split from ``benches/energy.py``
+     - designed: blocks resized; the redesigned macro took 7.0 pJ at tt and 9.4 pJ at ff, the
+       line alone 2.7 pJ against its 1.3 pJ budget
+     - open (``read_energy``)
    * - 16
-     - D0 was 1.95 ns, so clock to dout was 4.91 ns at ss, 85 C and the range ratio 2.55.
+     - D0 is 1.95 ns, so clock to dout is 4.91 ns at ss, 85 C and the range ratio 2.55.
      - costs clock_to_data_out and delay_range once drawn
-     - lighter loaded nodes (reset device, restorer input, wire) and a faster restorer
-     - ``delay_d0`` and ``delay_range_schematic`` rows; access prints clock to dout
+     - tried: a four-node line with four stacks a node gave 1.77 ns to the line's output; a
+       two-node line gave 1.16 ns but steps of 0.12 and -0.68 LSB at its coarse boundaries
+     - open
    * - 17
-     - Each macro run spent about 150 s expanding the kit's subcircuits, because the command
-       benches' ngspice ran without the kit's usual behaviour settings.
+     - Each macro run spends about 150 s expanding the kit's subcircuits, because the command
+       benches' ngspice runs without the kit's usual behaviour settings.
      - CI too slow for a 2-core machine
      - every run folder of the command benches gets a .spiceinit with those settings
      - CI prints each bench's CPU time
    * - 18
-     - The SA decided on sense nodes that lagged the bitlines by 35 mV at tt and 54 mV at ss,
-       -40 C, and read a 51 mV differential wrong there.
+     - The SA decides on sense nodes that lag the bitlines by 35 mV at tt and 54 mV at ss,
+       -40 C, and reads a 51 mV differential wrong there.
      - costs the bitline rows' margin
-     - sense-node lag at most 10 mV, nominal need at most 25 mV, offset sigma at most 10 mV
-     - ``sense_lag`` and ``sense_need`` rows; the SA Monte Carlo in ``make records``
+     - designed: 5 um isolation closed a buffer delay after SAE. Its sense bench gives a lag of
+       6 to 12 mV, a need of at most 9 mV and an offset sigma of 8.0 mV (20 samples at tt)
+     - open
    * - 19
-     - Mismatch in the one-per-die timing path moved the wordline-to-SAE window by up to 23%.
+     - Mismatch in the one-per-die timing path moves the wordline-to-SAE window by up to 23%.
      - costs bitline_differential_mismatch_high
-     - shorter paths and shared stages; window sigma budgeted at 5%
-     - ``timing_window_spread`` in ``records/records.toml``; access mismatch samples
+     - not run yet
+     - open
    * - 20
-     - The model's SA threshold was the midpoint of two ladder rungs up to 21 mV apart.
+     - The model's SA threshold is the midpoint of two ladder rungs up to 21 mV apart.
      - costs search_lands
-     - each polarity's threshold is bisected to within 2 mV
-     - characterisation prints both thresholds; ``tests/test_benches.py`` tests the bisection
+     - designed: bisection of each polarity to 2 mV on the SAE window, in the second
+       revision's characterisation
+     - open
    * - 21
-     - The delay bench loaded SAE with an ideal 150 fF and wler with 20 fF, and the control
-       bench put 290 fF on each wordline and called a row open at half the supply.
+     - The delay bench loads SAE with an ideal 150 fF and wler with 20 fF, and the control
+       bench calls a row open at half the supply.
      - every delay row measured on a stand-in load
-     - each block is loaded by its next stage; a row is open at 90% of the supply and a runt
-       above 10% is an error
-     - ``benches/delay.sp`` and ``benches/control.sp``
+     - designed: the second revision's delay bench carries the decoder and 16 sense amplifier
+       and output latch slices, and its control bench calls a row open at 90% with a runt
+       check at 10%
+     - open
    * - 22
-     - Writing is slowest at ss, 1.62 V, 85 C, and no trim run wrote there.
+     - Writing is slowest at ss, 1.62 V, 85 C, and no trim run writes there.
      - costs function_corners at an allowed condition
-     - write pulse sized at that end
-     - ``function_slow_hot`` row
+     - designed: the second revision's write pulse is 3.19 ns there
+     - open
    * - 23
-     - With SAE taken from WLE's fall, a code at or below the replica's count never fires SAE,
-       so the macro locks up at code 0 and at the transistor search's start.
+     - With SAE from WLE's fall, a code at or below the replica's count never fires SAE.
      - blocks production trim and the search rows
-     - SAE from the line's output through the dummy row at every code; WLE high only between
-       the replica's and the line's outputs; a reset pulse at each rising clock edge
-     - access reads at code 0 first, and ``access_reads`` requires the reads after it to pass
+     - designed: SAE from the line's output at every code; the redesigned macro read right
+       after a read at code 0 at tt, ff and ss, 85 C
+     - open
    * - 24
-     - A two-node line puts 48 units on one node, and the switch lag that saturates with the
-       units grows the 31 to 32 and 47 to 48 steps to about 1.7 to 2.2 LSB.
+     - A two-node line's switch lag makes its top coarse boundaries 1.7 to 2.2 LSB.
      - costs delay_coarse_boundary_high once drawn
-     - four nodes of 16 units are kept
-     - ``delay_boundary_aim_low`` and ``delay_boundary_aim_high`` at every corner
+     - compared at tt and ss: the two-node line went backwards at its top boundaries, so four
+       nodes of 16 units are kept
+     - ``doc/failures.rst``
    * - 25
-     - The wordline's rise and fall take different edges through its path, about 33 ps apart
-       at sf and fs inside a 180 ps window.
+     - The wordline's rise and fall take different edges, about 33 ps apart at sf and fs.
      - costs model_agreement
-     - the model carries t_rise, t_fall and t_sae measured with full loads
-     - ``model_agreement`` at every corner
+     - designed: the second revision's model carries t_rise, t_fall and t_sae
+     - open
    * - 26
-     - At ss, 1.62 V, 85 C, D(63) and dout took most of the cycle and the next start
-       overlapped the reset.
+     - At ss, 1.62 V, 85 C, D(63) and dout fill the cycle and the next start overlaps the reset.
      - costs the disturb rows
-     - codes 48 to 63 need one idle cycle after each access
-     - disturb bench at code 63 with the idle cycle
+     - codes 48 to 63 take one idle cycle after each access; the disturb bench reads with it
+     - disturb rows at every process corner, 1.62 V, both temperature ends
    * - 27
-     - Two full wordlines (real and dummy), the WLE net and SAE alone took about 1.1 pJ.
+     - Two full wordlines, the WLE net and SAE alone take about 1.1 pJ.
      - costs read_energy
-     - a quarter-scale dummy row, WLE only at the row gates, din registers clocked on writes
-     - the energy split from ``benches/energy.py``
+     - designed: a quarter-scale dummy row and din registers clocked only on writes
+     - open
    * - 28
-     - The CPU table assumed 6 minutes for a trim bench that took about 15, so CI came to
-       about 275 CPU-minutes.
+     - CI came to about 275 CPU-minutes, past a 2-core machine's 120 minutes.
      - blocks CI on a 2-core machine
-     - the device expansion removed, records moved out of CI into ``make records``
+     - kit settings in every run folder, characterisation shared within a run, the disturb
+       bench from a supply ramp
      - CI prints each bench's CPU time and the total

@@ -177,24 +177,50 @@ second period at high codes or the line resets faster.
 Read path, second revision
 --------------------------
 
-Figures in this section come from the access bench's decks run with ``signoff sim`` at tt
-and at tt, -40 C on the schematic, while the line was still being resized, unless a
-bench is named.
+A second read path was designed and simulated on the schematic: a row decoder with the
+wordline enable at each row's gate and a dummy row that fires SAE, a delay line whose output
+closes the wordline, a sense amplifier with wide isolation devices, and a control block with
+a reset pulse at each clock edge. Its blocks, benches and model are in the project's history
+but not in the macro, because the whole macro misses a row that the first cut meets (the
+first entry below). The macro still carries the first cut's blocks. Figures in this section
+come from the access bench's decks run with ``signoff sim`` on the schematic of that read
+path, unless a bench is named.
+
+**Clock to dout of 6.5 ns at ss, 1.62 V, 85 C.**
+The redesigned macro read every row at tt, ff and ss, 85 C, but its clock to dout at ss,
+1.62 V, 85 C was 6.53 ns against the 5 ns that the first cut meets (4.91 ns). The read
+broke down as 1.28 ns from clk to start (the reset pulse at the edge and the new register),
+4.27 ns of line at code 13 (D0 about 3.3 ns there), 0.32 ns through the dummy row and SAE
+driver, and 0.66 ns from SAE to dout. D0 did not come down (next entries), the reset pulse
+added about 0.8 ns to the start of every read, and the wordline's runt region put the first
+passing code about six codes above the replica's count. The same runs gave a bitline swing
+263 to 369 mV past the differential at SAE, because the latch pulls both bitlines down
+through the isolation devices before they close, and read energy of 7.0 pJ at tt and 9.4 pJ
+at ff.
+
+**The line's delay depended on how the deck started.**
+The model put the line's output 32 ps later than the macro at ff (D(12) of 2101 ps against
+2069 ps), and model agreement was 14%. The off units' far plates float, and an operating
+point gives them a gmin-defined voltage, while the macro deck started from a supply ramp
+with every node at 0 V. A deck of the line started the same way gave 2069 ps, so that read
+path's characterisation decks were moved onto the same ramp. The lasting fix is to hold an
+off unit's plate at a rail.
 
 **The sense threshold bisection never closed at -40 C.**
 The SA now decides on a few mV, so the bracket sat between a read whose wordline never
 opened (0.02 mV) and one at 5.8 mV. Each midpoint window was still too short to open the
 wordline, gave -0.05 mV, and did not narrow a bracket ordered by differential. The
 bisection now orders the reads by their SAE window, which grows monotonically, and stops
-when the bracketing differentials are within 2 mV.
+when the bracketing differentials are within 2 mV. This bisection belongs to the second
+revision's characterisation; the first cut's model keeps its ladder.
 
 **The model opened the wordline at codes where it was a runt.**
 With WLE high only between the replica's and the line's outputs, a code one or two steps
 above the replica's count gives a WLE pulse of under 100 ps, and the wordline peaked at
 0.36 V. The model, which took the window as D(code) - D_rep + t_fall - t_rise, gave
-42 mV there and chose code 4, where every stored 1 read as the zero-input 0. The timing
-deck now carries row 0's cells on the wordline and records at which codes the wordline
-reaches 90% of the supply, and the model gives no differential below that code.
+42 mV there and chose code 4, where every stored 1 read as the zero-input 0. The second
+revision's timing deck carries row 0's cells on the wordline and records at which codes the
+wordline reaches 90% of the supply, and its model gives no differential below that code.
 
 **The macro's operating point needed gmin stepping at every temperature.**
 A deck of the whole macro spent 124 s of its 320 s analysis in the operating point at tt
@@ -202,11 +228,17 @@ A deck of the whole macro spent 124 s of its 320 s analysis in the operating poi
 before true gmin stepping converged. A .nodeset on the timing nets let Newton converge
 directly at tt (40 iterations) but not at -40 C, where the row decoder and the control
 block alone already need gmin stepping. Neither ``rshunt`` nor a larger ``gmin`` helped.
-The macro decks now start from zero with every node at 0 V (``uic``), ramp the supplies
-up over 1 ns and steer each cell with 0.3 V on its high node. This takes about 70 time
-points (14 s at -40 C, 17 s at tt), and every timing net, wordline, bitline and cell is
-at its rest level before the first clock edge; the access bench checks this
-(``access_starts_at_rest``).
+A deck that starts from zero with every node at 0 V (``uic``), ramps the supplies up
+over 1 ns and steers each cell with 0.3 V on its high node took about 70 time points (14 s
+at -40 C, 17 s at tt), and every timing net, wordline, bitline and cell was at its rest
+level before the first clock edge in the redesigned macro. The first cut's disturb deck
+started this way lost its first read at ss and sf, 1.62 V, -40 C (the wordline never opened,
+8 bit errors), because its line and control were not yet at rest at the first clock edge.
+With an idle cycle ahead of the first read, every run of that deck at ss, sf and tt, both
+temperatures, read both rows with no flip in 135 to 165 s, where its operating point alone
+had not finished after 29 minutes at tt, 1.62 V, -40 C (``signoff sim`` of the disturb bench,
+schematic). The command benches of the first cut keep their operating point, because their
+model was characterised from one, and a ramp moved the second revision's line delay by 1.5%.
 
 Row decoder (``benches/decoder.sp``, wler, done_b and wlw from kit buffers, schematic)
 

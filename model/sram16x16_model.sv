@@ -1,17 +1,16 @@
-// Real-number model of the sram16x16 read path: delay line, wordline window and bitline discharge.
+// Real-number model of the sram16x16 read path: delay line and bitline discharge.
 //
-// The replica's output opens the wordline t_rise after it arrives, and the line's output,
-// D(code) after start, closes it t_fall later and fires SAE t_sae later through the dummy row.
-// The rising wordline first kicks the discharging bitline up through the access device's
-// channel charge, so the differential only starts to grow t_open after the wordline crossing,
-// and it stops growing when the wordline falls. Each column's differential at SAE is then
-// S * (D(code) + min(t_fall, t_sae) - D_rep - t_rise - t_open), and zero where that is negative
-// or where the wordline pulse at that code is a runt that never reaches 90% of the supply.
+// A read opens the wordline at t_wl after the line starts and fires SAE at D(code).
+// The rising wordline first kicks the discharging bitline up through the access
+// device's channel charge, so the differential only starts to grow t_open after the
+// wordline crossing. Each column's differential at SAE is then
+// S * (D(code) - t_wl - t_open), and zero before that.
 //
-// A column with zero differential resolves as the sense amplifier does from zero input. Once
-// the differential has started but is still under the threshold for the stored bit's
-// polarity, the kick still outweighs it and the column reads the wrong bit. At the threshold
-// and above it reads the stored bit. Parameters come from the characterisation decks of the
+// A column with zero differential resolves as the sense amplifier does from zero
+// input. Once the differential has started but is still under the threshold for
+// the stored bit's polarity, the kick and the sense nodes' lag behind the bitlines
+// still outweigh it, and the column reads the wrong bit. At the threshold and above
+// it reads the stored bit. Parameters come from the characterisation decks of the
 // same corner, loaded by load_parameters().
 `timescale 1ps/1fs
 
@@ -26,16 +25,11 @@ module sram16x16_model (
 );
 
   localparam int CODES = 64;
-  localparam int SCALARS = 10;
 
   // characterised at the corner
   real delay_ps [0:CODES-1];
   bit  measured [0:CODES-1];
-  bit  opens [0:CODES-1];
-  real replica_ps;
-  real t_rise_ps;
-  real t_fall_ps;
-  real t_sae_ps;
+  real t_wl_ps;
   real open_offset_ps;
   real slew_mv_per_ps;
   real threshold_one_mv;
@@ -48,6 +42,7 @@ module sram16x16_model (
 
   // last read, for the benches
   real last_differential_mv;
+  real last_wl_to_sae_ps;
   int  unknown_codes = 0;
 
   task automatic load_parameters(input string path);
@@ -55,10 +50,7 @@ module sram16x16_model (
     string key;
     real value;
     found = 0;
-    for (int k = 0; k < CODES; k++) begin
-      measured[k] = 0;
-      opens[k] = 0;
-    end
+    for (int k = 0; k < CODES; k++) measured[k] = 0;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open model parameters %s", path);
     while (!$feof(file)) begin
@@ -69,17 +61,10 @@ module sram16x16_model (
         if (count != 2 || code < 0 || code >= CODES) $fatal(1, "bad delay line in %s", path);
         delay_ps[code] = value;
         measured[code] = 1;
-      end else if (key == "opens") begin
-        count = $fscanf(file, "%d %f", code, value);
-        if (count != 2 || code < 0 || code >= CODES) $fatal(1, "bad opens line in %s", path);
-        opens[code] = (value > 0.5);
       end else begin
         count = $fscanf(file, "%f", value);
         if (count != 1) $fatal(1, "no value for %s in %s", key, path);
-        if (key == "replica_ps") replica_ps = value;
-        else if (key == "t_rise_ps") t_rise_ps = value;
-        else if (key == "t_fall_ps") t_fall_ps = value;
-        else if (key == "t_sae_ps") t_sae_ps = value;
+        if (key == "t_wl_ps") t_wl_ps = value;
         else if (key == "open_offset_ps") open_offset_ps = value;
         else if (key == "slew_mv_per_ps") slew_mv_per_ps = value;
         else if (key == "threshold_one_mv") threshold_one_mv = value;
@@ -91,21 +76,14 @@ module sram16x16_model (
       end
     end
     $fclose(file);
-    if (found != SCALARS) $fatal(1, "%s gives %0d of the %0d scalar parameters", path, found, SCALARS);
+    if (found != 7) $fatal(1, "%s gives %0d of the 7 scalar parameters", path, found);
     if (!measured[0]) $fatal(1, "%s has no delay for code 0", path);
     loaded = 1;
   endtask
 
-  // wordline crossing to SAE, the figure compared with the transistors
-  function automatic real wl_to_sae_ps(input int code);
-    return delay_ps[code] + t_sae_ps - replica_ps - t_rise_ps;
-  endfunction
-
   function automatic real differential_mv(input int code);
-    real open_ps, close_ps;
-    if (!opens[code]) return 0.0;
-    close_ps = delay_ps[code] + ((t_fall_ps < t_sae_ps) ? t_fall_ps : t_sae_ps);
-    open_ps = close_ps - replica_ps - t_rise_ps - open_offset_ps;
+    real open_ps;
+    open_ps = delay_ps[code] - t_wl_ps - open_offset_ps;
     return (open_ps > 0.0) ? slew_mv_per_ps * open_ps : 0.0;
   endfunction
 
@@ -132,7 +110,8 @@ module sram16x16_model (
         for (int bit_index = 0; bit_index < 16; bit_index++)
           word[bit_index] = column_reads(memory[addr][bit_index], differential);
         last_differential_mv = differential;
-        dout <= #(delay_ps[trim] + t_sae_ps + sae_to_dout_ps) word;
+        last_wl_to_sae_ps = delay_ps[trim] - t_wl_ps;
+        dout <= #(delay_ps[trim] + sae_to_dout_ps) word;
       end
     end
   end
