@@ -133,15 +133,10 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
     return "\n".join(lines) + "\n"
 
 
-# The kit's usual ngspice behaviour; without it the kit's subcircuits expand about eight times slower.
-SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
-
-
 def run_ngspice(deck, folder, name):
     """Runs one deck in `folder`; any error in the log is a failed simulation."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

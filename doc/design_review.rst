@@ -177,8 +177,10 @@ clock to dout at ss, 1.62 V, 85 C was 6.53 ns against the 5 ns that the first cu
      - Each macro run spends about 150 s expanding the kit's subcircuits, because the command
        benches' ngspice runs without the kit's usual behaviour settings.
      - CI too slow for a 2-core machine
-     - every run folder of the command benches gets a .spiceinit with those settings
-     - CI prints each bench's CPU time
+     - tried: with the settings in every run folder expansion fell from 312 s to 48 s, but the
+       analysis slowed by about 35% and the cold operating points by more, so they were taken
+       out again
+     - open (``ci-cpu``)
    * - 18
      - The SA decides on sense nodes that lag the bitlines by 35 mV at tt and 54 mV at ss,
        -40 C, and reads a 51 mV differential wrong there.
@@ -240,6 +242,5 @@ clock to dout at ss, 1.62 V, 85 C was 6.53 ns against the 5 ns that the first cu
    * - 28
      - CI came to about 275 CPU-minutes, past a 2-core machine's 120 minutes.
      - blocks CI on a 2-core machine
-     - kit settings in every run folder, characterisation shared within a run, the disturb
-       bench from a supply ramp
-     - CI prints each bench's CPU time and the total
+     - characterisation shared within a run, the disturb bench from a supply ramp
+     - open (``ci-cpu``); CI prints each bench's CPU time and the total

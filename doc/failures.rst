@@ -198,6 +198,17 @@ passing code about six codes above the replica's count. The same runs gave a bit
 through the isolation devices before they close, and read energy of 7.0 pJ at tt and 9.4 pJ
 at ff.
 
+**The kit's behaviour settings cut expansion but slow the analysis.**
+On a three-cycle cut of the trim deck at tt (schematic, one thread), ``ngbehavior=hsa`` with
+``ng_nomodcheck`` took 48 s to expand the kit's subcircuits against 312 s without them, but
+170 s for the operating point against 68 s and 92 s for the transient against 68 s, with the
+same 2,150 iterations. ``ng_nomodcheck`` alone left expansion at 335 s. A short bench gains
+from the settings and the 32-cycle trim bench loses a little. In a CI run with the settings
+in every run folder the trim bench took about 1,200 s a run, and the access bench's fs
+mismatch samples spent over 47 minutes in the operating point at -40 C, against about 28
+without the settings, near the bench's 60-minute limit. The command benches therefore run
+without them again.
+
 **The line's delay depended on how the deck started.**
 The model put the line's output 32 ps later than the macro at ff (D(12) of 2101 ps against
 2069 ps), and model agreement was 14%. The off units' far plates float, and an operating
