@@ -8,9 +8,10 @@ import macro_deck
 import measure
 from macro_deck import BITS, ROWS, checkerboard
 
-# row 15 first so that dout holds its pattern; rows 0 and 15 then toggle every bit
-SEQUENCE = [("read", 15), ("read", 0), ("read", 15)]
-MEASURED = [1, 2]
+# An idle cycle lets the line and control come to rest after the supply ramp (macro_deck.RAMP);
+# row 15 is read first so that dout holds its pattern, and rows 0 and 15 then toggle every bit.
+SEQUENCE = [("idle",), ("read", 15), ("read", 0), ("read", 15)]
+MEASURED = [2, 3]
 
 
 def column_nets(column):
@@ -67,7 +68,7 @@ def main():
     model = characterise.run_model(parameters["path"], folder)
     code = int(model["model_code"])
 
-    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)], vdd)
+    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)])
     # the run stops just past the edge that strobes the last read
     deck = macro_deck.macro_deck("access: reads of rows 0 and 15", SEQUENCE, code, saves(), vdd, header, netlist,
                                  stop=macro_deck.edge_time(len(SEQUENCE)) + 0.1e-9,

@@ -264,8 +264,9 @@ def shared_folder():
 
 
 def condition_key(header, netlist):
-    """A digest of everything the decks depend on but the mismatch seed and switch: the header's
-    models and conditions, the cells, and the bench code and subcircuits that build the decks."""
+    """A digest of everything the decks depend on but the mismatch seed and switch and the
+    comments: the header's models and conditions, the netlist, and the bench code and
+    subcircuits that build the decks."""
     digest = hashlib.sha256()
     for line in pathlib.Path(header).read_text().splitlines():
         words = line.split()
@@ -274,7 +275,10 @@ def condition_key(header, netlist):
         if words[1:2] and (words[0], words[1].split("=")[0]) in ((".option", "seed"), (".param", "MC_MM_SWITCH")):
             continue
         digest.update((line.strip() + "\n").encode())
-    digest.update(pathlib.Path(netlist).read_bytes())
+    # the netlist's comment lines name the bench that asked for it, so they stay out of the key
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("*"):
+            digest.update((line.rstrip() + "\n").encode())
     for path in sorted(macro_deck.ROOT.joinpath("benches").glob("*.py")) + sorted(
             macro_deck.ROOT.joinpath("cells").glob("*")):
         digest.update(path.name.encode() + path.read_bytes())

@@ -3,14 +3,11 @@
 codes 48 to 63 need, every cell checked after."""
 import sys
 
-from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, ROWS, checkerboard
+from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, RAMP, ROWS, checkerboard, preset_cells
 
-# The supplies ramp up from zero with every node at 0 V and each cell steered by PRESET volts
-# on its high node, because the operating point at -40 C needs gmin stepping for up to half an
-# hour. The line and control then take an idle cycle to settle before row 0 is read. A read at
-# codes 48 to 63 takes two cycles, so each read is followed by an idle one.
-RAMP = "pwl(0 0 0.1n 0 1.1n {vdd})"
-PRESET = 0.3
+# The supplies ramp up as in the command benches' decks (macro_deck.RAMP and PRESET). The line
+# and control then take an idle cycle to settle before row 0 is read. A read at codes 48 to 63
+# takes two cycles, so each read is followed by an idle one.
 READS = {1: 0, 3: 15}
 CYCLES = 5
 
@@ -68,10 +65,7 @@ def deck():
         lines += [f"xload_dout{bit} dout{bit} 0 0 vdd vdd dout{bit}_next sky130_fd_sc_hd__inv_1",
                   f"cw_dout{bit} dout{bit} 0 10f"]
     lines += ["", "* checkerboard, steered as the supplies ramp up"]
-    for row in range(ROWS):
-        for column in range(BITS):
-            bit = (checkerboard(row) >> column) & 1
-            lines.append(f".ic v({cell(row, column)}.q)={bit * PRESET:g} v({cell(row, column)}.qb)={(1 - bit) * PRESET:g}")
+    lines += preset_cells([checkerboard(row) for row in range(ROWS)])
     stop = FIRST_EDGE + CYCLES * PERIOD + 0.2e-9
     nodes = ["clk", "xdut.wl0", "xdut.wl15", "xdut.sae", "vdd_macro"] + [f"dout{k}" for k in range(BITS)]
     nodes += ["xdut.xarr.xcol0.bl", "xdut.xarr.xcol0.blb", "xdut.xarr.xcol1.bl", "xdut.xarr.xcol1.blb"]

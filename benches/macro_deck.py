@@ -17,6 +17,14 @@ CLOCK_DRIVER = "sky130_fd_sc_hd__buf_4"
 LOAD = "sky130_fd_sc_hd__inv_1"
 DOUT_WIRE = "10f"
 
+# Every macro run starts from a supply ramp with all nodes at 0 V and each cell steered by
+# PRESET volts on its high node, not from an operating point: the whole macro's operating point
+# at -40 C needs gmin stepping, which took up to 47 minutes a run (doc/failures.rst). The ramp
+# ends 1.9 ns before the first clock edge, and the control block's own initial conditions clear
+# its registers as the supply comes up.
+RAMP = "pwl(0 0 0.1n 0 1.1n {vdd})"
+PRESET = 0.3
+
 
 class SimulationError(Exception):
     pass
@@ -92,13 +100,14 @@ def cell_node(row, column, node):
     return f"xdut.xarr.xcol{column}.xc{row}.{node}"
 
 
-def preset_cells(contents, vdd):
-    """.ic lines setting every cell to contents[row]."""
+def preset_cells(contents):
+    """.ic lines steering every cell towards contents[row] as the supplies ramp up."""
     lines = []
     for row in range(ROWS):
         for column in range(BITS):
             bit = (contents[row] >> column) & 1
-            lines.append(f".ic v({cell_node(row, column, 'q')})={bit * vdd:g} v({cell_node(row, column, 'qb')})={(1 - bit) * vdd:g}")
+            lines.append(f".ic v({cell_node(row, column, 'q')})={bit * PRESET:g} "
+                         f"v({cell_node(row, column, 'qb')})={(1 - bit) * PRESET:g}")
     return lines
 
 
@@ -107,14 +116,15 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
 
     operations: ("write", row, data), ("read", row) or ("idle",), one a cycle.
     precise tightens the truncation error for benches that time edges; a bench
-    that only reads back data runs at the simulator's default.
+    that only reads back data runs at the simulator's default, whose window is
+    long by up to 15%.
     """
     cycles = len(operations)
     stop = stop if stop is not None else edge_time(cycles) + 1e-9
     lines = [f"* sram16x16 {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in LEVELS_ABOVE]
     lines += ["", "* supplies: the macro apart from the bench's drivers and loads",
-              "v_macro vdd_macro 0 {vdd}", "v_bench vdd 0 {vdd}", "", "* drivers"]
+              f"v_macro vdd_macro 0 {RAMP}", f"v_bench vdd 0 {RAMP}", "", "* drivers"]
     lines += driven("clk", clock_pwl(cycles + 1, vdd), driver=CLOCK_DRIVER)
     for pin, levels in pin_levels(operations).items():
         lines += driven(pin, pwl(levels, vdd))
@@ -126,8 +136,9 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
     for k in range(BITS):
         lines += [f"xload_dout{k} dout{k} 0 0 vdd vdd dout{k}_next {LOAD}", f"cw_dout{k} dout{k} 0 {DOUT_WIRE}"]
     lines += [""] + list(extra)
-    # a 100 ps ceiling on the step, and with precise a tight truncation error, keeps every edge resolved
-    lines += ["", f".tran 100p {stop:.4e}", ".control", "set num_threads=1"] + (["option trtol=1"] if precise else [])
+    # precise: trtol=1 holds the wordline-to-SAE window within 1% of trtol=0.3, where the default
+    # of 7 makes it 15% long (doc/failures.rst)
+    lines += ["", f".tran 100p {stop:.4e} uic", ".control", "set num_threads=1"] + (["option trtol=1"] if precise else [])
     lines += ["set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves), "run", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -143,12 +154,39 @@ def run_ngspice(deck, folder, name):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if line.lower().startswith("error") or "singular matrix" in line.lower()
-                or "timestep too small" in line.lower() or "no such vector" in line.lower()]
+    problems = log_problems(text)
     if result.returncode != 0 or problems:
         raise SimulationError(f"{path}: ngspice exit {result.returncode}; " + "; ".join(problems[:5]))
     return text
+
+
+def log_problems(text):
+    """Lines of an ngspice log that void its run: errors, a step too small, a missing vector, and
+    a singular matrix, except one met on an operating point's first Newton try that gmin or
+    source stepping then gets past (KLU at ss, 85 C, on the row decoder's predecode nodes)."""
+    lines = text.splitlines()
+    problems = []
+    for number, line in enumerate(lines):
+        low = line.lower()
+        if low.startswith("error") or "timestep too small" in low or "no such vector" in low:
+            problems.append(line)
+        elif "singular matrix" in low and not stepped_past(lines[number + 1:]):
+            problems.append(line)
+    return problems
+
+
+def stepped_past(following):
+    """True when the log lines after a singular matrix start gmin or source stepping at once,
+    and one stepping completes before the analysis writes its data or meets another one."""
+    lines = [line.strip() for line in following if line.strip()]
+    if not lines or not (lines[0].startswith("Note: Starting") and "stepping" in lines[0]):
+        return False
+    for line in lines[1:]:
+        if "singular matrix" in line.lower() or line.startswith("No. of Data Rows"):
+            return False
+        if line.startswith("Note:") and "stepping completed" in line:
+            return True
+    return False
 
 
 def bench_cpu_seconds():

@@ -10,9 +10,10 @@ from macro_deck import BITS, ROWS, checkerboard
 
 
 def operations():
+    """An idle cycle after the supply ramp (macro_deck.RAMP), then every row written and read."""
     writes = [("write", row, checkerboard(row)) for row in range(ROWS)]
     reads = [("read", row) for row in range(ROWS)]
-    return writes + reads
+    return [("idle",)] + writes + reads
 
 
 def count_errors(traces, vdd, operations_list):
@@ -44,7 +45,7 @@ def main():
     code = int(model["model_code"])
 
     # every cell starts at the complement of its checkerboard value, so each write flips it
-    preset = macro_deck.preset_cells([checkerboard(row) ^ 0xFFFF for row in range(ROWS)], vdd)
+    preset = macro_deck.preset_cells([checkerboard(row) ^ 0xFFFF for row in range(ROWS)])
     sequence = operations()
     saves = ["clk"] + [f"dout{k}" for k in range(BITS)]
     deck = macro_deck.macro_deck("trim: checkerboard write and read", sequence, code, saves, vdd, header, netlist,

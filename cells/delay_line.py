@@ -19,6 +19,7 @@ PULLDOWN_W, PULLDOWN_L = 1.0, 0.3
 UNITS_PER_NODE = 16
 UNIT_SIDE = 2.42
 SWITCH_NW, SWITCH_PW = 0.42, 0.84
+HOLD_W = 0.42
 RESET_W = 12.0
 REPLICA_RESET_W = 20.0
 NODE_WIRE = "7f"
@@ -32,7 +33,7 @@ START_LINE_SIZES = (2.0, 4.0)
 START_RESET_SIZES = (5.0, 10.0)
 SAE_SIZES = ((1.5, 3.0), (6.0, 12.0))
 LOGIC_NW, LOGIC_PW = 0.42, 0.84
-BUDGET = 420
+BUDGET = 480
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -151,6 +152,12 @@ class Netlist:
         self.lines.append(f"xc_{name} {node} vss {MIM} w={fmt(UNIT_SIDE)} l={fmt(UNIT_SIDE)}")
 
     def switched_units(self, name, node, controls):
+        """One switch, one plate hold and one unit a control, the same cell in every bank so
+        that a coarse step stays 16 fine units. An off unit's plate is held at vdd, where the
+        node idles, so a unit switched on shares no charge, and the delay does not depend on
+        where leakage or the power-up left a floating plate (a floating plate ramped up from
+        0 V gave 3% less wordline-to-SAE at tt than one settled by leakage). The fine node's
+        sixteenth unit is never on; it keeps its switch and hold, gated off and on for good."""
         for i, (on, on_b) in enumerate(controls):
             plate = f"{name}_u{i}"
             first = i == 0
@@ -158,6 +165,8 @@ class Netlist:
                      note="smallest switch, junction on the node" if first else "")
             self.fet(f"mu_{name}_{i}", node, on_b, plate, "p", SWITCH_PW,
                      note="carries the unit near vdd" if first else "")
+            self.fet(f"mh_{name}_{i}", plate, on, "vdd", "p", HOLD_W,
+                     note="holds the off plate at vdd, junction on the plate only" if first else "")
             self.unit(f"{name}_{i}", plate)
 
     def wire(self, name, node):

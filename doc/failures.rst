@@ -95,6 +95,31 @@ ngspice holds the step at or under the print step, so the whole transient ran at
 10 ps. The delay bench now runs one short transient per code from rest with
 ``trtol=1`` and a 100 ps ceiling, and stays within 0.5% of the fixed-step run.
 
+**Off units' plates floated, so D depended on how the deck started.**
+An off unit's plate sat between its open switch and its MIM capacitor with no path but
+leakage. An operating point leaves it at 1.76 V (leakage from the node, which idles high),
+while a deck started from a supply ramp leaves it at 0.06 V. A deck of the line, the decoder
+on row 0 and the SAE load at code 9, tt, gave 216 to 217 ps from the wordline's rise to SAE
+from an operating point and 210 ps from a ramp (``trtol=1``, schematic), and the whole macro
+at tt read 219 ps and 143 mV from an operating point against 212 ps and 136 mV from the ramp.
+The model, characterised from an operating point, then disagreed with the ramped macro by
+8.2% at tt, 85 C and 14.8% at fs, 1.98 V, 85 C (``signoff sim`` of the access bench). Each
+unit now has a minimum PMOS that holds its plate at vdd while the unit is off, the same in
+every bank so that a coarse step stays 16 fine units; the fine node's sixteenth unit, never
+on, has its hold always on. The same line deck then gave 222.5 to 223.0 ps from an operating
+point and 223.1 to 223.2 ps from the ramp for every pulse after the first (220.9 ps), and the
+macro (475 MOSFETs in the line, 2,979 in all) reads its measured rows after a throwaway one.
+
+**A loose truncation error made the window 15% long.**
+The same line deck at code 9, tt, gave 256 to 260 ps from the wordline to SAE at ngspice's
+default ``trtol`` of 7, 240 ps at 3, 222.5 to 223.0 ps at 1, 223.7 to 224.5 ps at 0.3 and
+222.7 to 223.3 ps at 1 with a 10 ps ceiling on the step. The access bench at tt read
+258 ps and 184 mV at 7, 247 ps and 172 mV at 3 and 226 ps and 151 mV at 1 (schematic,
+one deck each). The window is the difference of two delays near 2 ns, so a 1.5% error in
+each is 15% in it. The access bench, the characterisation and the delay bench run at
+``trtol=1``; the trim bench and the disturb deck run at the default, so their windows are
+long by up to 15% (``trim-precision`` in signoff/pending).
+
 Control and row decoder
 -----------------------
 
@@ -199,15 +224,33 @@ through the isolation devices before they close, and read energy of 7.0 pJ at tt
 at ff.
 
 **The kit's behaviour settings cut expansion but slow the analysis.**
-On a three-cycle cut of the trim deck at tt (schematic, one thread), ``ngbehavior=hsa`` with
-``ng_nomodcheck`` took 48 s to expand the kit's subcircuits against 312 s without them, but
-170 s for the operating point against 68 s and 92 s for the transient against 68 s, with the
-same 2,150 iterations. ``ng_nomodcheck`` alone left expansion at 335 s. A short bench gains
-from the settings and the 32-cycle trim bench loses a little. In a CI run with the settings
-in every run folder the trim bench took about 1,200 s a run, and the access bench's fs
-mismatch samples spent over 47 minutes in the operating point at -40 C, against about 28
-without the settings, near the bench's 60-minute limit. The command benches therefore run
-without them again.
+On a three-cycle cut of the trim deck at tt (schematic, one thread), run by hand with no
+start-up file, ``ngbehavior=hsa`` with ``ng_nomodcheck`` took 48 s to expand the kit's
+subcircuits against 312 s without them, but 170 s for the operating point against 68 s and
+92 s for the transient against 68 s, with the same 2,150 iterations. ``ng_nomodcheck`` alone
+left expansion at 335 s. A copy of the settings was put in every run folder of the command
+benches and then taken out again, on the belief that those benches ran without them. They
+never did: signoff points ngspice at its own start-up file (``SPICE_USERINIT_DIR``, with
+``ngbehavior=hsa`` and ``ng_nomodcheck``) for the commands as well as for the plain decks,
+and every macro log under signoff says "Compatibility modes selected: hs a". The access
+deck at tt took 357 s with the settings and 456 s without them, run by hand.
+
+**CI ran out of time in the operating point at -40 C.**
+A clean-clone run of the CI (8 cores, six runs at once) ended in SIGNOFF FAIL after 6,060 s
+of sign-off: the access bench's fs mismatch samples 3 and 5 were stopped at the bench's
+60-minute limit in the macro's operating point at 1.98 V, -40 C, and the benches took 360
+CPU-minutes. The CI of the next commit failed after 6,685 s; its printed tail holds only the
+pending list, so which check failed there is not known. Every macro run of the command
+benches now starts from the supply ramp of the disturb deck, with an idle cycle before the
+first access, and the off units' plates are held at vdd (above) so the ramp leaves the line
+where an operating point would.
+
+**The linear solver took a third of every macro run.**
+ngspice here is built with KLU but uses Sparse 1.3 unless asked. The access deck at tt
+spent 82 s of its 223 s analysis factoring and solving with Sparse 1.3 and 12 s with KLU,
+and took 107 s in all against 243 s, with the same 1,056 time points and the same figures to
+the printed digit (one run each, schematic). Every deck now runs with ``klu`` (the
+configuration's ``[spice]`` options).
 
 **The line's delay depended on how the deck started.**
 The model put the line's output 32 ps later than the macro at ff (D(12) of 2101 ps against
@@ -248,8 +291,9 @@ started this way lost its first read at ss and sf, 1.62 V, -40 C (the wordline n
 With an idle cycle ahead of the first read, every run of that deck at ss, sf and tt, both
 temperatures, read both rows with no flip in 135 to 165 s, where its operating point alone
 had not finished after 29 minutes at tt, 1.62 V, -40 C (``signoff sim`` of the disturb bench,
-schematic). The command benches of the first cut keep their operating point, because their
-model was characterised from one, and a ramp moved the second revision's line delay by 1.5%.
+schematic). The command benches now start the same way, with an idle cycle first; their
+characterisation decks keep their operating points, which hold the line where the ramp
+leaves it since the off units' plates are held at vdd (Delay line, above).
 
 Row decoder (``benches/decoder.sp``, wler, done_b and wlw from kit buffers, schematic)
 

@@ -137,7 +137,7 @@ def test_read_parameters_refuses_a_missing_or_garbled_entry(tmp_path):
         characterise.read_parameters(path)
 
 
-def test_condition_key_ignores_only_the_mismatch_draw(tmp_path):
+def test_condition_key_ignores_only_the_mismatch_draw_and_comments(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt x a\n.ends\n")
     base = ".param MC_MM_SWITCH=0\n.lib kit tt\n.option seed=1\n.temp 25\n.param vdd=1.8\n"
@@ -151,7 +151,9 @@ def test_condition_key_ignores_only_the_mismatch_draw(tmp_path):
         keys[name] = characterise.condition_key(header, netlist)
     assert keys["base"] == keys["sample"]
     assert len({keys["base"], keys["cold"], keys["low"]}) == 3
-    netlist.write_text(".subckt x a b\n.ends\n")
+    netlist.write_text("* The cells of bench access\n.subckt x a\n.ends\n")
+    assert characterise.condition_key(tmp_path / "base.spice", netlist) == keys["base"]
+    netlist.write_text("* The cells of bench trim\n.subckt x a b\n.ends\n")
     assert characterise.condition_key(tmp_path / "base.spice", netlist) != keys["base"]
 
 
@@ -162,3 +164,22 @@ def test_shared_folder_sits_beside_the_spec_folder(monkeypatch, tmp_path):
     assert characterise.shared_folder() is None
     monkeypatch.delenv("SIGNOFF_DIR")
     assert characterise.shared_folder() is None
+
+
+LOGS = pathlib.Path(__file__).parent / "cases" / "ngspice_logs"
+
+
+def test_log_accepts_a_singular_matrix_that_stepping_gets_past():
+    assert macro_deck.log_problems((LOGS / "op_singular_stepped.log").read_text()) == []
+    assert macro_deck.log_problems((LOGS / "op_singular_true_gmin.log").read_text()) == []
+
+
+def test_log_voids_a_singular_matrix_left_standing():
+    for name, count in (("tran_singular.log", 1), ("op_singular_not_stepped.log", 1), ("op_singular_twice.log", 2)):
+        problems = macro_deck.log_problems((LOGS / name).read_text())
+        assert len(problems) == count, name
+        assert all("singular matrix" in line for line in problems)
+
+
+def test_log_voids_errors():
+    assert macro_deck.log_problems((LOGS / "measure_error.log").read_text()) == ["Error: measure  wordline  failed"]
