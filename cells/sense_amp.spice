@@ -1,9 +1,10 @@
 * Latch sense amplifier with PMOS isolation
 .subckt sense_amp bl blb sae s sb vdd vss
 
-* isolation, open while sae is low so s and sb follow the bitlines
-xisl bl sae s vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xisr blb sae sb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* isolation, open while sae is low so s and sb follow the bitlines; 2 um, because at 1 um the
+* sense nodes lagged the bitlines by up to 54 mV at ss, 1.62 V, -40 C and the read needed 62 mV
+xisl bl sae s vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisr blb sae sb vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 1.7/0.3: the gate area of a 1.0/0.5 pair (8.3 mV offset sigma), with the gain
 * to regenerate from zero input inside the SAE pulse at ss, 1.62 V, -40 C

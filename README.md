@@ -58,9 +58,13 @@ No block has feedback amplification or a bias of its own. The sense amplifier, t
 latch, the registers and the cells are regenerative latches, the delay line is a chain of
 restoring gates into switched capacitors, and every gate runs from the rails, so there is
 no loop whose stability or start-up a bench would have to show. The latches' start is
-shown instead where a bench starts from zero: the disturb deck ramps the supplies up with
-every node at 0 V, and its reads and its check of every cell show that the cells, the
-registers and the line came up where they should.
+shown instead by the benches, which all start the macro from zero: the trim, access and
+disturb decks ramp the supplies up over 1 ns with every node at 0 V, each cell steered by
+0.3 V on its high node and the control's registers by their initial conditions, and take an
+idle cycle before the first access. Their reads, the trim bench's writes and the disturb
+deck's check of every cell show that the cells, the registers and the line came up where
+they should. Each off unit of the delay line holds its plate at vdd, so no node of the line
+is left floating and the line's delay after the ramp is the one an operating point gives.
 
 ## Results
 
