@@ -63,10 +63,10 @@ First round
      - The first device count makes CI too slow for a two-core machine.
      - blocks CI on a small machine
      - device budget per block, preset cells in access, CPU printed per bench
-     - the CI log prints each bench's CPU time. The full run took 270 CPU-minutes against the
-       plan's 190, mostly in the kit's subcircuit expansion (about 150 s a macro run) and the
-       operating point at -40 C; the trim bench's transient takes about 155 points a cycle,
-       under the plan's 200. The overrun stays open (README, simulation cost)
+     - the CI log prints each bench's CPU time. The full run of 2ac1b4e (clean clone, 8 cores)
+       took 192.9 CPU-minutes in the benches and 204 user CPU-minutes in all, with every macro
+       run started from a supply ramp and every deck on KLU; a two-core run has not been made,
+       so this stays open (``ci-cpu``)
    * - 8
      - At code 63 on a slow corner the line is busy for most of the cycle if its reset runs back
        through the loaded inverters, and a late SAE fall reopens the isolation onto floating bitlines.
@@ -177,22 +177,27 @@ clock to dout at ss, 1.62 V, 85 C was 6.53 ns against the 5 ns that the first cu
      - Each macro run spends about 150 s expanding the kit's subcircuits, because the command
        benches' ngspice runs without the kit's usual behaviour settings.
      - CI too slow for a 2-core machine
-     - tried: with the settings in every run folder expansion fell from 312 s to 48 s, but the
-       analysis slowed by about 35% and the cold operating points by more, so they were taken
-       out again
-     - open (``ci-cpu``)
+     - signoff gives every run, the commands' included, the kit's settings through its own
+       start-up file, so the finding's premise was wrong (doc/failures.rst). The cost was in the
+       operating point at -40 C and in the linear solver: the macro runs now start from a
+       supply ramp and use KLU, and expansion takes about 20 s a run
+     - fixed for expansion and the operating point; the whole CI's CPU stays open (``ci-cpu``)
    * - 18
      - The SA decides on sense nodes that lag the bitlines by 35 mV at tt and 54 mV at ss,
        -40 C, and reads a 51 mV differential wrong there.
      - costs the bitline rows' margin
      - designed: 5 um isolation closed a buffer delay after SAE. Its sense bench gives a lag of
-       6 to 12 mV, a need of at most 9 mV and an offset sigma of 8.0 mV (20 samples at tt)
-     - open
+       6 to 12 mV, a need of at most 9 mV and an offset sigma of 8.0 mV (20 samples at tt).
+       In the macro the first cut's isolation is now 2 um, and the read needs 42 mV at ss,
+       -40 C (was 62) and 12 mV at ff (was 30) in the characterisation of the CI run of 2ac1b4e
+     - open (``sense-lag``): the lag itself has not been measured again
    * - 19
      - Mismatch in the one-per-die timing path moves the wordline-to-SAE window by up to 23%.
      - costs bitline_differential_mismatch_high
-     - not run yet
-     - open
+     - not run yet. In the CI run of 2ac1b4e the 25 access samples moved the window from -28%
+       (sf sample 4) to +21% (ss sample 2); on the draw before, with 1 um isolation, ss sample
+       2 read 289 mV, over the 250 mV bound (doc/failures.rst)
+     - open (``timing-path-mc``)
    * - 20
      - The model's SA threshold is the midpoint of two ladder rungs up to 21 mV apart.
      - costs search_lands

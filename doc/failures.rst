@@ -39,6 +39,23 @@ input on ideal bitlines it reaches 10% of the rail 0.72 ns after SAE at ss, -40 
 against 1.55 ns before (a short deck of the sense amplifier and output latch alone).
 Its offset sigma has not been measured again.
 
+**A mismatch sample at ss read 289 mV, over the 250 mV bound.**
+In the CI run of the tree with the ramp start and the held unit plates (schematic, clean
+clone), the access bench's ss sample 2 (1.62 V, -40 C) read 273 to 289 mV at SAE, against
+205 to 209 mV at the corner's nominal code 16. The sample's wordline opened 40 ps early and
+its SAE fired 46 ps late, so its window was 405 ps against 319 ps (+27%); at tt the five
+samples ranged from -27% to +7%. The earlier CI runs had drawn other samples (the device
+list changed), whose worst was 235 mV. Nothing in the holds moves a window: an on unit's
+hold is off with its gate at vdd. The cause is that the timing path (the replica's one node
+of eight stacks, the line, the WLE stages), which is one per die, spreads the window by over
+20%, while at ss, -40 C the read needed 62 mV, because the sense nodes lagged the bitlines
+by up to 54 mV through 1 um isolation devices, so the first passing code was 14 and the
+trimmed code 16 sat at 205 mV. The isolation devices are now 2 um: the need at ss, -40 C
+fell to 42 mV (12 mV at ff, 85 C, from 30), the first passing code to 13, the nominal read
+to 177 to 181 mV at code 15, and sample 2 to 226 to 239 mV (``signoff sim`` of the access
+bench at ss with two samples, schematic). The window's spread itself is unchanged and is
+budgeted at a sigma of 5% for the second read path (``timing-path-mc``).
+
 **The wordline kicks the discharging bitline the wrong way.**
 The rising wordline lifts the discharging bitline by about 40 mV at tt through the
 channel charge of the long 0.45/1.8 access device, and the sense nodes trail the
@@ -243,14 +260,21 @@ CPU-minutes. The CI of the next commit failed after 6,685 s; its printed tail ho
 pending list, so which check failed there is not known. Every macro run of the command
 benches now starts from the supply ramp of the disturb deck, with an idle cycle before the
 first access, and the off units' plates are held at vdd (above) so the ramp leaves the line
-where an operating point would.
+where an operating point would. The clean-clone CI of 2ac1b4e then ended in SIGNOFF OPEN in
+41 minutes, with no access run over 299 s of CPU time.
 
 **The linear solver took a third of every macro run.**
 ngspice here is built with KLU but uses Sparse 1.3 unless asked. The access deck at tt
 spent 82 s of its 223 s analysis factoring and solving with Sparse 1.3 and 12 s with KLU,
 and took 107 s in all against 243 s, with the same 1,056 time points and the same figures to
 the printed digit (one run each, schematic). Every deck now runs with ``klu`` (the
-configuration's ``[spice]`` options).
+configuration's ``[spice]`` options). In the characterisation decks at ss, 1.62 V, 85 C,
+KLU reports a singular matrix at the row decoder's predecode node on the operating point's
+first Newton try and dynamic gmin stepping then converges, where Sparse 1.3 converges
+directly; the 20-code timing deck at fs, -40 C still runs in about half the time with KLU
+(32 s against 71 s for two codes). The benches' log check therefore passes a singular
+matrix only when gmin or source stepping starts right after it and completes before the
+analysis writes its data (``macro_deck.log_problems``, with its test logs in tests/cases).
 
 **The line's delay depended on how the deck started.**
 The model put the line's output 32 ps later than the macro at ff (D(12) of 2101 ps against

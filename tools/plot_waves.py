@@ -6,7 +6,9 @@
 doc/access_reads.png: the access bench's two measured reads at tt, at ss (1.62 V, -40 C, the
 slow and cold end) and at ff (1.98 V, 85 C, the fast and hot end): clock, wordline, SAE,
 column 0's bitlines, dout0 and the macro's supply current. doc/delay_codes.png: D(code)
-and wler from the delay bench at every corner. Needs matplotlib, which no check imports.
+and wler from the delay bench at every corner. It also prints, for the same reads, what no
+row measures: the wordline's fall after SAE, the bitline swing and the peak supply current.
+Needs matplotlib, which no check imports.
 """
 import pathlib
 import sys
@@ -18,18 +20,20 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 import access  # noqa: E402
 import macro_deck  # noqa: E402
 import measure  # noqa: E402
+from review import unmeasured_figures  # noqa: E402
 
-ENDS = (("tt", "tt, 1.8 V, 25 C"), ("ss", "ss, 1.62 V, -40 C"), ("ff", "ff, 1.98 V, 85 C"))
+ENDS = (("tt", "tt, 1.8 V, 25 C", 1.8), ("ss", "ss, 1.62 V, -40 C", 1.62), ("ff", "ff, 1.98 V, 85 C", 1.98))
 
 
 def access_plot(spec, out):
     first, last = access.MEASURED[0], access.MEASURED[-1]
     start, stop = macro_deck.edge_time(first) - 0.5e-9, macro_deck.edge_time(last + 1)
     figure, axes = plt.subplots(4, len(ENDS), figsize=(11, 7.5), sharex="col", squeeze=False)
-    for column, (run, title) in enumerate(ENDS):
+    for column, (run, title, _) in enumerate(ENDS):
         traces = measure.read_wrdata(spec / "access" / run / "macro" / "waves.txt")
         keep = [k for k, t in enumerate(traces["time"]) if start <= t <= stop]
         time = [traces["time"][k] * 1e9 for k in keep]
@@ -90,6 +94,12 @@ def main():
     spec = pathlib.Path(sys.argv[1])
     access_plot(spec, ROOT / "doc" / "access_reads.png")
     delay_plot(spec, ROOT / "doc" / "delay_codes.png")
+    for run, title, vdd in ENDS:
+        traces = measure.read_wrdata(spec / "access" / run / "macro" / "waves.txt")
+        for cycle in access.MEASURED:
+            row = access.SEQUENCE[cycle][1]
+            figures = unmeasured_figures(traces, vdd, cycle, row)
+            print(f"{title}, row {row}: " + ", ".join(f"{name} = {value:.1f}" for name, value in figures.items()))
 
 
 if __name__ == "__main__":

@@ -69,30 +69,28 @@ is left floating and the line's delay after the ramp is the one an operating poi
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), made by `signoff run` in
-a full run of `.ci/run` on a clean clone of the commit that carries this table's benches and
-circuits. Only the pending list changed after that run, to drop one row that no longer
-failed. The verdict of that configuration is SIGNOFF OPEN at best while rows stand in
-`signoff/pending`; it is not a sign-off. "Not measured" rows have no bench yet, and the
-disturb rows are not measured because one run of the ten (ss, 1.62 V, 85 C) loses its
-second read at code 63.
+a full run of `.ci/run` on a clean clone of commit 2ac1b4e, which carries this table's
+benches and circuits (8 cores, six runs at once, 41 minutes). The verdict of that
+configuration is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off.
+"Not measured" rows have no bench yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | full-array checkerboard write and read at the trimmed code, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | full-array checkerboard write and read, trimmed, every corner: zero errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bitline differential at sense enable, trimmed, every corner: at least 50 mV | at least 50 | 131.2 | mV | ff | 131.2 | 200.62 | met on the schematic |
-| bitline differential at sense enable, trimmed, every corner: at most 250 mV | at most 250 | 202.46 | mV | ss | 133.61 | 202.46 | met on the schematic |
-| bitline differential at sense enable with mismatch at the corner's code: at least 50 mV | at least 50 | 104.63 | mV | tt sample 3 | 104.63 | 219.91 | met on the schematic |
-| bitline differential at sense enable with mismatch at the corner's code: at most 250 mV | at most 250 | 234.83 | mV | sf sample 4 | 112.59 | 234.83 | met on the schematic |
-| every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise) | at least 0.1 | 24.14 | ps | fs | 24.14 | 52.93 | met on the schematic |
-| each coarse-boundary step at least 0.25 fine LSB | at least 0.25 | 0.79913 | LSB | ss | 0.79913 | 1.0189 | met on the schematic |
-| each coarse-boundary step at most 2 fine LSB | at most 2 | 1.1377 | LSB | fs | 0.89775 | 1.1377 | met on the schematic |
-| longest delay at least 2.5 times the shortest, typical, extracted | at least 2.5 | 2.5526 |  | tt | 2.5526 | 2.5526 | met on the schematic |
-| clock to data out, trimmed, worst corner: at most 5 ns | at most 5 | 4.913 | ns | ss temp=85 | 4.2827 | 4.913 | met on the schematic |
-| clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.913 | ns | ss temp=85 | 4.2827 | 4.913 | missed on the schematic (stretch) |
-| read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 10.46 | pJ | tt | 10.46 | 10.46 | missed on the schematic |
-| cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero | at most 0 |  |  |  |  |  | not measured |
-| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 2.34 | % | ss | 0.63 | 2.34 | met on the schematic |
+| bitline differential at sense enable, trimmed, every corner: at least 50 mV | at least 50 | 129.82 | mV | sf | 129.82 | 177.09 | met on the schematic |
+| bitline differential at sense enable, trimmed, every corner: at most 250 mV | at most 250 | 180.51 | mV | ss | 131.09 | 180.51 | met on the schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at least 50 mV | at least 50 | 67.3 | mV | sf sample 4 | 67.3 | 225.86 | met on the schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at most 250 mV | at most 250 | 238.79 | mV | ss sample 2 | 78.03 | 238.79 | met on the schematic |
+| every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise) | at least 0.1 | 22.03 | ps | fs | 22.03 | 52.81 | met on the schematic |
+| each coarse-boundary step at least 0.25 fine LSB | at least 0.25 | 0.7925 | LSB | ss | 0.7925 | 1.063 | met on the schematic |
+| each coarse-boundary step at most 2 fine LSB | at most 2 | 1.1877 | LSB | fs | 0.88245 | 1.1877 | met on the schematic |
+| longest delay at least 2.5 times the shortest, typical, extracted | at least 2.5 | 2.5783 |  | tt | 2.5783 | 2.5783 | met on the schematic |
+| clock to data out, trimmed, worst corner: at most 5 ns | at most 5 | 4.8651 | ns | ss temp=85 | 4.2791 | 4.8651 | met on the schematic |
+| clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.8651 | ns | ss temp=85 | 4.2791 | 4.8651 | missed on the schematic (stretch) |
+| read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 10.466 | pJ | tt | 10.466 | 10.466 | missed on the schematic |
+| cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
+| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 2.31 | % | tt | 0.56 | 2.31 | met on the schematic |
 | transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails | at least 1 |  |  |  |  |  | not measured |
 | transistor search lands within one code of the model's choice | at most 1 |  |  |  |  |  | not measured |
 | self-checking bench of the trim controller around the real-number model: zero failures | at most 0 |  |  |  |  |  | not measured |
@@ -105,39 +103,75 @@ second read at code 63.
 | hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| both reads of the disturb bench at code 63 return their rows | at most 0 |  |  |  |  |  | not measured |
-| the second of two back-to-back reads at code 63 opens its wordline as long as the first | at least 0.99, at most 1.01 |  |  |  |  |  | not measured |
+| both reads of the disturb bench at code 63 return their rows | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
+| the second of two back-to-back reads at code 63 opens its wordline as long as the first | at least 0.99, at most 1.01 | 0.98485 |  | ff temp=-40 vdd=1.62 | 0.98485 | 1.0083 | missed on the schematic |
+| full-array checkerboard write and read, trimmed, at ss, 1.62 V, 85 C: zero errors | at most 0 | 0 |  | ss temp=85 | 0 | 0 | met on the schematic |
+| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV | at least 50 | 86.29 | mV | ff vdd=1.62 | 86.29 | 86.29 | met on the schematic |
+| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV | at most 250 | 87.26 | mV | ff vdd=1.62 | 87.26 | 87.26 | met on the schematic |
 
 Typical-corner figures of the same run (access bench at tt, schematic): code 9 (first
-passing code 7), bitline differential 143 mV, wordline to SAE 220 ps against the model's
-216 ps, clock to dout 2.89 ns, swing per LSB 48 mV. The model picks code 8 or 9 at ff,
-fs and sf, 12 at ss 85 C and 16 at ss -40 C, where the first passing code leaves its
-budget of 5 to 13 (see doc/failures.rst).
+passing code 7), bitline differential 154 mV, clock to dout 2.91 ns, read energy 10.5 pJ.
+The model picks code 8 at ff and fs, 9 at sf and tt, 11 at ss, 85 C and 15 at ss, -40 C,
+where the first passing code (13) leaves its budget of 4 to 12 (see doc/failures.rst). With
+mismatch the wordline-to-SAE window moved from -28% (sf sample 4) to +21% (ss sample 2) of
+its corner's nominal value over the 25 samples, and the differential stayed between 67.3
+and 238.8 mV. The trim bench
+read the full checkerboard with no error at every corner and at ss, 1.62 V, 85 C.
+
+### What no row measures
+
+The access bench's waveforms of the same run, read at the two ends of the range and at tt
+(`tools/plot_waves.py`, which draws doc/access_reads.png and doc/delay_codes.png and prints
+these figures; schematic):
+
+| Corner | Wordline falls after SAE | Bitline swing (VDD minus the lowest bitline) | Peak supply current |
+|---|---|---|---|
+| tt, 1.8 V, 25 C | 416 ps | 685 mV | 7.9 mA |
+| ss, 1.62 V, -40 C | 628 ps | 836 mV | 5.4 mA |
+| ff, 1.98 V, 85 C | 318 ps | 612 mV | 10.3 mA |
+
+The wordline stays open long after SAE because WLE's fall crosses the whole decoder, so the
+bitlines swing four to five times the differential that is sensed: the over-discharge that
+the trimmed timing exists to remove is still there (`wordline-at-sae` in signoff/pending).
+Read in the plots: the bitlines rise about 120 mV above VDD as the precharge lets go, and the
+high bitline dips by about 300 mV at tt after SAE, as the latch pulls its sense node low
+before the 2 um isolation device has closed; precharge restores both before the next edge.
+At ss, -40 C the supply current alternates from one time point to the next in the idle part
+of each cycle, as trapezoidal integration does on a capacitive current; no saved voltage
+moves with it. dout changes once a read and holds.
+
+![access reads](doc/access_reads.png)
+
+![delay line](doc/delay_codes.png)
 
 ## Simulation cost
 
-Every bench is a transistor simulation in ngspice, one thread a run. Most of a macro run's
-CPU time goes into expanding the kit's device subcircuits (about 150 s for the macro's
-2,915 MOSFETs and the bench's 144) and, at -40 C, into the operating point, where Newton's
-method fails and gmin stepping takes about 200 s more. The transient itself costs about
-155 accepted points a 10 ns cycle in the trim bench and about 300 in the access bench,
-whose tighter truncation error resolves the SAE and dout edges. Each macro run holds about
-2.4 GB of memory, so no more than eight should run at once on a 24 GB machine.
+Every bench is a transistor simulation in ngspice, one thread a run, under the kit's
+behaviour settings (``ngbehavior=hsa``, ``ng_nomodcheck``), which signoff gives every run
+through its own start-up file, and with the KLU solver. Each macro run starts from a supply
+ramp rather than an operating point (see doc/failures.rst), expands the kit's subcircuits in
+about 20 s, and costs about 300 accepted points a cycle in the access bench, whose tight
+truncation error (``trtol=1``) keeps the window within 1% of a finer run, and about 150 in
+the trim bench, which runs at the default and whose window is long by up to 15%
+(`trim-precision` in signoff/pending). Each macro run holds about 2.5 GB of memory.
 
-CPU time of each bench in that run (8 cores, six jobs at once; from `tools/cpu_report.py`):
+CPU time of each bench in that run (from `tools/cpu_report.py`):
 
 | Bench | Runs | CPU s total | Largest run, s |
 |---|---|---|---|
-| access | 32 | 8806 | 1553 |
-| trim | 5 | 2319 | 592 |
-| disturb | 10 | 4754 | 1200 |
-| delay | 5 | 291 | 82 |
-| all | 52 | 16170 (270 CPU-minutes) | |
+| access | 33 | 5545 | 299 |
+| trim | 6 | 4192 | 945 |
+| delay | 5 | 944 | 228 |
+| disturb | 10 | 893 | 100 |
+| all benches | 54 | 11575 (192.9 CPU-minutes) | |
 
-The rows took 2,932 s (49 minutes) of wall time, with the planted fault run in
-parallel, over the 45 minutes planned for 8 cores and against about 190 CPU-minutes in the
-plan. On a 2-core machine the same run needs about two and a quarter hours, over CI's
-two-hour limit.
+The whole `.ci/run` took 41 minutes of wall time and 204 user plus 4 system CPU-minutes,
+the planted fault included, so the whole run is just over the 200 CPU-minutes that CI may
+take. With six macro runs at once a run costs more CPU time than alone (the trim bench's
+macro run at tt: 587 s in CI, its characterisation taken from the access bench, against
+465 s in a `signoff sim` with few other runs, on the tree before the 2 um isolation), as the runs share the memory bandwidth. A run
+of the whole CI on two cores has not been made, so whether it fits CI's two hours there is
+not shown.
 
 ## Set-up and use
 
