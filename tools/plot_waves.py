@@ -29,12 +29,12 @@ from review import unmeasured_figures  # noqa: E402
 ENDS = (("tt", "tt, 1.8 V, 25 C", 1.8), ("ss", "ss, 1.62 V, -40 C", 1.62), ("ff", "ff, 1.98 V, 85 C", 1.98))
 
 
-def access_plot(spec, out):
+def access_plot(waves, out):
+    """waves: the access bench's traces at each of ENDS, in order."""
     first, last = access.MEASURED[0], access.MEASURED[-1]
     start, stop = macro_deck.edge_time(first) - 0.5e-9, macro_deck.edge_time(last + 1)
     figure, axes = plt.subplots(4, len(ENDS), figsize=(11, 7.5), sharex="col", squeeze=False)
-    for column, (run, title, _) in enumerate(ENDS):
-        traces = measure.read_wrdata(spec / "access" / run / "macro" / "waves.txt")
+    for column, ((_, title, _), traces) in enumerate(zip(ENDS, waves)):
         keep = [k for k, t in enumerate(traces["time"]) if start <= t <= stop]
         time = [traces["time"][k] * 1e9 for k in keep]
 
@@ -47,8 +47,9 @@ def access_plot(spec, out):
         top.plot(time, trace("xdut.wl15"), label="wl15")
         top.plot(time, trace("xdut.sae"), label="sae")
         top.set_title(title, fontsize=9)
-        mid.plot(time, trace("xdut.xarr.xcol0.bl"), label="bl0")
-        mid.plot(time, trace("xdut.xarr.xcol0.blb"), label="blb0")
+        bl, blb = access.column_nets(0)
+        mid.plot(time, trace(bl), label="bl0")
+        mid.plot(time, trace(blb), label="blb0")
         low.plot(time, trace("dout0"), label="dout0")
         low.plot(time, trace("dout1"), label="dout1")
         supply.plot(time, trace("i(v_macro)", -1e3), label="macro supply", color="k", linewidth=0.7)
@@ -92,10 +93,10 @@ def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__)
     spec = pathlib.Path(sys.argv[1])
-    access_plot(spec, ROOT / "doc" / "access_reads.png")
+    waves = [measure.read_wrdata(spec / "access" / run / "macro" / "waves.txt") for run, _, _ in ENDS]
+    access_plot(waves, ROOT / "doc" / "access_reads.png")
     delay_plot(spec, ROOT / "doc" / "delay_codes.png")
-    for run, title, vdd in ENDS:
-        traces = measure.read_wrdata(spec / "access" / run / "macro" / "waves.txt")
+    for (_, title, vdd), traces in zip(ENDS, waves):
         for cycle in access.MEASURED:
             row = access.SEQUENCE[cycle][1]
             figures = unmeasured_figures(traces, vdd, cycle, row)

@@ -1,4 +1,5 @@
 """What no row of the specification measures in a read of the access bench."""
+import access
 import macro_deck
 import measure
 
@@ -14,7 +15,7 @@ def unmeasured_figures(traces, vdd, cycle, row):
     inside = [k for k, t in enumerate(time) if start <= t <= end]
     if not inside:
         raise measure.MeasureError("no time point inside the cycle")
-    lowest = min(traces[f"xdut.xarr.xcol{column}.{side}"][k]
-                 for column in range(macro_deck.BITS) for side in ("bl", "blb") for k in inside)
+    lowest = min(traces[net][k] for column in range(macro_deck.BITS) for net in access.column_nets(column)
+                 for k in inside)
     return {"wl_fall_after_sae_ps": (closed - fired) * 1e12, "swing_mv": (vdd - lowest) * 1e3,
             "peak_supply_ma": max(-traces["i(v_macro)"][k] for k in inside) * 1e3}
