@@ -6,7 +6,7 @@ BUILD := build
 # A macro run holds up to about 3 GB, so at most six run at once on a 24 GB machine.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all netlists generated model test signoff check trim-tt access-tt delay-tt disturb-tt clean
+.PHONY: all netlists generated model test signoff check trim-tt access-tt delay-tt disturb-tt energy-split clean
 
 all: generated model
 
@@ -53,6 +53,11 @@ check: all test
 # one bench at one corner, while designing
 trim-tt access-tt delay-tt disturb-tt:
 	signoff sim signoff/sram16x16.toml $(@:-tt=) --corner tt
+
+# read energy by block at tt, each block's supply behind its own 0 V source (no row reads it)
+energy-split:
+	signoff sim signoff/sram16x16.toml energy --corner tt --out $(BUILD)/energy
+	grep '_pj = ' $(BUILD)/energy/spec/energy/tt/command.log
 
 clean:
 	rm -rf $(BUILD)

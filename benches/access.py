@@ -32,6 +32,28 @@ def extremes(values):
     return min(values), max(values)
 
 
+def closing_figures(traces, vdd, cycle, row):
+    """How the read issued at `cycle` ends: the wordline's fall after SAE (negative when it
+    falls first), the bitline swing (vdd minus the lowest bitline of any column) and the
+    overswing, the most by which a column's swing exceeds its own differential at SAE."""
+    time = traces["time"]
+    start, end = macro_deck.edge_time(cycle), macro_deck.edge_time(cycle + 1)
+    fired = measure.crossing(time, traces["xdut.sae"], vdd / 2, "rise", start, end)
+    closed = measure.crossing(time, traces[f"xdut.wl{row}"], vdd / 2, "fall", start, end)
+    inside = [k for k, t in enumerate(time) if start <= t <= end]
+    if not inside:
+        raise measure.MeasureError("no time point inside the cycle")
+    swings, overswings = [], []
+    for column in range(BITS):
+        bl, blb = column_nets(column)
+        swing = vdd - min(min(traces[bl][k], traces[blb][k]) for k in inside)
+        opened = abs(measure.value_at(time, traces[bl], fired) - measure.value_at(time, traces[blb], fired))
+        swings.append(swing)
+        overswings.append(swing - opened)
+    return {"wl_fall_after_sae_ps": (closed - fired) * 1e12, "swing_mv": max(swings) * 1e3,
+            "overswing_mv": max(overswings) * 1e3}
+
+
 def read_figures(traces, vdd, cycle, row):
     """Differentials, clock to dout, WL-to-SAE delay and energy of the read issued at `cycle`."""
     time = traces["time"]
@@ -57,6 +79,7 @@ def read_figures(traces, vdd, cycle, row):
         "energy_pj": measure.supply_energy(traces, "i(v_macro)", vdd, clock, end) * 1e12,
         "word": measure.read_word(traces, [f"dout{k}" for k in range(BITS)], end - 50e-12, vdd),
         "stored": stored,
+        **closing_figures(traces, vdd, cycle, row),
     }
 
 
@@ -97,6 +120,11 @@ def main():
     print(f"fine_step_ps = {step:.2f}")
     print(f"slew_mv_per_ps = {parameters['slew_mv_per_ps']:.4f}")
     print(f"swing_per_lsb_mv = {parameters['slew_mv_per_ps'] * step:.2f}")
+    print(f"swing_mv = {max(r['swing_mv'] for r in reads):.2f}")
+    print(f"overswing_mv = {max(r['overswing_mv'] for r in reads):.2f}")
+    closing = [r["wl_fall_after_sae_ps"] for r in reads]
+    print(f"wl_fall_after_sae_max_ps = {max(closing):.2f}")
+    print(f"wl_fall_after_sae_min_ps = {min(closing):.2f}")
     print(f"characterise_cpu_s = {characterised:.1f}")
     print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")
 

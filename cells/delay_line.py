@@ -10,7 +10,7 @@ import pathlib
 import sys
 
 # Units on the WLE replica node, retuned so that c1 lands near code 8
-REPLICA_UNITS = 21
+REPLICA_UNITS = 19
 
 # Loaded stage
 STACKS = 8
@@ -32,6 +32,7 @@ START_SIZES = (1.0, 2.0)
 START_LINE_SIZES = (2.0, 4.0)
 START_RESET_SIZES = (5.0, 10.0)
 SAE_SIZES = ((1.5, 3.0), (6.0, 12.0))
+WLER_SIZES = (2.5, 7.0)
 LOGIC_NW, LOGIC_PW = 0.42, 0.84
 BUDGET = 480
 
@@ -283,12 +284,17 @@ def build():
     net.inverter("r_rep", "n_rep", "rep_done", (0.42, 1.0))
     net.blank()
 
-    # wler = rep_done & !sae & start. The start term holds wler low in reset,
-    # where rep_done and sae_b return in either order.
+    # wler = rep_done & start & !r_c0, in one gate after the last restorer, so the
+    # wordline falls two stages earlier than through a NAND and an inverter. r_c0
+    # drives nothing else that times a node. The start term holds wler low in reset,
+    # where rep_done and r_c0 return in either order.
     net.comment("wordline enable")
-    net.nand("wle", ["rep_done", "sae_b", "start_buf"], "wler_b", nw=1.0, pw=0.65,
-             note="series triple at 1 um")
-    net.inverter("wle", "wler_b", "wler", (1.0, 2.0), note="row decoder enable")
+    net.nand("wle", ["rep_done", "start_buf"], "wle_open_b", nw=1.5, pw=1.5)
+    nw, pw = WLER_SIZES
+    net.fet("mn_wle_open", "wler", "wle_open_b", "vss", "n", nw, note="four predecoders, about 60 fF")
+    net.fet("mn_wle_done", "wler", previous, "vss", "n", nw)
+    net.fet("mp_wle_open", "wle_s", "wle_open_b", "vdd", "p", pw, shared_drain=True)
+    net.fet("mp_wle_done", "wler", previous, "wle_s", "p", pw, shared_source=True)
     net.blank()
 
     net.lines.append(".ends delay_line")

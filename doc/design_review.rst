@@ -152,8 +152,10 @@ clock to dout at ss, 1.62 V, 85 C was 6.53 ns against the 5 ns that the first cu
      - designed: static decode, WLE at each row's gate, SAE through a dummy row. The
        decoder bench puts the wordline fall within 8 ps of SAE at the five corners, and the
        redesigned macro within 19 to 36 ps, but its sense amplifier then pulled the bitlines
-       263 to 369 mV past the differential through its isolation devices
-     - open
+       263 to 369 mV past the differential through its isolation devices. In the macro, wler
+       and wlw now act at the predecode and wler falls one gate after the line's output: the
+       wordline falls 150 to 299 ps after SAE and the swing is 397 mV at tt
+     - ``wordline_fall_after_sae_late`` and ``overswing`` rows, open
    * - 14
      - The first passing code moves from 7 at tt to 14 at ss, -40 C, so a die trimmed at
        1.62 V, 25 C reads wrong at -40 C.
@@ -165,8 +167,9 @@ clock to dout at ss, 1.62 V, 85 C was 6.53 ns against the 5 ns that the first cu
      - A read takes 10.5 pJ at tt and 14.1 pJ at ff, against 5 pJ.
      - costs read_energy
      - designed: blocks resized; the redesigned macro took 7.0 pJ at tt and 9.4 pJ at ff, the
-       line alone 2.7 pJ against its 1.3 pJ budget
-     - open (``read_energy``)
+       line alone 2.7 pJ against its 1.3 pJ budget. The macro with the wordline enable at the
+       predecode takes 10.06 pJ at tt, the line 5.00 pJ of it (energy bench)
+     - open (``read_energy``), split recorded by ``make energy-split``
    * - 16
      - D0 is 1.95 ns, so clock to dout is 4.91 ns at ss, 85 C and the range ratio 2.55.
      - costs clock_to_data_out and delay_range once drawn

@@ -554,3 +554,70 @@ The lag still misses 10 mV at tt and fs on their own slopes, and at ss and sf on
 scaled to 1 mV/ps. The isolation devices' own capacitance now sets most of it, so a
 wider device buys little (11.3, 10.4 and 9.6 mV at ss for 5, 6 and 7 um on an ideal
 1 mV/ps ramp) while its gate charge, switched on every read, grows with it.
+
+Wordline enable at the predecode
+--------------------------------
+
+The macro's decoder and wordline enable were then reworked in place, keeping the first
+cut's line, replica, sense amplifier and control. wler and wlw now act at the low-pair
+predecode itself (a complex gate per predecoder, wlw's PMOS in series with wler's), so
+the separate WLE buffer and its two stages are gone, and wler is formed by one NOR after
+the line's last restorer (rep_done and start through a NAND on one input, r_c0 on the
+other) instead of a NAND on sae_b and an inverter. Figures in this section are from
+``signoff sim`` of the access and delay benches at the corner named, schematic.
+
+**The wordline still falls 150 to 300 ps after SAE.**
+The wordline now falls 196 ps after SAE at tt (416 ps before), 299 ps at ss, 1.62 V,
+-40 C (628 ps) and 150 ps at ff, so the bitlines swing 397 mV at tt instead of 685 mV.
+Its fall still takes five stages after the line's output (the NOR, the predecode, the row
+NOR, the predriver and the driver into 290 fF) against two for SAE. Closing it at SAE needs
+either SAE delayed by a copy of that path (a dummy row) or a faster path; neither is done
+yet, so the ``wordline_fall_after_sae_late`` row stands in signoff/pending.
+
+**A NOR on the last restorer's first inverter moved the first coarse boundary.**
+Taking the line's end from r_c0_1, the first inverter of the last restorer, would have
+saved two more stages, but the NOR's gates loaded that inverter, whose delay then grew with
+the slope of the node in front of it. With the 16 coarse units on the last node at code 16
+the step from code 15 to 16 became 125 ps against 51 ps for the other steps, 2.5 LSB
+(characterisation at tt). A copy of the restorer's first inverter on the last node (its own
+output into the NOR) put the boundaries back at 1.00 to 1.12 LSB, but its slow output, which
+starts to rise while the node is still well above its trip, weakened the NOR's series PMOS
+early, so the wordline's opening moved by 34.9 ps with the code at ss, 1.62 V, -40 C, and the
+characterisation refused it (its limit is 20 ps). The NOR now takes r_c0, the restorer's
+sharp output, which times no node.
+
+**Writes failed at ff once wlw drove the predecoders.**
+With wlw on the four predecoders' gates (48 um), the control's wlw driver, a NOR with 2 um
+PMOS, took about 500 ps to rise, so the write wordline opened 300 to 400 ps late and closed
+on time. At ff, 1.98 V the written node fell only to 0.17 V before the wordline closed and
+the cell flipped back, and 11 of the 16 words kept what they held before the write (176 bit
+errors in the trim bench through ``signoff sim``, schematic); tt and ss were clean. The
+decoder now buffers wlw with two inverters of its own, as the old enable path did.
+
+**Closing the wordline sooner raised the sense amplifier's need.**
+With the wordline open for 400 ps after SAE, the bitlines kept separating while SAE rose and
+the latch saw more than the differential at SAE. Closed sooner, the need of a stored 1 rose
+from 13.1 to 26.6 mV at tt, and the sense amplifier took 557 ps from SAE to dout in the
+characterisation's threshold read instead of 400 ps (41 and 46 mV, 1086 ps at ss, 1.62 V,
+-40 C). The first passing code therefore barely moved although the window opens earlier: the
+replica went back from 23 to 19 units, which gives first passing codes of 6 at tt, 4 at ff,
+5 at fs, 6 at sf, 8 at ss, 85 C and 12 at ss, -40 C, and clock to dout of 4.78 ns at ss,
+1.62 V, 85 C (4.87 ns before).
+
+**The sense amplifier now sets the overswing.**
+The bitlines go 216 to 315 mV past the differential at SAE at the five corners. About
+150 mV of that is the latch pulling both bitlines down through the isolation devices while
+SAE rises, since the tail turns on at a threshold above ground and the isolation PMOS only
+turns off a threshold below VDD, and the rest is the wordline's late fall. A tail enabled
+after the isolation has closed (a delayed copy of SAE) is the fix the plan gives, and it is
+not built yet (``overswing`` in signoff/pending).
+
+**Read energy fell by only 0.4 pJ.**
+The energy bench (``make energy-split``, each block's supply behind its own 0 V source, tt,
+code 8) gives 10.05 pJ a read: the delay line 5.00 pJ (its SAE driver included), the control
+1.24 pJ, the decoder 1.94 pJ and the array 1.94 pJ, of which the precharge 0.84 pJ, the
+output latches with their pins 0.92 pJ and the sense amplifiers 0.17 pJ. The same split on
+the previous decoder (a copy of the access deck at tt, code 9, with the supplies split by
+hand) gave the line 4.90 pJ, the control 0.94 to 1.24 pJ, the decoder 2.19 to 2.27 pJ and the
+precharge 1.03 pJ, so the shorter swing saved about 0.2 pJ and the decoder about 0.3 pJ. The
+line, four times its budget, is most of what stands between the macro and 5 pJ.

@@ -190,6 +190,11 @@ signoff/, followed by the list of open items):
 
     make check
 
+The read energy of each block at tt (the access bench's reads with each block's supply
+behind its own 0 V source; no row reads it):
+
+    make energy-split
+
 `.ci/run` installs what the checks use and runs `make check`. Rows and parts that are not
 met or not built yet are listed, each with its reason, in `signoff/pending`.
 
@@ -198,9 +203,9 @@ met or not built yet are listed, each with its reason, in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file; array, control, row_decoder and delay_line are typed out by the script of the same name beside each |
-| benches/ | plain ngspice decks (delay, column, control, and disturb typed out by disturb.py) and the command benches (trim, access) with their characterisation decks and measurements |
+| benches/ | plain ngspice decks (delay, column, control, and disturb typed out by disturb.py) and the command benches (trim, access, energy) with their characterisation decks and measurements |
 | model/ | the real-number model and its search testbench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests, test inputs (cases) and planted faults |
 | doc/ | design review, design failures |
-| tools/ | the CPU report that CI prints |
+| tools/ | the CPU report that CI prints, and the review plots with their figures |
