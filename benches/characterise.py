@@ -279,8 +279,9 @@ def condition_key(header, netlist):
     for line in pathlib.Path(netlist).read_text().splitlines():
         if line.strip() and not line.lstrip().startswith("*"):
             digest.update((line.rstrip() + "\n").encode())
+    # sources only: loading cells/array.py for its wire loads leaves a __pycache__ folder in cells
     for path in sorted(macro_deck.ROOT.joinpath("benches").glob("*.py")) + sorted(
-            macro_deck.ROOT.joinpath("cells").glob("*")):
+            macro_deck.ROOT.joinpath("cells").glob("*.py")) + sorted(macro_deck.ROOT.joinpath("cells").glob("*.spice")):
         digest.update(path.name.encode() + path.read_bytes())
     return digest.hexdigest()[:24]
 
