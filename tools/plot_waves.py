@@ -6,8 +6,9 @@
 doc/access_reads.png: the access bench's two measured reads at tt, at ss (1.62 V, -40 C, the
 slow and cold end) and at ff (1.98 V, 85 C, the fast and hot end): clock, wordline, SAE,
 column 0's bitlines, dout0 and the macro's supply current. doc/delay_codes.png: D(code)
-and wler from the delay bench at every corner. It also prints, for the same reads, what no
-row measures: the wordline's fall after SAE, the bitline swing and the peak supply current.
+and wler from the delay bench at every corner. It also prints, for the same reads, the
+wordline's fall after SAE, the bitline swing and overswing (as the access bench does) and
+the peak supply current, which no row measures.
 Needs matplotlib, which no check imports.
 """
 import pathlib

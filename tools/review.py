@@ -1,4 +1,4 @@
-"""What no row of the specification measures in a read of the access bench."""
+"""Figures of an access bench read for the review plots, the peak supply current among them, which no row measures."""
 import access
 import macro_deck
 import measure
