@@ -9,7 +9,7 @@ python3 cells/delay_line.py
 import pathlib
 import sys
 
-# Units on the WLE replica node, retuned so that c1 lands near code 8
+# Units on the WLE replica node, set for a first passing code of 6 at tt
 REPLICA_UNITS = 19
 
 # Loaded stage

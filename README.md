@@ -69,8 +69,8 @@ is left floating and the line's delay after the ramp is the one an operating poi
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), made by `signoff run` in
-a full run of `.ci/run` on a clean clone of commit 2ac1b4e, which carries this table's
-benches and circuits (8 cores, six runs at once, 41 minutes). The verdict of that
+a full run of `.ci/run` on a clean clone of commit cbd009f, which carries this table's
+benches and circuits (8 cores, six runs at once, 45 minutes). The verdict of that
 configuration is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off.
 "Not measured" rows have no bench yet.
 
@@ -78,19 +78,19 @@ configuration is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a
 |---|---|---|---|---|---|---|---|
 | full-array checkerboard write and read at the trimmed code, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | full-array checkerboard write and read, trimmed, every corner: zero errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bitline differential at sense enable, trimmed, every corner: at least 50 mV | at least 50 | 129.82 | mV | sf | 129.82 | 177.09 | met on the schematic |
-| bitline differential at sense enable, trimmed, every corner: at most 250 mV | at most 250 | 180.51 | mV | ss | 131.09 | 180.51 | met on the schematic |
-| bitline differential at sense enable with mismatch at the corner's code: at least 50 mV | at least 50 | 67.3 | mV | sf sample 4 | 67.3 | 225.86 | met on the schematic |
-| bitline differential at sense enable with mismatch at the corner's code: at most 250 mV | at most 250 | 238.79 | mV | ss sample 2 | 78.03 | 238.79 | met on the schematic |
-| every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise) | at least 0.1 | 22.03 | ps | fs | 22.03 | 52.81 | met on the schematic |
-| each coarse-boundary step at least 0.25 fine LSB | at least 0.25 | 0.7925 | LSB | ss | 0.7925 | 1.063 | met on the schematic |
-| each coarse-boundary step at most 2 fine LSB | at most 2 | 1.1877 | LSB | fs | 0.88245 | 1.1877 | met on the schematic |
-| longest delay at least 2.5 times the shortest, typical, extracted | at least 2.5 | 2.5783 |  | tt | 2.5783 | 2.5783 | met on the schematic |
-| clock to data out, trimmed, worst corner: at most 5 ns | at most 5 | 4.8651 | ns | ss temp=85 | 4.2791 | 4.8651 | met on the schematic |
-| clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.8651 | ns | ss temp=85 | 4.2791 | 4.8651 | missed on the schematic (stretch) |
-| read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 10.466 | pJ | tt | 10.466 | 10.466 | missed on the schematic |
+| bitline differential at sense enable, trimmed, every corner: at least 50 mV | at least 50 | 122.39 | mV | ff | 122.39 | 174.74 | met on the schematic |
+| bitline differential at sense enable, trimmed, every corner: at most 250 mV | at most 250 | 176.62 | mV | ss | 123.42 | 176.62 | met on the schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at least 50 mV | at least 50 | 85.79 | mV | ff sample 3 | 85.79 | 224.9 | met on the schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at most 250 mV | at most 250 | 245.41 | mV | ss sample 4 | 91.51 | 245.41 | met on the schematic |
+| every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise) | at least 0.1 | 24.3 | ps | fs | 24.3 | 53.47 | met on the schematic |
+| each coarse-boundary step at least 0.25 fine LSB | at least 0.25 | 0.82194 | LSB | ff | 0.82194 | 1.0569 | met on the schematic |
+| each coarse-boundary step at most 2 fine LSB | at most 2 | 1.1656 | LSB | fs | 0.85007 | 1.1656 | met on the schematic |
+| longest delay at least 2.5 times the shortest, typical, extracted | at least 2.5 | 2.5729 |  | tt | 2.5729 | 2.5729 | met on the schematic |
+| clock to data out, trimmed, worst corner: at most 5 ns | at most 5 | 4.7781 | ns | ss temp=85 | 4.237 | 4.7781 | met on the schematic |
+| clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.7781 | ns | ss temp=85 | 4.237 | 4.7781 | missed on the schematic (stretch) |
+| read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 10.061 | pJ | tt | 10.061 | 10.061 | missed on the schematic |
 | cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
-| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 2.31 | % | tt | 0.56 | 2.31 | met on the schematic |
+| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 3.97 | % | ss | 1.23 | 3.97 | met on the schematic |
 | transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails | at least 1 |  |  |  |  |  | not measured |
 | transistor search lands within one code of the model's choice | at most 1 |  |  |  |  |  | not measured |
 | self-checking bench of the trim controller around the real-number model: zero failures | at most 0 |  |  |  |  |  | not measured |
@@ -104,45 +104,64 @@ configuration is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a
 | setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | both reads of the disturb bench at code 63 return their rows | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
-| the second of two back-to-back reads at code 63 opens its wordline as long as the first | at least 0.99, at most 1.01 | 0.98485 |  | ff temp=-40 vdd=1.62 | 0.98485 | 1.0083 | missed on the schematic |
+| the second of two back-to-back reads at code 63 opens its wordline as long as the first | at least 0.99, at most 1.01 | 0.99061 |  | sf temp=85 vdd=1.62 | 0.99061 | 1.0064 | met on the schematic |
+| bitline swing beyond the differential at SAE, any column, both reads: at most 50 mV | at most 50 | 314.09 | mV | ss | 216.84 | 314.09 | missed on the schematic |
+| the read wordline falls at most 50 ps after SAE | at most 50 | 298.6 | ps | ss | 150.67 | 298.6 | missed on the schematic |
+| the read wordline falls at most 50 ps before SAE | at least -50 | 150.61 | ps | ff | 150.61 | 298.26 | met on the schematic |
 | full-array checkerboard write and read, trimmed, at ss, 1.62 V, 85 C: zero errors | at most 0 | 0 |  | ss temp=85 | 0 | 0 | met on the schematic |
-| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV | at least 50 | 86.29 | mV | ff vdd=1.62 | 86.29 | 86.29 | met on the schematic |
-| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV | at most 250 | 87.26 | mV | ff vdd=1.62 | 87.26 | 87.26 | met on the schematic |
+| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV | at least 50 | 95.88 | mV | ff vdd=1.62 | 95.88 | 95.88 | met on the schematic |
+| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV | at most 250 | 97.89 | mV | ff vdd=1.62 | 97.89 | 97.89 | met on the schematic |
 
-Typical-corner figures of the same run (access bench at tt, schematic): code 9 (first
-passing code 7), bitline differential 154 mV, clock to dout 2.91 ns, read energy 10.5 pJ.
-The model picks code 8 at ff and fs, 9 at sf and tt, 11 at ss, 85 C and 15 at ss, -40 C,
-where the first passing code (13) leaves its budget of 4 to 12 (see doc/failures.rst). With
-mismatch the wordline-to-SAE window moved from -28% (sf sample 4) to +21% (ss sample 2) of
-its corner's nominal value over the 25 samples, and the differential stayed between 67.3
-and 238.8 mV. The trim bench
-read the full checkerboard with no error at every corner and at ss, 1.62 V, 85 C.
+Typical-corner figures of the same run (access bench at tt, schematic): code 8 (first
+passing code 6), bitline differential 156 mV, clock to dout 2.87 ns, read energy 10.06 pJ.
+The model picks code 6 at ff, 7 at fs, 8 at sf and tt, 10 at ss, 85 C and 14 at ss, -40 C,
+where the first passing code (12) is at the top of its budget of 4 to 12. With mismatch the
+differential stayed between 85.8 and 245.4 mV over the 25 samples. The trim bench read the
+full checkerboard with no error at every corner and at ss, 1.62 V, 85 C.
 
-### What no row measures
+### How a read ends
 
-The access bench's waveforms of the same run, read at the two ends of the range and at tt
+wler and wlw act at the low-pair predecoders, and wler is formed by one gate after the
+line's last restorer, so the read wordline falls five stages after the line's output while
+SAE rises two stages after it. The access bench prints the wordline's fall against SAE,
+the bitline swing (VDD minus the lowest bitline) and the overswing (the swing beyond the
+column's own differential at SAE), with project rows on the last two. From the same run
 (`tools/plot_waves.py`, which draws doc/access_reads.png and doc/delay_codes.png and prints
-these figures; schematic):
+these figures with the peak supply current, which no row measures; schematic):
 
-| Corner | Wordline falls after SAE | Bitline swing (VDD minus the lowest bitline) | Peak supply current |
-|---|---|---|---|
-| tt, 1.8 V, 25 C | 416 ps | 685 mV | 7.9 mA |
-| ss, 1.62 V, -40 C | 628 ps | 836 mV | 5.4 mA |
-| ff, 1.98 V, 85 C | 318 ps | 612 mV | 10.3 mA |
+| Corner | Wordline falls after SAE | Bitline swing | Overswing | Peak supply current |
+|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 196 ps | 397 mV | 240 mV | 7.9 mA |
+| ss, 1.62 V, -40 C | 299 ps | 490 mV | 314 mV | 5.4 mA |
+| ff, 1.98 V, 85 C | 151 ps | 360 mV | 237 mV | 11.0 mA |
 
-The wordline stays open long after SAE because WLE's fall crosses the whole decoder, so the
-bitlines swing four to five times the differential that is sensed: the over-discharge that
-the trimmed timing exists to remove is still there (`wordline-at-sae` in signoff/pending).
-Read in the plots: the bitlines rise about 120 mV above VDD as the precharge lets go, and the
-high bitline dips by about 300 mV at tt after SAE, as the latch pulls its sense node low
-before the 2 um isolation device has closed; precharge restores both before the next edge.
-At ss, -40 C the supply current alternates from one time point to the next in the idle part
-of each cycle, as trapezoidal integration does on a capacitive current; no saved voltage
-moves with it. dout changes once a read and holds.
+On the first cut's decoder the wordline fell 416, 628 and 318 ps after SAE and the bitlines
+swung 685, 836 and 612 mV. Both rows are still missed (`signoff/pending`). Read in the plots:
+the precharge's release lifts both bitlines by about 35 mV, and the rising wordline lifts the
+discharging one by about 90 mV more before it falls. After SAE the high bitline dips by
+about 300 mV at tt, as the latch pulls its sense node low before the isolation device has
+closed; that dip is most of the overswing, and precharge restores both bitlines before the
+next edge. At ss, -40 C the supply current alternates from one time point to the next in the
+idle part of each cycle, as trapezoidal integration does on a capacitive current; no saved
+voltage moves with it. dout changes once a read and holds.
 
 ![access reads](doc/access_reads.png)
 
 ![delay line](doc/delay_codes.png)
+
+### Read energy by block
+
+`make energy-split` runs the access bench's reads at tt with each block's supply behind its
+own 0 V source (benches/energy.py, code 8, schematic). It was run on the tree of commit 85f51ad
+before the decoder's write-enable buffer was added, which does not switch in a read:
+
+| Block | Energy a read, pJ | Budget, pJ |
+|---|---|---|
+| delay line with its replica, wordline enable and SAE driver | 5.00 | 1.3 |
+| row decoder and wordline | 1.94 | 1.0 |
+| array: precharge 0.84, output latches and pins 0.92, sense amplifiers 0.17 | 1.94 | 1.4 |
+| control and registers | 1.24 | 0.8 |
+| macro | 10.05 | 4.5 |
 
 ## Simulation cost
 
@@ -155,23 +174,22 @@ truncation error (``trtol=1``) keeps the window within 1% of a finer run, and ab
 the trim bench, which runs at the default and whose window is long by up to 15%
 (`trim-precision` in signoff/pending). Each macro run holds about 2.5 GB of memory.
 
-CPU time of each bench in that run (from `tools/cpu_report.py`):
+CPU time of each bench in the CI run of commit e02a899 (the same circuits and benches as the
+table above; from `tools/cpu_report.py`):
 
 | Bench | Runs | CPU s total | Largest run, s |
 |---|---|---|---|
-| access | 33 | 5545 | 299 |
-| trim | 6 | 4192 | 945 |
-| delay | 5 | 944 | 228 |
-| disturb | 10 | 893 | 100 |
-| all benches | 54 | 11575 (192.9 CPU-minutes) | |
+| access | 33 | 5749 | 358 |
+| trim | 6 | 4676 | 961 |
+| delay | 5 | 1044 | 248 |
+| disturb | 10 | 1067 | 115 |
+| all benches | 54 | 12535 (208.9 CPU-minutes) | |
 
-The whole `.ci/run` took 41 minutes of wall time and 204 user plus 4 system CPU-minutes,
-the planted fault included, so the whole run is just over the 200 CPU-minutes that CI may
-take. With six macro runs at once a run costs more CPU time than alone (the trim bench's
-macro run at tt: 587 s in CI, its characterisation taken from the access bench, against
-465 s in a `signoff sim` with few other runs, on the tree before the 2 um isolation), as the runs share the memory bandwidth. A run
-of the whole CI on two cores has not been made, so whether it fits CI's two hours there is
-not shown.
+The benches alone are over the 200 CPU-minutes that CI may take, 16 CPU-minutes more than in
+the run before the decoder change with the same runs, with every bench slower by 4 to 19%.
+With six macro runs at once a run costs more CPU time than alone, as the runs share the
+memory bandwidth, so the figure depends on the machine's load. A run of the whole CI on two
+cores has not been made, so whether it fits CI's two hours there is not shown.
 
 ## Set-up and use
 
