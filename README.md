@@ -70,7 +70,7 @@ is left floating and the line's delay after the ramp is the one an operating poi
 
 Every figure below is from the schematic (no block is drawn yet), made by `signoff run` in
 a full run of `.ci/run` on a clean clone of commit cbd009f, which carries this table's
-benches and circuits (8 cores, six runs at once, 45 minutes). The verdict of that
+benches and circuits (8 cores, six runs at once, 37 minutes for `make check`). The verdict of that
 configuration is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off.
 "Not measured" rows have no bench yet.
 
@@ -174,22 +174,22 @@ truncation error (``trtol=1``) keeps the window within 1% of a finer run, and ab
 the trim bench, which runs at the default and whose window is long by up to 15%
 (`trim-precision` in signoff/pending). Each macro run holds about 2.5 GB of memory.
 
-CPU time of each bench in the CI run of commit e02a899 (the same circuits and benches as the
-table above; from `tools/cpu_report.py`):
+CPU time of each bench in the CI run of commit cbd009f, the run of the table above (from
+`tools/cpu_report.py`; the run of e02a899, with the same circuits and benches, in brackets):
 
 | Bench | Runs | CPU s total | Largest run, s |
 |---|---|---|---|
-| access | 33 | 5749 | 358 |
-| trim | 6 | 4676 | 961 |
-| delay | 5 | 1044 | 248 |
-| disturb | 10 | 1067 | 115 |
-| all benches | 54 | 12535 (208.9 CPU-minutes) | |
+| access | 33 | 4708 (5749) | 294 (358) |
+| trim | 6 | 4004 (4676) | 876 (961) |
+| delay | 5 | 740 (1044) | 165 (248) |
+| disturb | 10 | 732 (1067) | 80 (115) |
+| all benches | 54 | 10184, 169.7 CPU-minutes (12535, 208.9) | |
 
-The benches alone are over the 200 CPU-minutes that CI may take, 16 CPU-minutes more than in
-the run before the decoder change with the same runs, with every bench slower by 4 to 19%.
-With six macro runs at once a run costs more CPU time than alone, as the runs share the
-memory bandwidth, so the figure depends on the machine's load. A run of the whole CI on two
-cores has not been made, so whether it fits CI's two hours there is not shown.
+The same runs cost 19% less CPU time in the later run, and `make check` took 37 minutes
+there. With six macro runs at once a run costs more CPU time than alone, as the runs share
+the memory bandwidth, so the figure depends on the machine's load, and the whole run is
+within 200 CPU-minutes in one of the two runs only. A run of the whole CI on two cores has
+not been made, so whether it fits CI's two hours there is not shown.
 
 ## Set-up and use
 
