@@ -13,6 +13,8 @@ from macro_deck import ROWS, checkerboard
 # instance, the name its supply gets here, and the cell that holds it
 BLOCKS = {"xctl": "control", "xdl": "line", "xdec": "decoder", "xarr": "array"}
 LEAVES = {"xpre": "precharge", "xwd": "write_driver", "xsa": "sense_amp", "xol": "output_latch"}
+# every bitcell of a column shares one supply, "cells"
+COLUMN_SUPPLIES = list(LEAVES.values()) + ["cells"]
 CELL_INSTANCE = re.compile(r"xc\d+$")
 
 
@@ -53,7 +55,7 @@ def split_column(text):
     def pin_of(words):
         return 4 if CELL_INSTANCE.match(words[0]) else words.index("vdd") if "vdd" in words else len(words)
 
-    return split_supplies(text, "column", supply_of, list(LEAVES.values()) + ["cells"], pin_of)
+    return split_supplies(text, "column", supply_of, COLUMN_SUPPLIES, pin_of)
 
 
 def main():
@@ -69,7 +71,7 @@ def main():
     column.write_text(split_column((macro_deck.ROOT / "cells" / "column.spice").read_text()))
     blocks = [f"i(v.xdut.v_{name})" for name in BLOCKS.values()]
     leaves = [f"i(v.xdut.xarr.xcol{k}.v_{name})" for k in range(macro_deck.BITS)
-              for name in list(LEAVES.values()) + ["cells"]]
+              for name in COLUMN_SUPPLIES]
     preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)])
     deck = macro_deck.macro_deck("read energy by block", access.SEQUENCE, code,
                                  ["clk", "i(v_macro)"] + blocks + leaves, vdd, header, netlist,
@@ -90,7 +92,7 @@ def main():
             return -measure.supply_energy(traces, current, vdd, start, stop) * 1e12
 
         read = {name: energy(f"i(v.xdut.v_{name})") for name in BLOCKS.values()}
-        for name in list(LEAVES.values()) + ["cells"]:
+        for name in COLUMN_SUPPLIES:
             read[name] = sum(energy(f"i(v.xdut.xarr.xcol{k}.v_{name})") for k in range(macro_deck.BITS))
         read["total"] = measure.supply_energy(traces, "i(v_macro)", vdd, start, stop) * 1e12
         for name, value in read.items():

@@ -1,7 +1,6 @@
 """Figures of an access bench read for the review plots, the peak supply current among them, which no row measures."""
 import access
 import macro_deck
-import measure
 
 
 def unmeasured_figures(traces, vdd, cycle, row):
