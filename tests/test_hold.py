@@ -1,0 +1,182 @@
+import os
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import access  # noqa: E402
+import characterise  # noqa: E402
+import figures  # noqa: E402
+import hold  # noqa: E402
+import macro_deck  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+HEADER = """.lib /kit/sky130.lib.spice tt
+.option seed=1 klu
+.temp -40
+.param vdd=1.98
+.param MC_MM_SWITCH=0
+"""
+
+
+def pwl_value(source, when):
+    """Value of a pwl(...) source text at `when`, held past its last point."""
+    numbers = [float(word) for word in re.search(r"pwl\(([^)]*)\)", source)[1].split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    value = points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if when >= t1:
+            value = v1
+        elif when > t0:
+            value = v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+            break
+    return value
+
+
+def test_trim_header_replaces_supply_and_temperature_only():
+    text = hold.trim_header(HEADER, 1.62, 25)
+    assert ".temp 25" in text.splitlines()
+    assert ".param vdd=1.62" in text.splitlines()
+    assert ".temp -40" not in text and "vdd=1.98" not in text
+    assert text.count("\n") == HEADER.count("\n")
+    assert ".lib /kit/sky130.lib.spice tt" in text and ".param MC_MM_SWITCH=0" in text
+
+
+def test_trim_header_refuses_a_missing_or_repeated_line():
+    with pytest.raises(macro_deck.SimulationError):
+        hold.trim_header(HEADER.replace(".temp -40\n", ""), 1.62, 25)
+    with pytest.raises(macro_deck.SimulationError):
+        hold.trim_header(HEADER.replace(".param vdd=1.98\n", ""), 1.62, 25)
+    with pytest.raises(macro_deck.SimulationError):
+        hold.trim_header(HEADER + ".temp 85\n", 1.62, 25)
+
+
+def test_both_ends_of_one_process_share_the_trim_key(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* cells\n.subckt x a\n.ends\n")
+    keys = []
+    for temp, vdd in ((-40, 1.62), (85, 1.98)):
+        read = tmp_path / f"read_{temp}.spice"
+        read.write_text(HEADER.replace(".temp -40", f".temp {temp}").replace("vdd=1.98", f"vdd={vdd}"))
+        trimmed = tmp_path / f"trim_{temp}.spice"
+        trimmed.write_text(hold.trim_header(read.read_text(), 1.62, 25))
+        keys.append(characterise.condition_key(trimmed, netlist))
+    assert keys[0] == keys[1]
+    other = tmp_path / "ss.spice"
+    other.write_text(hold.trim_header(HEADER.replace(" tt", " ss"), 1.62, 25))
+    assert characterise.condition_key(other, netlist) != keys[0]
+
+
+def test_trim_condition_restores_the_run_environment(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    with hold.trim_condition(tmp_path / "trim", 1.62, 25):
+        assert os.environ["SIGNOFF_VDD"] == "1.62"
+        assert ".temp 25" in pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    assert os.environ["SIGNOFF_VDD"] == "1.98" and os.environ["SIGNOFF_HEADER"] == str(header)
+
+
+def test_code_sources_step_from_the_first_code_to_the_held_one():
+    vdd = 1.62
+    deck = macro_deck.macro_deck("t", hold.SEQUENCE, 11, ["clk"], vdd, "h", "n")
+    deck = hold.code_sources(deck, [0, 11, 11], vdd)
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("v_trim")}
+    assert len(sources) == 6
+    during_first = macro_deck.edge_time(0) + 1e-9
+    during_held = macro_deck.edge_time(1) + 1e-9
+    for bit in range(6):
+        assert pwl_value(sources[f"v_trim{bit}"], during_first) == 0
+        assert pwl_value(sources[f"v_trim{bit}"], during_held) == pytest.approx(((11 >> bit) & 1) * vdd)
+    # the change lands on the falling edge between the two reads, not on the capturing edge
+    launch = macro_deck.edge_time(1) - macro_deck.PERIOD / 2
+    assert pwl_value(sources["v_trim0"], launch - 10e-12) == 0
+    assert pwl_value(sources["v_trim0"], launch + 2 * macro_deck.EDGE) == pytest.approx(vdd)
+
+
+def test_code_sources_refuses_a_deck_without_its_trim_sources():
+    deck = macro_deck.macro_deck("t", hold.SEQUENCE, 3, ["clk"], 1.8, "h", "n")
+    with pytest.raises(macro_deck.SimulationError):
+        hold.code_sources(deck.replace("v_trim4 ", "v_other4 "), [0, 3, 3], 1.8)
+
+
+def read_traces(vdd, cycle, row, differential, word):
+    """One read: SAE at 5 ns after the edge, every column's differential pointing at the stored
+    bit by `differential` volts (negative for the wrong way), and `word` on dout from 8 ns on."""
+    start = macro_deck.edge_time(cycle)
+    time = [start + k * 50e-12 for k in range(201)]
+    fired = start + 5e-9
+    stored = macro_deck.checkerboard(row)
+    traces = {"time": time, "xdut.sae": [vdd if t >= fired else 0.0 for t in time]}
+    for column in range(macro_deck.BITS):
+        bl, blb = access.column_nets(column)
+        low = vdd - abs(differential)
+        towards_one = ((stored >> column) & 1) == (differential > 0)
+        traces[bl] = [vdd if towards_one else low for _ in time]
+        traces[blb] = [low if towards_one else vdd for _ in time]
+        traces[f"dout{column}"] = [vdd * ((word >> column) & 1) if t >= start + 8e-9 else 0.0 for t in time]
+    return traces
+
+
+def test_read_figures_known_read():
+    result = hold.read_figures(read_traces(1.62, 1, 0, 0.120, 0x5555), 1.62, 1, 0)
+    assert result["errors"] == 0
+    assert min(result["differentials"]) == pytest.approx(120, abs=0.01)
+    assert max(result["differentials"]) == pytest.approx(120, abs=0.01)
+
+
+def test_read_figures_wrong_sign_and_wrong_word():
+    result = hold.read_figures(read_traces(1.98, 2, 15, -0.030, 0x5555), 1.98, 2, 15)
+    assert max(result["differentials"]) == pytest.approx(-30, abs=0.01)
+    assert result["errors"] == 16
+
+
+def test_read_figures_refuses_a_read_without_sae():
+    traces = read_traces(1.8, 1, 0, 0.1, 0x5555)
+    traces["xdut.sae"] = [0.0 for _ in traces["time"]]
+    with pytest.raises(MeasureError):
+        hold.read_figures(traces, 1.8, 1, 0)
+
+
+def write_run(folder, process, point, text, log="command.log"):
+    path = folder / process / "spec" / "bench" / point / log
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_figures_spread_known_answer():
+    mean, sigma, ratio = figures.spread([90.0, 100.0, 110.0])
+    assert (mean, sigma, ratio) == pytest.approx((100.0, 10.0, 0.1))
+
+
+def test_figures_spread_refuses_one_value_and_a_zero_mean():
+    with pytest.raises(figures.FigureError):
+        figures.spread([1.0])
+    with pytest.raises(figures.FigureError):
+        figures.spread([-1.0, 1.0])
+
+
+def test_figures_table_orders_samples_and_marks_failed_runs(tmp_path):
+    for sample, window in ((10, 110.0), (9, 90.0), (2, 100.0)):
+        write_run(tmp_path, "mc", f"tt_sample_{sample}", f"meas = 1e-9 targ=2e-9\nwindow_ps = {window}\n", "run.log")
+    write_run(tmp_path, "mc", "tt_sample_11", "bench failed: no edge\nwindow_ps = garbled\n", "run.log")
+    text = figures.table(tmp_path, ["window_ps"], "window_ps")
+    lines = text.splitlines()
+    assert [line.split()[0] for line in lines[1:5]] == [f"mc/tt_sample_{k}" for k in (2, 9, 10, 11)]
+    assert lines[4].split()[1] == "failed"
+    assert "3 runs, mean 100.00, sigma 10.00, sigma/mean 10.00%" in lines[-1]
+
+
+def test_figures_keep_the_last_value_printed(tmp_path):
+    write_run(tmp_path, "tt", "tt_temp_85_vdd_1.98", "c1 = 6\nc1 = 7\n")
+    assert figures.read_figures(tmp_path / "tt" / "spec" / "bench" / "tt_temp_85_vdd_1.98" / "command.log") == {"c1": 7.0}
+
+
+def test_figures_refuse_a_folder_without_runs(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.table(tmp_path, ["c1"])
