@@ -14,12 +14,12 @@ from macro_deck import BITS, ROWS, checkerboard
 TRIM_VDD = 1.62
 TRIM_TEMP = 25
 
-# The first read runs at code 0, where the wordline never opens, and the code then moves to the
-# trimmed one on the falling edge, as the trim controller moves it. The measured reads must come
-# back from that. Row 15 goes first so that rows 0 and 15 toggle every bit of dout.
-SEQUENCE = [("read", 15), ("read", 0), ("read", 15)]
+# After the idle cycle that follows the supply ramp, one read runs at code 0, where the wordline
+# never opens, and the code then moves to the held one on a falling edge, as the trim controller
+# moves it. The measured reads must come back from that.
+SEQUENCE = [("idle",), ("read", 15), ("read", 0), ("read", 15)]
 FIRST_CODE = 0
-MEASURED = [1, 2]
+MEASURED = [2, 3]
 
 
 def trim_header(text, vdd, temp):
@@ -99,7 +99,7 @@ def main():
     deck = macro_deck.macro_deck("hold: reads of rows 0 and 15 with the code trimmed at 1.62 V, 25 C", SEQUENCE,
                                  code, access.saves(), vdd, header, netlist,
                                  stop=macro_deck.edge_time(len(SEQUENCE)) + 0.1e-9, extra=preset)
-    deck = code_sources(deck, [FIRST_CODE] + [code] * (len(SEQUENCE) - 1), vdd)
+    deck = code_sources(deck, [FIRST_CODE if cycle < MEASURED[0] else code for cycle in range(len(SEQUENCE))], vdd)
     macro_deck.run_ngspice(deck, folder / "macro", "hold")
     traces = measure.read_wrdata(folder / "macro" / "waves.txt")
     reads = [read_figures(traces, vdd, cycle, SEQUENCE[cycle][1]) for cycle in MEASURED]

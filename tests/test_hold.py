@@ -85,16 +85,16 @@ def test_trim_condition_restores_the_run_environment(monkeypatch, tmp_path):
 def test_code_sources_step_from_the_first_code_to_the_held_one():
     vdd = 1.62
     deck = macro_deck.macro_deck("t", hold.SEQUENCE, 11, ["clk"], vdd, "h", "n")
-    deck = hold.code_sources(deck, [0, 11, 11], vdd)
+    deck = hold.code_sources(deck, [0, 0, 11, 11], vdd)
     sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("v_trim")}
     assert len(sources) == 6
-    during_first = macro_deck.edge_time(0) + 1e-9
-    during_held = macro_deck.edge_time(1) + 1e-9
+    during_first = macro_deck.edge_time(1) + 1e-9
+    during_held = macro_deck.edge_time(2) + 1e-9
     for bit in range(6):
         assert pwl_value(sources[f"v_trim{bit}"], during_first) == 0
         assert pwl_value(sources[f"v_trim{bit}"], during_held) == pytest.approx(((11 >> bit) & 1) * vdd)
     # the change lands on the falling edge between the two reads, not on the capturing edge
-    launch = macro_deck.edge_time(1) - macro_deck.PERIOD / 2
+    launch = macro_deck.edge_time(2) - macro_deck.PERIOD / 2
     assert pwl_value(sources["v_trim0"], launch - 10e-12) == 0
     assert pwl_value(sources["v_trim0"], launch + 2 * macro_deck.EDGE) == pytest.approx(vdd)
 
@@ -102,7 +102,7 @@ def test_code_sources_step_from_the_first_code_to_the_held_one():
 def test_code_sources_refuses_a_deck_without_its_trim_sources():
     deck = macro_deck.macro_deck("t", hold.SEQUENCE, 3, ["clk"], 1.8, "h", "n")
     with pytest.raises(macro_deck.SimulationError):
-        hold.code_sources(deck.replace("v_trim4 ", "v_other4 "), [0, 3, 3], 1.8)
+        hold.code_sources(deck.replace("v_trim4 ", "v_other4 "), [0, 0, 3, 3], 1.8)
 
 
 def read_traces(vdd, cycle, row, differential, word):
