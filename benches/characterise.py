@@ -100,10 +100,12 @@ def timing_results(folder, vdd):
         started = measure.crossing(time, traces["v(start)"], half, "rise")
         fired = measure.crossing(time, traces["v(sae)"], half, "rise", started)
         delays.append((fired - started) * 1e12)
-        # a runt wordline cut by SAE says nothing about the opening time
+        # A runt wordline cut by SAE says nothing about the opening time, nor does a short pulse
+        # that crosses only after SAE (sf, 1.62 V, 25 C, one code above the replica's count).
         if max(traces["v(wl0)"]) > 0.9 * vdd:
             opened = measure.crossing(time, traces["v(wl0)"], half, "rise", started)
-            openings.append((opened - started) * 1e12)
+            if opened < fired:
+                openings.append((opened - started) * 1e12)
     if len(openings) < 3:
         raise measure.MeasureError(f"the wordline opened fully at only {len(openings)} codes")
     # the opening moves a few ps with the code through the shared supply and start buffer;

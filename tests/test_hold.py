@@ -180,3 +180,31 @@ def test_figures_keep_the_last_value_printed(tmp_path):
 def test_figures_refuse_a_folder_without_runs(tmp_path):
     with pytest.raises(figures.FigureError):
         figures.table(tmp_path, ["c1"])
+
+
+def write_timing(folder, code, fired_ps, opened_ps, peak):
+    """One code's timing trace: start at 200 ps, SAE and wl0 rising at the given times, 1 ps steps."""
+    vdd = 1.62
+    lines = [" time v(start) v(sae) v(wl0)"]
+    for k in range(4000):
+        t = k * 1e-12
+
+        def ramp(at, top=vdd):
+            return top * min(max((t - at * 1e-12) / 20e-12 + 0.5, 0.0), 1.0)
+        lines.append(f" {t:.6e} {ramp(200):.5f} {ramp(fired_ps):.5f} {ramp(opened_ps, peak):.5f}")
+    (folder / f"timing_{code}").write_text("\n".join(lines) + "\n")
+
+
+def test_timing_results_skip_a_wordline_that_opens_after_sae(tmp_path):
+    # codes 0 to 2 never open, code 3 opens late after SAE, the rest open at 2600 ps
+    for code in range(characterise.CODES):
+        fired = 2400 + 60 * code
+        if code < 3:
+            write_timing(tmp_path, code, fired, 0, 0.0)
+        elif code == 3:
+            write_timing(tmp_path, code, fired, fired + 54, 1.63)
+        else:
+            write_timing(tmp_path, code, fired, 2600 + (code % 2) * 2, 1.70)
+    delays, opening = characterise.timing_results(tmp_path, 1.62)
+    assert delays[5] == pytest.approx(2500, abs=1)
+    assert opening == pytest.approx(2400, abs=2)
