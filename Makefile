@@ -7,6 +7,7 @@ BUILD := build
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 .PHONY: all netlists generated model test signoff check trim-tt access-tt delay-tt disturb-tt energy-split clean
+.PHONY: hold-grid timing-mc crossings
 
 all: generated model
 
@@ -58,6 +59,42 @@ trim-tt access-tt delay-tt disturb-tt:
 energy-split:
 	signoff sim signoff/sram16x16.toml energy --corner tt --out $(BUILD)/energy
 	grep '_pj = ' $(BUILD)/energy/spec/energy/tt/command.log
+
+# Records too long for CI, from tools/records.toml. Two runs at once by default, as a macro
+# run holds about 3 GB; a smaller grid or set of crossings is chosen on the command line, for
+# example make hold-grid PROCESSES=tt HOLD_SUPPLIES=1.62 HOLD_TEMPERATURES=-40
+RECORDS := tools/records.toml
+RECORD_JOBS ?= 2
+PROCESSES ?= tt ss ff sf fs
+HOLD_SUPPLIES ?= 1.62,1.98
+HOLD_TEMPERATURES ?= -40,85
+CROSSING_BENCHES ?= column control delay
+CROSSING_CORNERS ?= ss,ff_low_supply,ss_low_rc,ff_high_rc
+
+# code trimmed at 1.62 V, 25 C of each process, read at every supply and temperature end
+hold-grid:
+	@status=0; \
+	for process in $(PROCESSES); do \
+	  signoff sim $(RECORDS) hold_grid --corner $$process --at vdd=$(HOLD_SUPPLIES) --at temp=$(HOLD_TEMPERATURES) \
+	    -j $(RECORD_JOBS) --out $(BUILD)/hold-grid/$$process || status=1; \
+	done; \
+	$(PYTHON) tools/figures.py $(BUILD)/hold-grid c1 code c1_own code_own dvbl_min_mv dvbl_max_mv errors swing_per_lsb_mv || status=1; \
+	exit $$status
+
+# wordline-to-SAE window at code 8 over 20 mismatch samples of the timing path (seeds 1 to 20)
+timing-mc:
+	@status=0; \
+	signoff sim $(RECORDS) timing_path --corner tt --samples 20 -j $(RECORD_JOBS) --out $(BUILD)/timing-mc || status=1; \
+	$(PYTHON) tools/figures.py $(BUILD)/timing-mc window_ps open_ps line_ps wordline_peak --spread window_ps || status=1; \
+	exit $$status
+
+# each block's shortest bench at the crossings of the supply, temperature and passive corners
+crossings:
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(RECORDS) $$bench --corner $(CROSSING_CORNERS) -j $(RECORD_JOBS) --out $(BUILD)/crossings/$$bench || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

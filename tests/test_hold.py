@@ -173,8 +173,10 @@ def test_figures_table_orders_samples_and_marks_failed_runs(tmp_path):
 
 
 def test_figures_keep_the_last_value_printed(tmp_path):
-    write_run(tmp_path, "tt", "tt_temp_85_vdd_1.98", "c1 = 6\nc1 = 7\n")
-    assert figures.read_figures(tmp_path / "tt" / "spec" / "bench" / "tt_temp_85_vdd_1.98" / "command.log") == {"c1": 7.0}
+    text = "c1 = 6\nc1 = 7\nwordline_peak       =  1.875e+00 at=  2.40e-09\nnote: a = b c\n"
+    write_run(tmp_path, "tt", "tt_temp_85_vdd_1.98", text)
+    log = tmp_path / "tt" / "spec" / "bench" / "tt_temp_85_vdd_1.98" / "command.log"
+    assert figures.read_figures(log) == {"c1": 7.0, "wordline_peak": 1.875}
 
 
 def test_figures_refuse_a_folder_without_runs(tmp_path):

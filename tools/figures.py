@@ -5,7 +5,8 @@ import pathlib
 import re
 import sys
 
-LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# name = value, as echo and print write it, or with the from, at, targ and trig fields of a measure
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+\w+=.*)?\s*$")
 LOGS = ("command.log", "run.log")
 
 
