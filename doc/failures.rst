@@ -621,3 +621,83 @@ the previous decoder (a copy of the access deck at tt, code 9, with the supplies
 hand) gave the line 4.90 pJ, the control 0.94 to 1.24 pJ, the decoder 2.19 to 2.27 pJ and the
 precharge 1.03 pJ, so the shorter swing saved about 0.2 pJ and the decoder about 0.3 pJ. The
 line, four times its budget, is most of what stands between the macro and 5 pJ.
+
+Hold reads
+----------
+
+The hold bench (``benches/hold.py``) characterises each process at 1.62 V and 25 C, the
+production trim condition, runs the model's search there, and reads rows 0 and 15 with that
+code at the two ends of the range. Before the measured reads it takes an idle cycle and one
+read at code 0, and the code moves to the held one on the falling edge before the first
+measured read. Figures below are from ``signoff sim`` of the hold bench at each process,
+schematic.
+
+**A read in the first cycle after the supply ramp is lost at ss, -40 C.**
+The first hold deck read at code 0 in the first cycle after the ramp. At ss, 1.62 V, -40 C
+SAE never rose in that cycle, the macro drew at most 0.6 mA and dout kept its reset value,
+while tt read the zero-input word there. With an idle cycle first, as every other macro
+bench has, the read at code 0 fires SAE 3.05 ns after the edge at that corner and returns
+the zero-input word (0x0000), and both measured reads are right.
+
+**Clock to dout cannot be taken after the read at code 0.**
+The first hold bench used the access bench's read figures, which time every dout bit's
+edge. After a read at code 0 dout holds the zero-input word, so the bits that row 0 stores
+as 0 never move and the edge search failed (tt, 1.62 V, -40 C). The hold bench takes only
+the differential at SAE and the word at the next edge.
+
+**The characterisation refused sf at 1.62 V, 25 C.**
+At code 3 the wordline is a short pulse that reaches 1.63 V but crosses half the supply
+54 ps after SAE, so the opening times of the timing deck spread by 31 ps against the 20 ps
+that the check allows. The opening is now taken only from codes whose wordline opens before
+SAE.
+
+**At ff, -40 C the read at code 0 opens the wordline and returns the complement.**
+At ff, 1.62 V, -40 C the wordline opens 59 ps before SAE at code 0, and the access device's
+channel charge leaves the differential at -8.0 to -8.6 mV at SAE, so row 15 reads as 0x5555.
+That read is not measured and a search counts it as a miss, which is what it needs. The
+measured reads that follow are right.
+
+**The held code leaves the 50 to 250 mV window at three process corners.**
+Every read returned its row, but the differential at SAE misses the window at one end of
+the range in ss, ff and sf (first run of the bench):
+
+=======  ==============  =================  =================
+Process  c1, code held   1.62 V, -40 C      1.98 V, 85 C
+=======  ==============  =================  =================
+tt       6, 8            116.0 to 117.3 mV  132.6 to 133.9 mV
+ss       10, 12          80.2 to 81.7 mV    265.2 to 266.1 mV
+ff       2, 4            131.0 to 133.5 mV  33.8 to 34.5 mV
+sf       6, 8            287.6 to 290.7 mV  154.4 to 155.9 mV
+fs       5, 7            72.3 to 75.2 mV    84.8 to 85.3 mV
+=======  ==============  =================  =================
+
+The window from the wordline's opening to SAE at ss, code 12, is 179 ps at 1.62 V, -40 C and
+439 ps at 1.98 V, 85 C. Trimmed at its own condition the ss die would take c1 of 8 at
+1.98 V, 85 C against 10 at the trim condition (``make hold-grid`` at that point), so the
+held code sits four codes above c1 there, at a larger swing per LSB (``trim-tracking``).
+The grid's first point, tt at 1.62 V, -40 C, gives c1 of 7 against 6. At ff the trim condition gives c1 of 2, below its budget of 4 to 12,
+while the access bench picks code 6 (c1 of 4) at the ff corner itself, 1.98 V and 85 C, in
+the CI run quoted in the README. The held code 4 is then the first passing code there and
+the differential is about what the sense amplifier needs. No change to the read path is
+made here, and the rows stand with these figures.
+
+**The timing path's window spreads by twice its budget.**
+``make timing-mc`` runs the delay line, its replica, the wordline enable, the row decoder on
+row 0 and the SAE driver, with row 0's cells and the 16 sense amplifiers as loads, at code 8
+and tt over 20 mismatch samples (seeds 1 to 20, schematic). The window from the wordline's
+opening to SAE averages 247.0 ps with a sigma of 24.2 ps, 9.8% of the mean against the 5%
+budget, and ranges from 194.5 ps (sample 6) to 300.8 ps (sample 12). The opening, start to
+wordline, has a sigma of 19.1 ps and the line's output, start to SAE, 9.1 ps, so most of
+the spread comes in through the replica and the wordline's path rather than the line.
+
+**The crossings leave the delay line's boundary steps at 0.63 LSB.**
+``make crossings`` runs each block's shortest bench at the crossings through
+``tools/records.toml``: ss at 1.62 V, -40 C, ff at 1.62 V and 85 C with low passives, ss
+with low passives and ff with high passives. The column bench wrote and read both values at
+all four (signoff sim, schematic); it holds no kit passive, so ss with either passive corner
+gives the same figures. On the delay bench every step stays positive and every coarse
+boundary between 0.63 and 0.97 LSB, inside the rows' 0.25 to 2 LSB. The smallest boundary,
+0.63 LSB at 15 to 16, and the smallest step, 27.4 ps, are at ss with low passives, where
+the fine step falls to 43.1 ps from 55.0 ps at ss with high passives. That boundary is
+below the plan's aim of 0.7 LSB. The range ratio is 2.00 there and 2.29 at ss, which the
+typical-only range row does not judge.
