@@ -701,3 +701,13 @@ boundary between 0.63 and 0.97 LSB, inside the rows' 0.25 to 2 LSB. The smallest
 the fine step falls to 43.1 ps from 55.0 ps at ss with high passives. That boundary is
 below the plan's aim of 0.7 LSB. The range ratio is 2.00 there and 2.29 at ss, which the
 typical-only range row does not judge.
+
+**The control bench misses two wordlines at ss, 1.62 V, -40 C.**
+At ss, with either passive corner, the control bench reports no read wordline for rows 10
+and 12 (cycles 3 and 5), the two reads that follow an address change, and it is clean at
+ff with low passives at 1.62 V and at ff with high passives (signoff sim of
+``benches/control.sp`` through ``make crossings``, schematic). The bench drives wler from a
+fixed stand-in pulse 0.6 ns after the clock edge, 0.55 ns wide, where the macro's replica
+raises it about 2 ns after the edge. We read this as the new row's select arriving after
+the stand-in pulse at that corner, not as a fault of the macro, whose hold and access reads
+at ss, 1.62 V, -40 C return every row. It was not confirmed from the waveforms.
