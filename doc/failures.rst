@@ -708,6 +708,8 @@ and 12 (cycles 3 and 5), the two reads that follow an address change, and it is 
 ff with low passives at 1.62 V and at ff with high passives (signoff sim of
 ``benches/control.sp`` through ``make crossings``, schematic). The bench drives wler from a
 fixed stand-in pulse 0.6 ns after the clock edge, 0.55 ns wide, where the macro's replica
-raises it about 2 ns after the edge. We read this as the new row's select arriving after
-the stand-in pulse at that corner, not as a fault of the macro, whose hold and access reads
-at ss, 1.62 V, -40 C return every row. It was not confirmed from the waveforms.
+raises it about 2 ns after the edge. A copy of the ss run that saved the waveforms shows
+wl10 at 0 V throughout the stand-in pulse (35.94 to 36.44 ns) and wl12 likewise in cycle 5,
+with no other row open. A late row select behind a stand-in pulse that comes too early is
+the likely cause, but it is not established, and the macro's own hold and access reads at
+ss, 1.62 V, -40 C return every row.
