@@ -7,7 +7,7 @@ BUILD := build
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 .PHONY: all netlists generated model test signoff check trim-tt access-tt delay-tt disturb-tt energy-split clean
-.PHONY: hold-grid timing-mc crossings
+.PHONY: hold-grid timing-mc crossings sense-mc
 
 all: generated model
 
@@ -95,6 +95,10 @@ crossings:
 	  signoff sim $(RECORDS) $$bench --corner $(CROSSING_CORNERS) -j $(RECORD_JOBS) --out $(BUILD)/crossings/$$bench || status=1; \
 	done; \
 	exit $$status
+
+# offset of the sense amplifier and output latch, 20 mismatch samples at tt (kept out of CI)
+sense-mc:
+	$(PYTHON) tools/sense_mc.py --corner tt --samples 20 --out $(BUILD)/sense_mc
 
 clean:
 	rm -rf $(BUILD)

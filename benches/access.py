@@ -18,11 +18,32 @@ def column_nets(column):
     return f"xdut.xarr.xcol{column}.bl", f"xdut.xarr.xcol{column}.blb"
 
 
+def sense_nets(column):
+    return f"xdut.xarr.xcol{column}.s", f"xdut.xarr.xcol{column}.sb"
+
+
 def saves():
     names = ["clk", "xdut.sae", "xdut.wl0", "xdut.wl15", "i(v_macro)"] + [f"dout{k}" for k in range(BITS)]
     for column in range(BITS):
-        names += list(column_nets(column))
+        names += list(column_nets(column)) + list(sense_nets(column))
     return names
+
+
+def sense_lag(traces, vdd, cycle, row):
+    """How far the sense nodes trail the bitlines at SAE's crossing of vdd/2 in the read issued
+    at `cycle`: the bitline differential minus the sense-node differential, both signed towards
+    the stored bit, in mV, worst (largest) over the 16 columns."""
+    time = traces["time"]
+    start, end = macro_deck.edge_time(cycle), macro_deck.edge_time(cycle + 1)
+    fired = measure.crossing(time, measure.trace(traces, "xdut.sae"), vdd / 2, "rise", start, end)
+    stored = checkerboard(row)
+    lags = []
+    for column in range(BITS):
+        bit = (stored >> column) & 1
+        bitlines = measure.signed_differential(traces, *column_nets(column), fired, bit)
+        nodes = measure.signed_differential(traces, *sense_nets(column), fired, bit)
+        lags.append((bitlines - nodes) * 1e3)
+    return max(lags)
 
 
 def extremes(values):
@@ -79,6 +100,7 @@ def read_figures(traces, vdd, cycle, row):
         "energy_pj": measure.supply_energy(traces, "i(v_macro)", vdd, clock, end) * 1e12,
         "word": measure.read_word(traces, [f"dout{k}" for k in range(BITS)], end - 50e-12, vdd),
         "stored": stored,
+        "sense_lag_mv": sense_lag(traces, vdd, cycle, row),
         **closing_figures(traces, vdd, cycle, row),
     }
 
@@ -122,6 +144,7 @@ def main():
     print(f"swing_per_lsb_mv = {parameters['slew_mv_per_ps'] * step:.2f}")
     print(f"swing_mv = {max(r['swing_mv'] for r in reads):.2f}")
     print(f"overswing_mv = {max(r['overswing_mv'] for r in reads):.2f}")
+    print(f"sense_lag_mv = {max(r['sense_lag_mv'] for r in reads):.2f}")
     closing = [r["wl_fall_after_sae_ps"] for r in reads]
     print(f"wl_fall_after_sae_max_ps = {max(closing):.2f}")
     print(f"wl_fall_after_sae_min_ps = {min(closing):.2f}")

@@ -713,3 +713,255 @@ wl10 at 0 V throughout the stand-in pulse (35.94 to 36.44 ns) and wl12 likewise 
 with no other row open. A late row select behind a stand-in pulse that comes too early is
 the likely cause, but it is not established, and the macro's own hold and access reads at
 ss, 1.62 V, -40 C return every row.
+
+Read wordline closing with SAE
+------------------------------
+
+We built a read path whose wordline closes within a few tens of ps of SAE, and it is not in
+the macro, because with it one mismatch sample's differential went past 250 mV (the entries
+after this section). wler_b, active low, came from one NAND3 (rep_done, start_buf and the
+last restorer's middle node r_c0_2), so it rose one stage after r_c0_2. The low-pair predecoder was split into a static NAND of the two address
+bits (m) and an enable gate p = !(m | wler_b & wlw_b), whose series NMOS pair pulls p down
+when wler_b rises. Each row was a NAND2 of p and the high-pair line q, driving the 50/28 um
+wordline driver directly, without the predriver. The wordline fell four stages after
+r_c0_2 and SAE rose three stages after it. Figures marked "timing deck" come from the
+characterisation's timing deck (line, decoder on row 0, one row of cells and the full SAE
+load) run by hand at the codes named, tt at 1.8 V and 27 C unless said; the others from
+``signoff sim`` of the bench named. All are schematic.
+
+**The first gate order opened the wordline 500 ps late.**
+With the address literals, wler_b and wlw_b in one NOR-type predecoder, p rose through three
+series PMOS into the four rows' gates, and wler_b fell through three series NMOS of 3 um. The
+wordline then opened 2523 ps after start instead of 2016 ps (timing deck, code 16), which
+would have moved the first passing code by about ten codes. Moving the address terms into a
+static NAND left two PMOS in series and gave 2026 ps.
+
+**A small wler_b pull-up kept the wordline 140 ps late.**
+With a 4 um PMOS on r_c0_2 driving wler_b into 64 um of enable gates, wler_b took 154 ps to
+rise and the wordline fell 140 to 146 ps after SAE (timing deck, codes 8 and 16). A 10 um
+pull-up, a 16 um row PMOS, a 12 to 14 um enable pair and a 50 um driver PMOS (70 before,
+which only sped the rise) gave -4 to +16 ps at tt and +30 ps at ss, 1.62 V, -40 C (code 16).
+In the access bench at tt (replica of 17 units) the wordline fell 2.9 to 3.4 ps after SAE,
+but the first passing code was 5, so the replica went to 18 units.
+
+**The load on r_c0_2 moved the coarse-boundary steps.**
+The wler_b gate added 15 um to r_c0_2, which otherwise carries the 9 um of the last
+restorer's output stage. The extra delay it causes grows when the last node ramps slowly
+(c0 on), so the delay bench at tt gave 1.248, 0.843 and 1.192 LSB at the 15 to 16, 31 to 32
+and 47 to 48 steps, against 1.055, 0.986 and 1.023 on the previous line, and D0 grew from
+1962 to 1992 ps. A 4/8 um wler_b gate with the last output stage cut to 2/4 um gave 1.196,
+0.912 and 1.211 LSB at tt and 1.234, 1.011 and 1.234 at fs, but 0.641 LSB at the 31 to 32
+step at ff, 1.98 V, 85 C (0.822 before). With it the access bench gave the wordline falling
+17 ps before SAE at tt, 28 ps before at ss, 1.62 V, -40 C and 4 ps before at ss, 1.62 V,
+85 C; clock to dout grew to 4.94 ns at ss, 1.62 V, 85 C (4.78 ns before), because SAE came
+about 45 ps later and the first passing code went from 8 to 9 there.
+
+**Equal middle-node loads put the steps back.**
+Every restorer's output stage was then made 4.5/9 um (3/6 before) and the last one 1.5/3 um,
+so each middle node carries 13.5 um and r_c0_2 14.5 um with the final 4/6 um wler_b gate.
+With a 3/6 um gate the delay bench gave 1.075, 0.953 and 1.086 LSB at tt and 0.918, 0.898 and
+0.921 LSB at ff, 1.98 V, 85 C, and with the final gate 0.848, 0.751 and 0.812 LSB at ss,
+1.62 V, -40 C. D0 is 2012 ps at tt (1962 ps before) and the range ratio 2.537 (2.573 before),
+as the line's output now waits for a heavier middle node. A 3/6 um gate also
+opened the wordline 25 ps later than the 4/8 um one, which put the first passing code at 7
+at tt; the 4 um NMOS in the final gate brings it back to 6.
+
+**A weaker wler_b pull-up is steep at the slow hot corner.**
+With a 3/5 um wler_b gate and a 2/4 um last output stage, the timing deck gave the wordline
+falling 26 to 34 ps after SAE at tt (codes 8 and 9) but 85 to 92 ps after it at ss, 1.62 V,
+85 C (codes 10 and 11), against -24 to -17 and +1 to +8 ps with the final sizes. The pull-up
+PMOS and the row PMOS both slow most there, so we kept the stronger gate and let the
+wordline fall slightly before SAE at tt.
+
+**Final figures.**
+The access bench (``signoff sim``, one nominal run each, schematic) with the final sizes and
+a replica of 18 units gives the wordline falling 10 to 34 ps before SAE. WL is the wordline's
+fall after SAE over the two measured reads, dvbl the differential at SAE over all columns,
+tcq the clock to dout and E the read energy.
+
+=================  ==============  ==  ====  ==========  ========  ==============  ======
+Condition          WL (ps)         c1  code  dvbl (mV)   tcq (ns)  Overswing (mV)  E (pJ)
+=================  ==============  ==  ====  ==========  ========  ==============  ======
+tt, 1.8 V, 25 C    -19.7 to -18.6  6   8     199 to 203  2.92      118             9.90
+ss, 1.62 V, -40 C  -34.2 to -33.1  12  14    157 to 161  4.31      84              8.24
+ss, 1.62 V, 85 C   -10.7 to -10.3  8   10    164 to 167  4.86      116             8.44
+ff, 1.98 V, 85 C   -27.3 to -26.9  4   6     181 to 182  2.25      181             13.25
+sf, 1.62 V, 85 C   -26.3 to -25.8  6   8     185 to 186  3.83      90              8.00
+fs, 1.98 V, -40 C  -17.6 to -17.5  6   8     219 to 220  2.19      142             12.02
+=================  ==============  ==  ====  ==========  ========  ==============  ======
+
+Model agreement on WL-to-SAE stays within 1.4 to 3.0% and every read returned its row. These
+runs had the 1.0/0.5 um complement inverters of the entry below, which only set the static
+address lines ahead of a read. The differential at SAE is now 35 to 60 mV above the model's
+at the same code (199 against 138 mV at tt), and the trimmed differential rose from 156 to
+199 to 203 mV at tt and reaches 220 mV at fs, which leaves little room under 250 mV for the
+mismatch samples (not run). In the waveforms the discharging bitline drops faster as the
+wordline falls through SAE (most likely the conducting access device's channel charge), and
+the high bitline is lifted by about 80 mV at tt as SAE rises. The model's slew term carries
+neither, so its first passing code sits above the transistors' own. The clock to dout at ss,
+1.62 V, 85 C grew from 4.78 to 4.86 ns at the same code, because D0 grew (by 50 ps at tt).
+
+**Rows 4 and 12 kept their old words in the trim bench at ff.**
+The trim bench at ff, 1.98 V, 85 C (code 6) read 0xAAAA from rows 4 and 12 after writing
+0x5555 there (32 bit errors), and every other row right. Both writes follow a row (3 and 11)
+whose address differs in ra0, ra1 and ra2. In the new decoder the high-pair line q rises on
+the fall of the complement rab2 or rab3, and the low-pair NAND on the rise of rab0 and rab1,
+all from 1.0/0.5 um complement inverters into 8 to 12 um of gates, where the previous
+decoder took the high pair straight from ra2 and ra3. The write wordline then most likely
+opens late and closes on time, the failure already seen at ff with a slow wlw. Only dout is
+saved by the bench, so this is inferred, not seen. With 3/1.5 um complement inverters the
+same bench read the whole array with no error (code 6).
+
+Sense amplifier tail enable
+---------------------------
+
+We gave the sense amplifier's tail its own enable, ``sae_tail``, made once in the control
+block and routed along the column ends beside ``sae``: a NAND of ``sae`` and ``start``
+followed by an inverter (six devices), so the tail rose two gates after SAE, once the
+isolation devices were off, and fell with ``start``, about 400 ps before SAE fell and
+reopened the isolation at tt. It was built on the decoder whose wordline fell 150 to 300 ps
+after SAE, and it is not in the macro: it left the overswing where it was (below), cost
+0.24 pJ a read and up to 150 ps of clock to dout, and with the wordline now closing before
+SAE the clock to dout at ss, 1.62 V, 85 C would reach the 5 ns row. Figures below are from
+the access bench through ``signoff sim`` (schematic), at tt 1.8 V 25 C unless named, and
+the reference is the same bench on f8889ba run on the same machine (tt: overswing 240.0 mV,
+clock to dout 2.866 ns, 10.061 pJ).
+
+**A tail that followed the fall of SAE fought the precharge.**
+The first driver was two inverters on ``sae`` (2/0.84 um, then 6/2 um). It rose 105 ps after
+SAE but also fell about 140 ps after SAE fell, so with the isolation open again the latch
+pulled the low bitline down to 1.40 V against the returning precharge. The read cost
+10.63 pJ and the overswing was 253.2 mV (2.97 ns clock to dout). An inverter cannot turn
+the tail off before its own input falls, so the driver now takes ``start``, which falls
+749 ps after SAE rises at tt (``benches/control.sp`` with the new port added by hand), as
+its second input.
+
+**Clock to dout rose by up to 180 ps at ss.**
+With the NAND at 2/2 um and the inverter at 8/4 um the tail rose 100 to 135 ps after SAE's
+midpoint, and clock to dout was 4.959 ns at ss, 1.62 V, 85 C against 4.78 ns before (4.410 ns
+at ss, -40 C, 4.24 before), within 41 ps of the 5 ns row. The NAND's series NMOS are now
+4 um, so it trips lower on ``sae``, and the inverter is 10/3 um. At ss, 85 C this gives
+4.931 ns. The tail still starts after the isolation has closed at every corner in a deck
+of the driver alone with its 16 tail gates (12 ps after SAE crosses vdd - 0.45 V at ff,
+1.98 V, 85 C, 50 ps at ss, 85 C).
+
+**Narrower isolation devices cost overswing.**
+At 1.5 um the isolation devices saved 0.05 pJ (10.21 pJ) but SAE, now lighter, fired 8 ps
+earlier against a wordline that still falls late, and the overswing grew to 286.6 mV with a
+lag of 51.1 mV. They stay at 2 um.
+
+**The overswing did not move.**
+With the final driver the overswing is 251.3 mV at tt, 330.0 mV at ss, 1.62 V, -40 C and
+182.7 mV at ss, 1.62 V, 85 C, against 240.0, 314 and 176 mV before. In the waveforms the high
+bitline of every column now stays within 1 mV of its level at SAE until the wordline has
+fallen (it moved by +11 mV on the reference too), and the sense nodes keep their differential
+while both halves are off (at ss, -40 C, column 0 of row 0: 88 mV at SAE's midpoint, 93 mV as
+the isolation closes, 99 mV as the tail starts). The low bitline falls at the cell's own
+slew for the whole time the wordline stays open after SAE, 299 mV in 204 ps at tt (290 mV
+in 196 ps on the reference), so the overswing is set by the wordline's fall. The small rise
+against the reference comes from SAE firing a few ps earlier now that it no longer drives
+the 16 tails. This is the first recorded attempt at the ``overswing`` row from the sense
+amplifier's side, and the row stays open until the wordline falls with SAE.
+
+**The sense nodes lag the bitlines by far more than 10 mV.**
+The access bench now prints ``sense_lag_mv``, the bitline differential minus the
+sense-node differential at SAE's crossing of vdd/2, worst over the 16 columns of both reads:
+46.5 mV at tt, 74.0 mV at ss, -40 C and 33.4 mV at ss, 85 C. The bitlines are still slewing
+at about 1 mV/ps while the isolation devices close, since the wordline is open, so the
+sense nodes keep what the bitlines had 30 to 70 ps earlier. The nominal need from the
+characterisation is 12.1/15.1 mV at tt, 41.4/46.4 mV at ss, -40 C and 14.4/14.4 mV at ss,
+85 C (stored 1/stored 0), against 12.3/23.7 mV on the reference at tt.
+
+**Read energy grew by 0.24 pJ.**
+The read costs 10.30 pJ at tt. The energy bench (``signoff sim`` of ``energy`` at tt, code 8)
+splits it as control 1.54 pJ, line 4.91 pJ, decoder 1.94 pJ and array 1.98 pJ (sense
+amplifiers 0.21 pJ), against 1.24, 5.00, 1.94 and 1.94 pJ before. The line saves 0.09 pJ on
+the 16 tail gates that SAE no longer drives, and the control spends 0.30 pJ driving them
+again with the driver's own gates, junctions and 10 fF of wire.
+
+**A wider input pair traded offset for a zero-input decision.**
+``make sense-mc`` (``tools/sense_mc.py``: the sense amplifier, output latch and tail driver
+at tt, 1.8 V, 25 C, seeds 1 to 20, MC_MM_SWITCH=1, bitlines held 50 mV under vdd and
+bisected to 0.5 mV) gives a mean of +1.4 mV and a sigma of 11.5 mV (worst +23.9 mV, seed 3)
+for the 1.72/1.70 um by 0.3 um pair, the same with the tail back on ``sae`` (static bitlines
+do not see the tail's timing) and 11.8 mV with 0.3 um pull-ups, so the pair sets it. A
+2.43/2.40 um by 0.35 um pair gave 7.8 mV, but at ss, 1.62 V, 85 C the characterisation's
+two reads with SAE 150 ps before the wordline then resolved opposite ways with 0.02 mV on
+the bitlines, because the wordline rising during the tail's delay kicks the bitlines
+through the isolation devices, which are only just off, and the 1.2% skew no longer wins
+against the larger pair. A 2.9% skew (2.47 against 2.40 um) failed the same way there. The
+pair stays at 1.72/1.70 by 0.3 um, and the 10 mV offset sigma of the plan is not met.
+
+*Record of the final circuit*
+
+The access bench through ``signoff sim`` at each corner's own condition, schematic, with the
+NAND at 2 um PMOS and 4 um NMOS and the inverter at 10/3 um. Every read returned its word.
+
+=====================  ======  ====  ============  =========  ============  ========
+Corner                 Code    c1    ΔVBL (mV)     Clock to   Overswing     Lag (mV)
+                                                   dout (ns)  (mV)
+=====================  ======  ====  ============  =========  ============  ========
+tt, 1.8 V, 25 C        8       6     148.8-149.6   2.977      251.3 (240)   46.5
+ss, 1.62 V, -40 C      14      12    161.2-165.8   4.390      330.0 (314)   74.0
+ss, 1.62 V, 85 C       10      8     120.3-122.9   4.931      182.7 (176)   33.4
+ff, 1.98 V, 85 C       6       4     114.2-116.3   2.291      252.5 (237)   32.8
+sf, 1.62 V, 85 C       8       6     127.4-129.6   3.899      225.5 (217)   42.2
+fs, 1.98 V, -40 C      7       5     138.8-140.9   2.204      293.8 (281)   50.1
+=====================  ======  ====  ============  =========  ============  ========
+
+The overswing before the change is in parentheses (the clean CI run of cbd009f, and the
+same bench on f8889ba at tt). The trim bench at tt, 25 C read the full array with zero errors
+at code 8. The five mismatch samples of the access bench at tt (``--samples 5``, code 8) read
+122.7 to 210.5 mV at SAE with no errors, clock to dout up to 3.001 ns and overswing up to
+258.4 mV.
+
+Model of the wordline closing before SAE
+----------------------------------------
+
+With the wordline falling 10 to 34 ps before SAE, the access bench's differential at SAE is
+35 to 60 mV above the model's at the same code (199 against 138 mV at tt). Read in the
+access bench's waves at tt (code 8, schematic), the low bitline falls about 55 mV faster
+than its slew while the wordline falls, as the conducting access device's channel charge
+leaves through it, and both bitlines rise by about 57 mV as SAE rises through the isolation
+devices' gates. The characterisation ladder did not see the first part: its wler_b came
+from a kit buffer into the decoder's 64 um of enable gates, rose over several hundred ps,
+and left every ladder wordline fully open at SAE, so the extra differential over the slew
+was 3 to 7 mV on its reads.
+
+**A closing kick in the model moved the code the wrong way at ss, -40 C.**
+We drove the ladder's wler_b straight from its source with a 40 ps edge, placed its rise so
+that the wordline falls as far from SAE as the timing deck measures, and gave the model a
+term V_close, the median excess of the ladder's differential over the slew, so that
+ΔVBL = S (D(code) - t_wl - t_open) + V_close. With the replica back at 19 units (the model's
+first passing code would otherwise drop to 3 at ff), the access bench (``signoff sim`` at the
+five corners, schematic) gave V_close of 31 mV at tt, 38 mV at ff and -1.9 mV at ss, 1.62 V,
+-40 C, and code 9 at tt with 194 mV, no lower than before. At ss, 1.62 V, -40 C it chose
+code 15, where the wordline fell 70 ps before SAE, the wordline-to-SAE delay was 181 ps
+against the model's 221 ps (21.6%), and the differential was 26 mV, under the 50 mV row,
+although every read returned its word. The change was dropped.
+
+**The differential passed 250 mV in a mismatch sample at fs.**
+With the model and replica of the entries above, the access bench with five mismatch samples
+(``signoff sim --samples 5`` at tt and at fs, 1.98 V, -40 C, schematic, code 8 for every
+sample) read 107.7 to 247.0 mV at tt and 142.6 to 264.3 mV at fs, where sample 4 misses the
+specification's 250 mV. On the macro's decoder the same samples read 137.2 to 205.8 mV and
+130.0 to 191.6 mV (clean CI run of cbd009f).
+
+**Closing from the SAE driver put the wordline 270 to 285 ps late.**
+To move the channel charge past SAE, the close pair of the wordline enable took its gate from
+sae_b, the SAE driver's middle node, two stages after r_c0_2, with a dummy gate of the same
+size left on r_c0_2 for the boundary steps. The access bench (schematic) gave the wordline
+falling 285 ps after SAE at ss, 1.62 V, -40 C and 271 ps at ss, 1.62 V, 85 C, with 174 to
+178 mV and 143 to 147 mV at SAE: wler_b's 6 um pull-up into 64 um of enable gates and the
+two decoder stages all follow sae_b, while SAE needs one fast stage after it. A pull-up
+sized between the two that puts the wordline 15 ps or more after SAE at fs would, from the
+figures of the sizing entries above, put it 70 ps or more after SAE at ss, 85 C, so no
+single size meets the wordline rows and keeps the channel charge out of the differential.
+The macro keeps the decoder and line of the wordline enable at the predecode.
+
+**Offset of the sense amplifier alone.**
+``make sense-mc`` (``tools/sense_mc.py``, the sense amplifier and output latch with SAE on
+both the tail and the isolation devices as in the macro, 150 fF of SAE load, tt, 1.8 V,
+25 C, seeds 1 to 20, MC_MM_SWITCH=1, bitlines 50 mV under vdd, bisected to 0.5 mV) gives a
+mean of +0.8 mV, a sigma of 9.6 mV and a worst sample of -18.3 mV, within the plan's
+10 mV sigma.

@@ -71,3 +71,52 @@ def test_missing_edge_or_trace_fails():
     del missing["xdut.xarr.xcol15.blb"]
     with pytest.raises(KeyError):
         access.closing_figures(missing, VDD, CYCLE, 0)
+
+
+def sense_traces(lags_mv, at_sae=0.15):
+    """Every column discharges the side that reads its stored bit of row 0 by `at_sae` volts at
+    SAE; its sense node on that side trails by lags_mv[column] (default 0)."""
+    traces = read_traces(SAE + 0.1e-9, {})
+    time = traces["time"]
+    stored = macro_deck.checkerboard(0)
+    for column in range(macro_deck.BITS):
+        lag = lags_mv.get(column, 0.0) * 1e-3
+        falling = bitline(at_sae, at_sae)
+        trailing = bitline(at_sae - lag, at_sae - lag)
+        bl, blb = access.column_nets(column)
+        s, sb = access.sense_nets(column)
+        low, high = (bl, blb) if (stored >> column) & 1 == 0 else (blb, bl)
+        low_node, high_node = (s, sb) if low == bl else (sb, s)
+        traces[low] = [falling(t) for t in time]
+        traces[high] = [VDD for _ in time]
+        traces[low_node] = [trailing(t) for t in time]
+        traces[high_node] = [VDD for _ in time]
+    return traces
+
+
+def test_known_sense_lag():
+    assert access.sense_lag(sense_traces({column: 20.0 for column in range(16)}), VDD, CYCLE, 0) == \
+        pytest.approx(20.0, abs=0.5)
+
+
+def test_sense_nodes_ahead_give_a_negative_lag():
+    assert access.sense_lag(sense_traces({column: -12.0 for column in range(16)}), VDD, CYCLE, 0) == \
+        pytest.approx(-12.0, abs=0.5)
+
+
+def test_sense_lag_takes_the_worst_column_in_both_orders():
+    for worst, other in ((2, 13), (13, 2)):
+        lags = {column: 5.0 for column in range(16)}
+        lags[worst], lags[other] = 30.0, 10.0
+        assert access.sense_lag(sense_traces(lags), VDD, CYCLE, 0) == pytest.approx(30.0, abs=0.5)
+
+
+def test_sense_lag_without_a_trace_or_edge_fails():
+    missing = sense_traces({})
+    del missing["xdut.xarr.xcol15.sb"]
+    with pytest.raises(MeasureError):
+        access.sense_lag(missing, VDD, CYCLE, 0)
+    never = sense_traces({})
+    never["xdut.sae"] = [0.0 for _ in never["time"]]
+    with pytest.raises(MeasureError):
+        access.sense_lag(never, VDD, CYCLE, 0)

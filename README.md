@@ -138,12 +138,20 @@ these figures with the peak supply current, which no row measures; schematic):
 On the first cut's decoder the wordline fell 416, 628 and 318 ps after SAE and the bitlines
 swung 685, 836 and 612 mV. Both rows are still missed (`signoff/pending`). Read in the plots:
 the precharge's release lifts both bitlines by about 35 mV, and the rising wordline lifts the
-discharging one by about 90 mV more before it falls. After SAE the high bitline dips by
-about 300 mV at tt, as the latch pulls its sense node low before the isolation device has
-closed; that dip is most of the overswing, and precharge restores both bitlines before the
-next edge. At ss, -40 C the supply current alternates from one time point to the next in the
-idle part of each cycle, as trapezoidal integration does on a capacitive current; no saved
-voltage moves with it. dout changes once a read and holds.
+discharging one by about 90 mV more. After SAE the low bitline keeps falling at the cell's
+own slew until the wordline closes, and that fall is most of the overswing. A tail enabled
+only after the isolation closes was tried and left the overswing where it was. A decoder
+whose wordline falls 10 to 34 ps before SAE met both wordline rows, but then the falling
+wordline's channel charge reaches the sense amplifier before it decides, the differential at
+SAE grows by about 50 mV at tt, and one mismatch sample at fs read 264 mV against the 250 mV
+limit, so it is not in the macro (doc/failures.rst). At ss, -40 C the supply current
+alternates from one time point to the next in the idle part of each cycle, as trapezoidal
+integration does on a capacitive current; no saved voltage moves with it. dout changes once
+a read and holds.
+
+The access bench also prints ``sense_lag_mv``, the bitline differential minus the sense
+nodes' at SAE: 50.7 mV at tt (schematic, signoff sim), because the bitlines still slew while the isolation devices
+close.
 
 ![access reads](doc/access_reads.png)
 
@@ -213,6 +221,16 @@ behind its own 0 V source; no row reads it):
 
     make energy-split
 
+Records too long for CI are make targets, run by hand, with their last results in
+`signoff/pending` or doc/failures.rst:
+
+| Target | Runs |
+|---|---|
+| `make hold-grid` | the hold bench at both supplies and both temperature ends of every process |
+| `make timing-mc` | the line, replica, wordline enable, decoder and SAE driver with 20 mismatch samples at tt |
+| `make crossings` | the column, control and delay benches at the crossings of the supply, temperature and passive corners |
+| `make sense-mc` | the sense amplifier and output latch with 20 mismatch samples at tt |
+
 `.ci/run` installs what the checks use and runs `make check`. Rows and parts that are not
 met or not built yet are listed, each with its reason, in `signoff/pending`.
 
@@ -221,9 +239,9 @@ met or not built yet are listed, each with its reason, in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file; array, control, row_decoder and delay_line are typed out by the script of the same name beside each |
-| benches/ | plain ngspice decks (delay, column, control, and disturb typed out by disturb.py) and the command benches (trim, access, energy) with their characterisation decks and measurements |
+| benches/ | plain ngspice decks (delay, column, control, and disturb typed out by disturb.py) and the command benches (trim, access, hold, energy) with their characterisation decks and measurements |
 | model/ | the real-number model and its search testbench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests, test inputs (cases) and planted faults |
-| doc/ | design review, design failures |
-| tools/ | the CPU report that CI prints, and the review plots with their figures |
+| doc/ | datasheet, design review, design failures, review plots |
+| tools/ | the CPU report that CI prints, the review plots with their figures, the records' configuration (records.toml) with its figure table, and the sense amplifier's Monte Carlo |
