@@ -69,8 +69,9 @@ is left floating and the line's delay after the ramp is the one an operating poi
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), made by `signoff run` in
-a full run of `.ci/run` on a clean clone of commit cbd009f, which carries this table's
-benches and circuits (8 cores, six runs at once, 37 minutes for `make check`). The verdict of that
+a full run of `.ci/run` on a clean clone of commit f787abb, which carries this table's
+benches and circuits (8 cores, six runs at once, 60 minutes for `make check`). Its circuits
+are those of commit cbd009f, and every row that both runs measured has the same worst figure. The verdict of that
 configuration is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off.
 "Not measured" rows have no bench yet.
 
@@ -90,7 +91,7 @@ configuration is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a
 | clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.7781 | ns | ss temp=85 | 4.237 | 4.7781 | missed on the schematic (stretch) |
 | read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 10.061 | pJ | tt | 10.061 | 10.061 | missed on the schematic |
 | cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
-| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 3.97 | % | ss | 1.23 | 3.97 | met on the schematic |
+| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 3.97 | % | ss | 1.22 | 3.97 | met on the schematic |
 | transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails | at least 1 |  |  |  |  |  | not measured |
 | transistor search lands within one code of the model's choice | at most 1 |  |  |  |  |  | not measured |
 | self-checking bench of the trim controller around the real-number model: zero failures | at most 0 |  |  |  |  |  | not measured |
@@ -111,6 +112,12 @@ configuration is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a
 | full-array checkerboard write and read, trimmed, at ss, 1.62 V, 85 C: zero errors | at most 0 | 0 |  | ss temp=85 | 0 | 0 | met on the schematic |
 | bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV | at least 50 | 95.88 | mV | ff vdd=1.62 | 95.88 | 95.88 | met on the schematic |
 | bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV | at most 250 | 97.89 | mV | ff vdd=1.62 | 97.89 | 97.89 | met on the schematic |
+| reads of rows 0 and 15 at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: zero errors | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
+| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 72.27 | mV | fs temp=-40 vdd=1.62 | 72.27 | 287.55 | met on the schematic |
+| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 290.67 | mV | sf temp=-40 vdd=1.62 | 75.16 | 290.67 | missed on the schematic |
+| reads of rows 0 and 15 at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: zero errors | at most 0 | 0 |  | tt temp=85 vdd=1.98 | 0 | 0 | met on the schematic |
+| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 33.78 | mV | ff temp=85 vdd=1.98 | 33.78 | 265.15 | missed on the schematic |
+| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 266.06 | mV | ss temp=85 vdd=1.98 | 34.54 | 266.06 | missed on the schematic |
 
 Typical-corner figures of the same run (access bench at tt, schematic): code 8 (first
 passing code 6), bitline differential 156 mV, clock to dout 2.87 ns, read energy 10.06 pJ.
@@ -118,6 +125,22 @@ The model picks code 6 at ff, 7 at fs, 8 at sf and tt, 10 at ss, 85 C and 14 at 
 where the first passing code (12) is at the top of its budget of 4 to 12. With mismatch the
 differential stayed between 85.8 and 245.4 mV over the 25 samples. The trim bench read the
 full checkerboard with no error at every corner and at ss, 1.62 V, 85 C.
+
+### Production trim held across the range
+
+The hold bench trims each process at 1.62 V and 25 C (characterisation and model search
+there), then reads rows 0 and 15 with that code at 1.62 V, -40 C and at 1.98 V, 85 C, after
+an idle cycle and a read at code 0. Every read returned its row, but three of the ten
+points leave the 50 to 250 mV window, because the first passing code moves with supply and
+temperature within one die (same run, schematic):
+
+| Process | c1, code held | 1.62 V, -40 C | 1.98 V, 85 C |
+|---|---|---|---|
+| tt | 6, 8 | 116 to 117 mV | 133 to 134 mV |
+| ss | 10, 12 | 80 to 82 mV | 265 to 266 mV |
+| ff | 2, 4 | 131 to 133 mV | 34 to 35 mV |
+| sf | 6, 8 | 288 to 291 mV | 154 to 156 mV |
+| fs | 5, 7 | 72 to 75 mV | 85 mV |
 
 ### How a read ends
 
@@ -182,22 +205,25 @@ truncation error (``trtol=1``) keeps the window within 1% of a finer run, and ab
 the trim bench, which runs at the default and whose window is long by up to 15%
 (`trim-precision` in signoff/pending). Each macro run holds about 2.5 GB of memory.
 
-CPU time of each bench in the CI run of commit cbd009f, the run of the table above (from
-`tools/cpu_report.py`; the run of e02a899, with the same circuits and benches, in brackets):
+CPU time of each bench in the CI run of commit f787abb, the run of the table above (from
+`tools/cpu_report.py`; the run of cbd009f, with the same circuits and no hold bench, in
+brackets):
 
 | Bench | Runs | CPU s total | Largest run, s |
 |---|---|---|---|
-| access | 33 | 4708 (5749) | 294 (358) |
-| trim | 6 | 4004 (4676) | 876 (961) |
-| delay | 5 | 740 (1044) | 165 (248) |
-| disturb | 10 | 732 (1067) | 80 (115) |
-| all benches | 54 | 10184, 169.7 CPU-minutes (12535, 208.9) | |
+| access | 33 | 7508 (4708) | 480 (294) |
+| trim | 6 | 5604 (4004) | 1133 (876) |
+| hold | 10 | 3397 | 572 |
+| delay | 5 | 1330 (740) | 325 (165) |
+| disturb | 10 | 1258 (732) | 141 (80) |
+| all benches | 64 | 19097, 318.3 CPU-minutes (10184, 169.7) | |
 
-The same runs cost 19% less CPU time in the later run, and `make check` took 37 minutes
-there. With six macro runs at once a run costs more CPU time than alone, as the runs share
-the memory bandwidth, so the figure depends on the machine's load, and the whole run is
-within 200 CPU-minutes in one of the two runs only. A run of the whole CI on two cores has
-not been made, so whether it fits CI's two hours there is not shown.
+The same access, trim, delay and disturb runs cost 60 to 80% more CPU time in the later run,
+and `make check` took 60 minutes there against 37. With six macro runs at once a run costs
+more CPU time than alone, as the runs share the memory bandwidth, so the figure depends on
+the machine's load. The hold bench's ten runs add about 57 CPU-minutes on their own, so the
+whole run is over the 200 CPU-minutes allowed (`ci-cpu` in signoff/pending), and a run on
+two cores has not been made.
 
 ## Set-up and use
 
