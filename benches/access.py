@@ -29,6 +29,13 @@ def saves():
     return names
 
 
+def sae_differentials(traces, nets, fired, stored):
+    """Each column's differential at `fired` between the two nets that nets(column) names, mV,
+    positive towards the stored word's bit."""
+    return [measure.signed_differential(traces, *nets(column), fired, (stored >> column) & 1) * 1e3
+            for column in range(BITS)]
+
+
 def sense_lag(traces, vdd, cycle, row):
     """How far the sense nodes trail the bitlines at SAE's crossing of vdd/2 in the read issued
     at `cycle`: the bitline differential minus the sense-node differential, both signed towards
@@ -37,13 +44,9 @@ def sense_lag(traces, vdd, cycle, row):
     start, end = macro_deck.edge_time(cycle), macro_deck.edge_time(cycle + 1)
     fired = measure.crossing(time, measure.trace(traces, "xdut.sae"), vdd / 2, "rise", start, end)
     stored = checkerboard(row)
-    lags = []
-    for column in range(BITS):
-        bit = (stored >> column) & 1
-        bitlines = measure.signed_differential(traces, *column_nets(column), fired, bit)
-        nodes = measure.signed_differential(traces, *sense_nets(column), fired, bit)
-        lags.append((bitlines - nodes) * 1e3)
-    return max(lags)
+    bitlines = sae_differentials(traces, column_nets, fired, stored)
+    nodes = sae_differentials(traces, sense_nets, fired, stored)
+    return max(line - node for line, node in zip(bitlines, nodes))
 
 
 def extremes(values):
@@ -85,10 +88,7 @@ def read_figures(traces, vdd, cycle, row):
     fired = measure.crossing(time, traces["xdut.sae"], half, "rise", clock, end)
     opened = measure.crossing(time, traces[f"xdut.wl{row}"], half, "rise", clock, end)
     stored = checkerboard(row)
-    differentials = []
-    for column in range(BITS):
-        bl, blb = column_nets(column)
-        differentials.append(measure.signed_differential(traces, bl, blb, fired, (stored >> column) & 1) * 1e3)
+    differentials = sae_differentials(traces, column_nets, fired, stored)
     arrivals = []
     for column in range(BITS):
         bit = (stored >> column) & 1

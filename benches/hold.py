@@ -75,10 +75,7 @@ def read_figures(traces, vdd, cycle, row):
     start, end = macro_deck.edge_time(cycle), macro_deck.edge_time(cycle + 1)
     fired = measure.crossing(time, traces["xdut.sae"], vdd / 2, "rise", start, end)
     stored = checkerboard(row)
-    differentials = []
-    for column in range(BITS):
-        bl, blb = access.column_nets(column)
-        differentials.append(measure.signed_differential(traces, bl, blb, fired, (stored >> column) & 1) * 1e3)
+    differentials = access.sae_differentials(traces, access.column_nets, fired, stored)
     word = measure.read_word(traces, [f"dout{k}" for k in range(BITS)], end - 50e-12, vdd)
     return {"differentials": differentials, "errors": measure.bit_errors(stored, word)}
 
