@@ -84,7 +84,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist, vdd = macro_deck.environment()
 
-    # trim at 1.62 V, 25 C of this process; the two ends of one process share this characterisation
+    # trim at 1.62 V, 25 C of this process
     with trim_condition(folder / "trim", TRIM_VDD, TRIM_TEMP):
         parameters = characterise.characterise(folder / "trim")
     characterised = macro_deck.bench_cpu_seconds()
@@ -116,7 +116,6 @@ def main():
         print(f"c1_own = {int(own_model['model_c1'])}")
         print(f"code_own = {int(own_model['model_code'])}")
     print(f"characterise_cpu_s = {characterised:.1f}")
-    print(f"characterisation_shared = {int((folder / 'trim' / 'model_parameters.from').is_file())}")
     print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")
 
 

@@ -252,3 +252,98 @@ clock to dout at ss, 1.62 V, 85 C was 6.53 ns against the 5 ns that the first cu
      - blocks CI on a 2-core machine
      - characterisation shared within a run, the disturb bench from a supply ramp
      - open (``ci-cpu``); CI prints each bench's CPU time and the total
+
+Fourth round
+------------
+
+The fourth round read the schematic macro of the clean CI run of 004e99e (its netlists and
+waveforms), the energy bench at tt, OpenRAM's own 16x16 macro on the same kit simulated
+pre-layout at tt for comparison (6.30 pJ a read), and the third revision of the plan. The
+sense amplifier, line, replica, decoder, control and array were then rebuilt on that plan.
+"Open" means the case is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The din registers captured on every edge, so a changed bit swung the write driver's
+       gates during a read, about 42 mV on the differential with a sign set by the data.
+     - costs the bitline rows' margin
+     - din masters open only before a write and their slaves take a gated clock, so wd holds
+       the written word while din moves
+     - access bench, every read with din at the complement of the stored word
+   * - 30
+     - dout came from an inv_1-sized stage, 60 to 75 ps for each 10 fF at ss, 1.62 V, 85 C.
+     - costs clock to dout margin
+     - a second pin-driver stage (2.52/1.26 um), about 27 ps for each 10 fF there; the rows
+       hold dout at a kit inv_1 and 10 fF of wire
+     - access bench; column bench with 30 fF more on dout
+   * - 31
+     - The bitlines carried no neighbour coupling, and a checkerboard trim never sees the worst
+       word.
+     - costs the bitline rows' margin
+     - columns mirrored with a vss strap between neighbouring bitlines, so about 1 fF is left
+       between neighbours (7.35 fF at minimum spacing without it, which gave 129 mV on a solid
+       word against 230 mV on the checkerboard at tt)
+     - access bench reads a solid word (``dvbl_solid_min_mv``) besides the checkerboard rows
+   * - 32
+     - ra carried 51 fF from a small inverter with keeper gates on every register output, so
+       clk to rab was about 1.1 ns at ss, 1.62 V, -40 C.
+     - costs a margin no row measures
+     - one register subcircuit with the keeper off its output, address drivers for their load:
+       clk to rab 677 ps there
+     - control bench at ss at both temperatures, which prints clk to ra, rab and row select
+   * - 33
+     - sram16x16.spice carried no wire between blocks.
+     - costs timing and energy accuracy
+     - wire loads on ra, wlw, start, wler, sae, pre_b, wen and wd between the blocks; the timing
+       characterisation carries the same wires on sae and wler. The supply is still ideal.
+     - every macro bench; open for the supply impedance
+   * - 34
+     - The control's .ic lines sat inside the cell netlist, so the macro's own power-up clear was
+       never shown.
+     - leaves start-up unshown
+     - the .ic lines live in the benches; the disturb bench powers up with both state registers
+       set
+     - ``startup_clears_itself`` row (disturb bench)
+   * - 35
+     - Scaling the line alone leaves the read at 5.9 pJ or more.
+     - blocks read_energy
+     - sense amplifier with its input pair on the bitlines, replica made of the line's stages,
+       drivers at fanout four, din on writes only
+     - read_energy row and ``make energy-split``; open (``read_energy``)
+   * - 36
+     - A replica of the line's stages opens the wordline later, which can take clock to dout
+       past 5 ns at ss, 1.62 V, 85 C.
+     - blocks clock_to_data_out
+     - faster wordline rise from wler (269 ps at tt against 321) and an SA without lag
+     - access bench prints ``clk_to_wl_open_ns`` beside clock to dout
+   * - 37
+     - Once the line is drawn, a fault patch to cells/delay_line.py alone never reaches the
+       delay rows.
+     - blocks the planted-fault requirement
+     - the coarse_msb_bank patch edits the generator and its netlist alike; the layout script
+       joins it when the line is drawn
+     - the [[fault]] entry; open until the layout exists (``layout-fault``)
+   * - 38
+     - The bench targets summed to about 248 CPU-minutes with the characterisation left out.
+     - blocks landing on a small machine
+     - characterisation cut to seven timed codes of the line, delay bench at about 2 minutes a
+       corner
+     - CI prints each bench's CPU time and the total
+   * - 39
+     - The code register reset to 47 and no port reloaded the stored code.
+     - costs clock to dout and energy in the field
+     - stored_code and stored_valid ports in the controller
+     - open (``controller``)
+   * - 40
+     - The characterisation was shared between runs through the build tree.
+     - against the rule that benches share no results
+     - every run characterises for itself
+     - CI prints each bench's CPU time

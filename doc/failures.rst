@@ -965,3 +965,92 @@ both the tail and the isolation devices as in the macro, 150 fF of SAE load, tt,
 25 C, seeds 1 to 20, MC_MM_SWITCH=1, bitlines 50 mV under vdd, bisected to 0.5 mV) gives a
 mean of +0.8 mV, a sigma of 9.6 mV and a worst sample of -18.3 mV, within the plan's
 10 mV sigma.
+
+Read path, third revision
+-------------------------
+
+The sense amplifier moved onto the bitlines, the replica became a copy of the line's stages,
+and the line, decoder, control and array were resized for energy. Figures in this section are
+from the schematic, from the block benches named or from the access bench through
+``signoff sim`` at the corner named.
+
+**StrongARM with minimum cross-coupled NMOS had about 90 mV of offset sigma.**
+With 1.5/0.3 inputs and 0.42/0.15 latch devices (tt, 8 samples), the cross-coupled NMOS sit
+in series with the input pair, and a 10 mV gate shift on them moved the trip point by
+7.6 mV. A 0.42/0.15 pair has about 69 mV of threshold-difference sigma in the kit's model.
+The cross-coupled NMOS are now 4.0/0.15 under a 2.5/0.5 pair: 9.15 mV over 20 samples.
+
+**Long cross-coupled NMOS made the offset worse.**
+At 1.0/1.0 the sigma was 43 mV, because weak cascodes set the current themselves. Short,
+wide devices that stay stronger than the pair were kept.
+
+**A zero input stayed unresolved at ss, 1.62 V, -40 C.**
+With 2.0/0.5 inputs and latch devices and a 0.42/0.5 tail, s was still at 0.6 to 0.7 V
+1.05 ns after SAE. A 1.0/0.15 tail and the 4.0/0.15 latch resolve it in 529 ps.
+
+**Minimum cross-coupled PMOS let the high output sag.**
+At 0.42 um the high output sagged to 1.15 V at ss, -40 C, 0.75 ns after SAE. At 1.0 um it
+returns to the rail, and its mismatch reaches the input at about 4%.
+
+**The sense amplifier's kickback dips both bitlines.**
+When the tail turns on, the input pair's drains fall and their channel charge pulls both
+bitlines down, by about 340 mV at tt in the column bench and about 465 mV in the macro
+before the bitline load below. It is common mode and does not change the decision, but it
+is most of the bitline swing now measured by the overswing row, and its recharge costs
+precharge energy. A 1.5/0.3 pair halves it at 15.9 mV of offset sigma. Not fixed.
+
+**Without isolation devices the swing per step rose from 45 to 64 mV.**
+The old sense amplifier's isolation devices and sense nodes added about 8 fF to each
+bitline. Without them the bitline slew at tt went from 0.93 to 1.22 mV/ps, the swing per
+fine step to 64 mV, and the first access run (tt) read 128 to 231 mV at SAE with a
+trimmed code of c1 + 2, which leaves no room for mismatch under 250 mV. A 1.9 um MIM on
+each bitline, a unit-like capacitor that tracks the line's units over the cap corner,
+brings the swing per step to 40 to 51 mV at the five corners (65 mV at sf, 1.62 V, -40 C).
+
+**Neighbour coupling at minimum spacing spread the differential by ±28%.**
+With 7.35 fF between neighbouring lines, a solid word read 129 mV and the checkerboard
+230 mV at tt, since a falling neighbour on the falling side helps and one on the other
+side hurts. Mirrored columns with a vss strap between neighbouring bitlines leave about
+1 fF between neighbours, and the solid word and the checkerboard now agree within 10 mV.
+
+**Halved stages were 12% slower at code 0.**
+With four stacks and half-size units a stage took 440 ps against 390 ps at tt, because the
+node base stayed near 22 fF (the minimum switches' junctions, the wire and the restorer's
+input) while the units went from 13.2 to 6.6 fF. Neighbouring units now share one switch
+drain on the node, the restorer's NAND is 0.75/1.5 and its last stage 2/4, which brings a
+stage back to about 395 ps. The drawn line must share those drains and keep each node's
+wire near 5.7 fF.
+
+**The 31 to 32 boundary fell to 0.35 LSB at ss without coarse buffers.**
+With trim4 and trim5 driving the switch gates directly, each node's swing coupled through
+16 switch channels into a weakly held gate line, so the coarse units lagged the fine ones.
+The buffers are back and stronger (2/4 and 4/8), and the boundary is 0.78 to 0.87 LSB at ss.
+
+**A 4 um reset left code 63 slow to recover at ss.**
+The node reached 95% of vdd 1.46 ns after start fell at ss. A 6 um reset gives 1.13 ns
+there and 0.67 ns at tt, at 30 ps on D0 and 0.07 pJ a read.
+
+**An .ic on a subcircuit port is dropped.**
+ngspice printed "IC on non-existent node" for the register's slave node, which is a port of
+the register subcircuit. The benches' .ic lines now name the net outside the register, and
+a test checks every preset node against the netlist.
+
+**din still cost energy through open masters.**
+With a clock gate on the slaves alone, the data registers' masters followed din during
+reads and each change swung about 13 fF, 1.0 pJ in the control bench's idle cycle. The
+masters now open only in the low phase before a write.
+
+**Shorter keepers lost the data registers at ss, -40 C.**
+Keepers shortened from 2.0 to 1.0 um saved 0.03 pJ at tt, but at ss, 1.62 V, -40 C the
+data registers would not take a 1 (48 data errors). They are back at 2.0 um.
+
+**The disturb bench's pulse ratio read a step-size effect.**
+At ngspice's default truncation error the steps around the wordline edges were up to
+100 ps apart, and the ratio read 0.985 at tt, 85 C. With trtol 1 it reads 1.0003 and
+1.0011, and the run takes 74 s.
+
+**Characterisation at seven codes lost SAE at ss, 85 C.**
+With the line run only at codes 0, 4, 8, 12, 15, 16 and 19, each transient stopped 0.4 ns
+after the previous timed code's SAE, which four fine steps pass at ss, 1.62 V, 85 C, so the
+measure found no SAE and the run failed. Each transient now stops 1 ns after the previous
+one's SAE.

@@ -137,35 +137,6 @@ def test_read_parameters_refuses_a_missing_or_garbled_entry(tmp_path):
         characterise.read_parameters(path)
 
 
-def test_condition_key_ignores_only_the_mismatch_draw_and_comments(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt x a\n.ends\n")
-    base = ".param MC_MM_SWITCH=0\n.lib kit tt\n.option seed=1\n.temp 25\n.param vdd=1.8\n"
-    keys = {}
-    for name, text in {"base": "* tt\n" + base,
-                       "sample": "* tt sample 3\n" + base.replace("SWITCH=0", "SWITCH=1").replace("seed=1", "seed=7"),
-                       "cold": base.replace(".temp 25", ".temp -40"),
-                       "low": base.replace("vdd=1.8", "vdd=1.62")}.items():
-        header = tmp_path / f"{name}.spice"
-        header.write_text(text)
-        keys[name] = characterise.condition_key(header, netlist)
-    assert keys["base"] == keys["sample"]
-    assert len({keys["base"], keys["cold"], keys["low"]}) == 3
-    netlist.write_text("* The cells of bench access\n.subckt x a\n.ends\n")
-    assert characterise.condition_key(tmp_path / "base.spice", netlist) == keys["base"]
-    netlist.write_text("* The cells of bench trim\n.subckt x a b\n.ends\n")
-    assert characterise.condition_key(tmp_path / "base.spice", netlist) != keys["base"]
-
-
-def test_shared_folder_sits_beside_the_spec_folder(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff" / "sram16x16" / "spec" / "access" / "tt"))
-    assert characterise.shared_folder() == (tmp_path / "signoff" / "sram16x16" / "characterisation").resolve()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    assert characterise.shared_folder() is None
-    monkeypatch.delenv("SIGNOFF_DIR")
-    assert characterise.shared_folder() is None
-
-
 LOGS = pathlib.Path(__file__).parent / "cases" / "ngspice_logs"
 
 
@@ -183,3 +154,51 @@ def test_log_voids_a_singular_matrix_left_standing():
 
 def test_log_voids_errors():
     assert macro_deck.log_problems((LOGS / "measure_error.log").read_text()) == ["Error: measure  wordline  failed"]
+
+
+CONTROL_NETLIST = pathlib.Path(__file__).resolve().parent.parent / "cells" / "control.spice"
+
+
+def ic_levels(lines):
+    """node -> volts from .ic lines"""
+    levels = {}
+    for line in lines:
+        words = line.split()
+        assert words[0] == ".ic"
+        for word in words[1:]:
+            node, value = word.split("=")
+            levels[node[2:-1]] = float(value)
+    return levels
+
+
+def test_control_preset_clears_every_register_by_default():
+    levels = ic_levels(macro_deck.preset_control())
+    for register in ["xaddr3", "xdin15", "xread", "xwrite"]:
+        assert levels[f"xdut.xctl.{register}.m"] == 0
+        assert levels[f"xdut.xctl.{register[1:]}_s"] > 1.0
+    assert levels["xdut.xctl.g_m"] == 0
+
+
+def test_control_preset_sets_state_registers_and_data_word():
+    levels = ic_levels(macro_deck.preset_control(state_set=True, data=0x8001))
+    assert levels["xdut.xctl.xread.m"] > 1.0 and levels["xdut.xctl.read_s"] == 0
+    assert levels["xdut.xctl.xwrite.m"] > 1.0 and levels["xdut.xctl.write_s"] == 0
+    assert levels["xdut.xctl.xdin0.m"] > 1.0 and levels["xdut.xctl.xdin15.m"] > 1.0
+    assert levels["xdut.xctl.xdin1.m"] == 0 and levels["xdut.xctl.xaddr0.m"] == 0
+
+
+def test_control_preset_names_nets_of_the_control_netlist():
+    text = CONTROL_NETLIST.read_text()
+    body = text[text.index(".subckt control "):]
+    register = text[text.index(".subckt control_register"):text.index(".ends control_register")]
+    instances = {line.split()[0]: line.split() for line in body.splitlines() if line.endswith("control_register")}
+    # a port of the register has no node of its own inside it
+    ports = set(register.splitlines()[0].split()[2:])
+    inner = {word for line in register.splitlines()[1:] if line.startswith("x") for word in line.split()[1:4]} - ports
+    for node in ic_levels(macro_deck.preset_control(control="xctl")):
+        parts = node.split(".")
+        if len(parts) == 3:
+            assert parts[1] in instances and parts[2] in inner, node
+        else:
+            net = parts[1]
+            assert net in body.split() or any(net in words for words in instances.values()), node

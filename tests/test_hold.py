@@ -55,20 +55,13 @@ def test_trim_header_refuses_a_missing_or_repeated_line():
         hold.trim_header(HEADER + ".temp 85\n", 1.62, 25)
 
 
-def test_both_ends_of_one_process_share_the_trim_key(tmp_path):
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text("* cells\n.subckt x a\n.ends\n")
-    keys = []
+def test_both_ends_of_one_process_trim_at_one_condition(tmp_path):
+    trimmed = []
     for temp, vdd in ((-40, 1.62), (85, 1.98)):
-        read = tmp_path / f"read_{temp}.spice"
-        read.write_text(HEADER.replace(".temp -40", f".temp {temp}").replace("vdd=1.98", f"vdd={vdd}"))
-        trimmed = tmp_path / f"trim_{temp}.spice"
-        trimmed.write_text(hold.trim_header(read.read_text(), 1.62, 25))
-        keys.append(characterise.condition_key(trimmed, netlist))
-    assert keys[0] == keys[1]
-    other = tmp_path / "ss.spice"
-    other.write_text(hold.trim_header(HEADER.replace(" tt", " ss"), 1.62, 25))
-    assert characterise.condition_key(other, netlist) != keys[0]
+        read = HEADER.replace(".temp -40", f".temp {temp}").replace("vdd=1.98", f"vdd={vdd}")
+        trimmed.append(hold.trim_header(read, 1.62, 25))
+    assert trimmed[0] == trimmed[1]
+    assert hold.trim_header(HEADER.replace(" tt", " ss"), 1.62, 25) != trimmed[0]
 
 
 def test_trim_condition_restores_the_run_environment(monkeypatch, tmp_path):
