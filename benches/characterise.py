@@ -21,25 +21,11 @@ _spec = importlib.util.spec_from_file_location("array_netlist", macro_deck.ROOT 
 array_netlist = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(array_netlist)
 
-# codes 0 to 19: the search's first pass plus two, with room past the first coarse boundary.
-# The deck runs the line at TIMED codes only, and the codes between them are interpolated, as
-# the fine units are alike and D(code) is straight between coarse boundaries; 15 and 16 keep
-# the first boundary's own step.
+# codes 0 to 19: the search's first pass plus two, with room past the first coarse boundary
 CODES = 20
-TIMED = (0, 4, 8, 12, 15, 16, 19)
 SCALARS = ("t_wl_ps", "open_offset_ps", "slew_mv_per_ps", "threshold_one_mv", "threshold_zero_mv",
            "sae_to_dout_ps", "zero_input_bit")
 ROW_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.ROW_WIRE_UM:g}f"
-
-
-def top_wire(net):
-    """The wire capacitor that cells/sram16x16.spice hangs on `net` between blocks, as text."""
-    found = [line.split()[3] for line in (macro_deck.ROOT / "cells" / "sram16x16.spice").read_text().splitlines()
-             if line.split()[:3] == [f"cw_{net}", net, "vss"]]
-    if len(found) != 1:
-        raise SimulationError(f"cells/sram16x16.spice has {len(found)} wire capacitors on {net}, not one")
-    return found[0]
-
 SAE_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.SAE_WIRE_UM:g}f"
 START_EDGE = 0.2e-9
 
@@ -75,8 +61,7 @@ def timing_deck(header, netlist, vdd):
     lines += ["", "* line under test, decoder on row 0",
               f"xdl start {trims} wler sae vdd 0 delay_line",
               f"xdec 0 0 0 0 wler 0 {wordlines} vdd 0 row_decoder",
-              f"cw_wl0 wl0 0 {ROW_WIRE}", f"cw_sae sae 0 {SAE_WIRE}",
-              f"cw_sae_top sae 0 {top_wire('sae')}", f"cw_wler_top wler 0 {top_wire('wler')}", "",
+              f"cw_wl0 wl0 0 {ROW_WIRE}", f"cw_sae sae 0 {SAE_WIRE}", "",
               "* row 0 and the SAE load, one slice a column, bitlines held by their precharge",
               "* Each output latch loads SAE with one 1.5 um NMOS gate, its enable foot; the copy here",
               "* is that gate alone."]
@@ -88,16 +73,15 @@ def timing_deck(header, netlist, vdd):
         bit = column % 2
         lines.append(f".ic v(xc{column}.q)={bit * vdd:g} v(xc{column}.qb)={(1 - bit) * vdd:g}")
     lines += control_start(["start", "sae", "wl0"])
-    lines += ["set window = 6e-9", "foreach code " + " ".join(str(code) for code in TIMED),
-              "  let rest = $code", "  let bit = 0", "  while bit < 6",
+    lines += ["set window = 6e-9", "let code = 0", f"while code < {CODES}",
+              "  let rest = code", "  let bit = 0", "  while bit < 6",
               f"    let level = {vdd:g} * (rest - 2 * floor(rest / 2))",
               "    alter v_trim$&bit dc = $&level", "    let rest = floor(rest / 2)", "    let bit = bit + 1", "  end",
-              "  tran 100p $window", "  wrdata timing_$code v(start) v(sae) v(wl0)",
-              "  * the next code stops 1 ns after this one's SAE, past its wordline and the four codes",
-              "  * up to it (about 440 ps at ss, 85 C)",
+              "  tran 100p $window", "  wrdata timing_$&code v(start) v(sae) v(wl0)",
+              "  * the next code stops 0.4 ns after this one's SAE, past its wordline",
               f"  meas tran fired when v(sae)={vdd / 2:g} rise=1",
-              "  let next = fired + 1e-9", "  set window = \"$&next\"",
-              "  destroy all", "end", ".endc", ".end"]
+              "  let next = fired + 0.4e-9", "  set window = \"$&next\"",
+              "  destroy all", "  let code = code + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -106,7 +90,7 @@ def timing_results(folder, vdd):
     half = vdd / 2
     delays = []
     openings = []
-    for code in TIMED:
+    for code in range(CODES):
         traces = measure.read_wrdata(pathlib.Path(folder) / f"timing_{code}")
         time = traces["time"]
         started = measure.crossing(time, traces["v(start)"], half, "rise")
@@ -124,21 +108,7 @@ def timing_results(folder, vdd):
     # more than this means a wrong edge was taken
     if max(openings) - min(openings) > 20.0:
         raise measure.MeasureError(f"wordline opening moves by {max(openings) - min(openings):.1f} ps with the code")
-    return interpolate(TIMED, delays, CODES), statistics.median(openings)
-
-
-def interpolate(codes, delays, count):
-    """D(code) for codes 0 to count - 1, straight between the timed codes, which must start at 0,
-    end at count - 1 and rise."""
-    codes = list(codes)
-    if len(codes) != len(delays) or codes[0] != 0 or codes[-1] != count - 1 or codes != sorted(set(codes)):
-        raise measure.MeasureError(f"timed codes {codes} do not span 0 to {count - 1}")
-    if any(later <= earlier for earlier, later in zip(delays, delays[1:])):
-        raise measure.MeasureError(f"D(code) does not rise over the timed codes: {delays}")
-    table = []
-    for low, high, d_low, d_high in zip(codes, codes[1:], delays, delays[1:]):
-        table += [d_low + (d_high - d_low) * (code - low) / (high - low) for code in range(low, high)]
-    return table + [delays[-1]]
+    return delays, statistics.median(openings)
 
 
 def bitline_deck(header, netlist, vdd, reads, wl_delay_ps, sae_delay_ps):
@@ -157,10 +127,7 @@ def bitline_deck(header, netlist, vdd, reads, wl_delay_ps, sae_delay_ps):
     lines += macro_deck.driven("ra0", "dc 0")
     lines += ["", "* column under test, row 0 or 1 opened by the real decoder",
               f"xdec ra0 0 0 0 wler 0 {wordlines} vdd 0 row_decoder",
-              f"xcol {wordlines} pre_b 0 0 sae dout vdd vdd vdd 0 column",
-              "* the neighbour lines are quiet precharged lines, so the deck adds their half of each coupling",
-              f"cc_left xcol.bl vdd {array_netlist.COUPLING_HALF_FF:g}f",
-              f"cc_right xcol.blb vdd {array_netlist.COUPLING_HALF_FF:g}f",
+              f"xcol {wordlines} pre_b 0 0 sae dout vdd 0 column",
               f"xload dout 0 0 vdd vdd dout_next {macro_deck.LOAD}", f"cw_dout dout 0 {macro_deck.DOUT_WIRE}"]
     lines += [f"cw_wl{row} wl{row} 0 {ROW_WIRE}" for row in range(16)]
     lines += [f"cw_sae sae 0 {SAE_WIRE}", "", "* the other 15 cells of rows 0 and 1, on precharged pairs",
@@ -256,7 +223,7 @@ def bitline_opening(traces, opened):
 
 def characterise(folder):
     """Model parameters at the bench's corner, written to `folder`/model_parameters.txt and
-    returned as a dict. Every run characterises for itself: no run takes another's figures."""
+    returned as a dict. Every run characterises for itself, so no run takes another's figures."""
     header, netlist, vdd = macro_deck.environment()
     return run_characterisation(pathlib.Path(folder), header, netlist, vdd)
 

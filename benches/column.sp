@@ -9,12 +9,11 @@ vss vss 0 0
 vcol vddcol 0 {vdd}
 
 * stimulus, 100 ps edges
-* tskew puts sae about 300 ps after the wordline at the cells, past the two drivers' delays
-* and the slow SAE edge into the other columns' load.
+* tskew puts sae about 300 ps after the wordline at the cells, past the two drivers' delays.
 * The rising wordline first lifts the discharging bitline (channel charge of the long access
 * device), so at 1.62 V and 85 C the differential is still negative 100 ps after the wordline
 * and near zero at 150 ps. The untrimmed bench senses late enough to read at every corner.
-.param tskew=0.19n
+.param tskew=0.32n
 .param tr1=10.6n tr0=30.6n
 vpre pre_in 0 pwl(0 0 0.25n 0 0.35n {vdd} 1.8n {vdd} 1.9n 0
 + 10.25n 0 10.35n {vdd} {tr1+tskew+0.5n} {vdd} {tr1+tskew+0.6n} 0
@@ -40,15 +39,9 @@ xbsae sae_in vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 * wordline load of the other 15 columns, 5.6 fF of access gates each (measured on one column at tt)
 cl_wl_columns wl vss 84f
 
-* SAE load of the other 15 columns' amplifiers and latches, and the SAE wire
-cl_sae_columns sae vss 75f
-
 * column under test, row 5 selected
-* Both neighbour lines are quiet precharged lines, and the deck adds their half of each coupling.
 xcol vss vss vss vss vss wl vss vss vss vss vss vss vss vss vss vss
-+ pre_b wen din sae dout vdd vdd vddcol vss column
-cc_left xcol.bl vdd 3.68f
-cc_right xcol.blb vdd 3.68f
++ pre_b wen din sae dout vddcol vss column
 
 * dout load
 xload dout vss vss vdd vdd dout_next sky130_fd_sc_hd__inv_1
@@ -89,20 +82,6 @@ cw_dout dout vss 10f
 .meas tran t_sae_r0 when v(sae)={vdd/2} rise=2
 .meas tran dv_r0 find par('v(xcol.blb)-v(xcol.bl)') when v(sae)={vdd/2} rise=2
 
-* sense amplifier outputs at SAE and 0.7 ns later, and the high bitline's dip while SAE is high
-.meas tran s_sae_r1 find v(xcol.s) when v(sae)={vdd/2} rise=1
-.meas tran sb_sae_r1 find v(xcol.sb) when v(sae)={vdd/2} rise=1
-.meas tran s_late_r1 find v(xcol.s) at={tr1+tskew+0.75n}
-.meas tran sb_late_r1 find v(xcol.sb) at={tr1+tskew+0.75n}
-.meas tran s_sae_r0 find v(xcol.s) when v(sae)={vdd/2} rise=2
-.meas tran sb_sae_r0 find v(xcol.sb) when v(sae)={vdd/2} rise=2
-.meas tran s_late_r0 find v(xcol.s) at={tr0+tskew+0.75n}
-.meas tran sb_late_r0 find v(xcol.sb) at={tr0+tskew+0.75n}
-.meas tran high_sae_r1 find v(xcol.bl) when v(sae)={vdd/2} rise=1
-.meas tran high_min_r1 min v(xcol.bl) from={tr1+tskew} to={tr1+tskew+0.9n}
-.meas tran high_sae_r0 find v(xcol.blb) when v(sae)={vdd/2} rise=2
-.meas tran high_min_r0 min v(xcol.blb) from={tr0+tskew} to={tr0+tskew+0.9n}
-
 * data out, sampled late in each read cycle
 .meas tran t_dout_r1 when v(dout)={vdd/2} rise=1
 .meas tran t_dout_r0 when v(dout)={vdd/2} fall=1
@@ -118,11 +97,9 @@ cw_dout dout vss 10f
 .meas tran dvbl_read0_mv param='1000*dv_r0'
 .meas tran sae_to_dout1_ps param='(t_dout_r1-t_sae_r1)*1e12'
 .meas tran sae_to_dout0_ps param='(t_dout_r0-t_sae_r0)*1e12'
-.meas tran kick_r1_mv param='1000*(high_sae_r1-high_min_r1)'
-.meas tran kick_r0_mv param='1000*(high_sae_r0-high_min_r0)'
 .meas tran errors param='(dout_r1 < vdd/2) + (dout_w0 < vdd/2) + (dout_r0 > vdd/2)'
 
-.save v(wl) v(sae) v(dout) v(xcol.bl) v(xcol.blb) v(xcol.xc5.q) v(xcol.xc5.qb) v(xcol.s) v(xcol.sb)
+.save v(wl) v(sae) v(dout) v(xcol.bl) v(xcol.blb) v(xcol.xc5.q) v(xcol.xc5.qb)
 .save @m.xcol.xc5.xab.msky130_fd_pr__nfet_01v8[id] i(vcol)
 
 .control

@@ -8,11 +8,8 @@ import sys
 CODES = 64
 SEGMENT = 16
 TABLE = "delays.txt"
-HEADER = ["code", "delay_ps", "wler_ps", "replica_ps"]
+HEADER = ["code", "delay_ps", "wler_ps"]
 NO_PULSE = "-"
-LINE_TABLE = "line.txt"
-LINE_HEADER = ["name", "value"]
-LINE_NAMES = ["energy_code8_pj", "reset_code63_ps"]
 
 
 class TableError(Exception):
@@ -20,7 +17,7 @@ class TableError(Exception):
 
 
 def read_table(path):
-    """Return (delays, wordline, replica) as three lists indexed by code, in ps.
+    """Return (delays, wordline) as two lists indexed by code, in ps.
 
     wordline is None at a code where wler never rose before sae."""
     try:
@@ -33,54 +30,29 @@ def read_table(path):
 
     rows = {}
     for fields in lines[1:]:
-        if len(fields) != len(HEADER):
+        if len(fields) != 3:
             raise TableError(f"{path}: row {' '.join(fields)} has {len(fields)} fields")
         try:
             code = int(fields[0])
             delay = float(fields[1])
             wordline = None if fields[2] == NO_PULSE else float(fields[2])
-            replica = float(fields[3])
         except ValueError as error:
             raise TableError(f"{path}: row {' '.join(fields)}: {error}") from error
         if code in rows:
             raise TableError(f"{path}: code {code} appears twice")
         if not 0 <= code < CODES:
             raise TableError(f"{path}: code {code} out of range")
-        for value in (delay, wordline, replica):
+        for value in (delay, wordline):
             if value is not None and (not math.isfinite(value) or value <= 0):
                 raise TableError(f"{path}: code {code} has a failed measure ({value})")
-        rows[code] = (delay, wordline, replica)
+        rows[code] = (delay, wordline)
 
     missing = [code for code in range(CODES) if code not in rows]
     if missing:
         raise TableError(f"{path}: codes missing: {missing}")
-    return tuple([rows[code][column] for code in range(CODES)] for column in range(3))
-
-
-def read_line(path):
-    """Return the line's energy at code 8 (pJ) and its reset time at code 63 (ps)."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise TableError(f"cannot read {path}: {error}") from error
-    if not lines or lines[0] != LINE_HEADER:
-        raise TableError(f"{path}: header is not {' '.join(LINE_HEADER)}")
-    values = {}
-    for fields in lines[1:]:
-        if len(fields) != 2 or fields[0] not in LINE_NAMES or fields[0] in values:
-            raise TableError(f"{path}: unexpected row {' '.join(fields)}")
-        try:
-            value = float(fields[1])
-        except ValueError as error:
-            raise TableError(f"{path}: row {' '.join(fields)}: {error}") from error
-        if not math.isfinite(value) or value <= 0:
-            raise TableError(f"{path}: {fields[0]} has a failed measure ({value})")
-        values[fields[0]] = value
-    missing = [name for name in LINE_NAMES if name not in values]
-    if missing:
-        raise TableError(f"{path}: missing {', '.join(missing)}")
-    return values
+    delays = [rows[code][0] for code in range(CODES)]
+    wordline = [rows[code][1] for code in range(CODES)]
+    return delays, wordline
 
 
 def steps(delays):
@@ -114,14 +86,14 @@ def wordline_codes(wordline):
     return present
 
 
-def figures(delays, wordline, replica):
-    if len(delays) != CODES or len(wordline) != CODES or len(replica) != CODES:
+def figures(delays, wordline):
+    if len(delays) != CODES or len(wordline) != CODES:
         raise TableError(f"need {CODES} codes")
     if delays[0] <= 0:
         raise TableError("D(0) is not positive")
     bounds = boundaries(delays)
     present = wordline_codes(wordline)
-    opened = [wordline[code] for code in present]
+    replica = [wordline[code] for code in present]
     result = {
         "min_step_ps": min(steps(delays)),
         "boundary_min_lsb": min(bounds.values()),
@@ -133,10 +105,8 @@ def figures(delays, wordline, replica):
         "step_coarse1_ps": (delays[32] - delays[0]) / 32,
         "d0_ps": delays[0],
         "d63_ps": delays[-1],
-        "replica_ps": sum(replica) / len(replica),
-        "replica_spread_ps": max(replica) - min(replica),
-        "wler_ps": sum(opened) / len(opened),
-        "wler_spread_ps": max(opened) - min(opened),
+        "wler_ps": sum(replica) / len(replica),
+        "wler_spread_ps": max(replica) - min(replica),
         "wler_first_code": present[0],
     }
     for code, value in bounds.items():
@@ -150,8 +120,8 @@ def main():
         print("delay_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        result = figures(*read_table(os.path.join(folder, TABLE)))
-        result.update(read_line(os.path.join(folder, LINE_TABLE)))
+        delays, wordline = read_table(os.path.join(folder, TABLE))
+        result = figures(delays, wordline)
     except TableError as error:
         print(f"delay_post: {error}", file=sys.stderr)
         return 1

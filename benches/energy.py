@@ -8,18 +8,14 @@ import access
 import characterise
 import macro_deck
 import measure
+from macro_deck import ROWS, checkerboard
 
 # instance, the name its supply gets here, and the cell that holds it
 BLOCKS = {"xctl": "control", "xdl": "line", "xdec": "decoder", "xarr": "array"}
-ADDRESS_BLOCKS = ("xctl", "xdec")
 LEAVES = {"xpre": "precharge", "xwd": "write_driver", "xsa": "sense_amp", "xol": "output_latch"}
 # every bitcell of a column shares one supply, "cells"
 COLUMN_SUPPLIES = list(LEAVES.values()) + ["cells"]
 CELL_INSTANCE = re.compile(r"xc\d+$")
-# the address path: the address registers with their ra drivers in the control, and the rab
-# drivers in the decoder, each block's share on its own supply "address"
-ADDRESS_REGISTER = re.compile(r"xaddr\d+$")
-ADDRESS_COMPLEMENT = re.compile(r"xpc\d+$")
 
 
 def split_supplies(text, cell, supply_of, supplies, pin_of):
@@ -51,15 +47,6 @@ def split_top(text):
     return split_supplies(text, "sram16x16", BLOCKS.get, list(BLOCKS.values()), lambda words: len(words) - 3)
 
 
-def split_address(text):
-    """The control and the decoder of a leaf netlist with their address path on supply "address":
-    each address register's supply pin, and the source of each rab driver's PMOS."""
-    text = split_supplies(text, "control", lambda name: "address" if ADDRESS_REGISTER.match(name) else None,
-                          ["address"], lambda words: len(words) - 3)
-    return split_supplies(text, "row_decoder", lambda name: "address" if ADDRESS_COMPLEMENT.match(name) else None,
-                          ["address"], lambda words: 3)
-
-
 def split_column(text):
     """Every bitcell (pins bl blb wl vdd vss) shares one supply; each periphery leaf has its own."""
     def supply_of(name):
@@ -82,28 +69,22 @@ def main():
     top, column = run / "sram16x16_split.spice", run / "column_split.spice"
     top.write_text(split_top((macro_deck.ROOT / "cells" / "sram16x16.spice").read_text()))
     column.write_text(split_column((macro_deck.ROOT / "cells" / "column.spice").read_text()))
-    leaf = run / "cells_split.spice"
-    leaf.write_text(split_address(pathlib.Path(netlist).read_text()))
     blocks = [f"i(v.xdut.v_{name})" for name in BLOCKS.values()]
-    blocks += [f"i(v.xdut.{block}.v_address)" for block in ADDRESS_BLOCKS]
     leaves = [f"i(v.xdut.xarr.xcol{k}.v_{name})" for k in range(macro_deck.BITS)
               for name in COLUMN_SUPPLIES]
-    preset = macro_deck.preset_cells(access.CONTENTS)
+    preset = macro_deck.preset_cells([checkerboard(row) for row in range(ROWS)])
     deck = macro_deck.macro_deck("read energy by block", access.SEQUENCE, code,
                                  ["clk", "i(v_macro)"] + blocks + leaves, vdd, header, netlist,
                                  stop=macro_deck.edge_time(len(access.SEQUENCE)) + 0.1e-9, extra=preset)
     deck = deck.replace(str(macro_deck.ROOT / "cells" / "sram16x16.spice"), str(top))
     deck = deck.replace(str(macro_deck.ROOT / "cells" / "column.spice"), str(column))
-    if deck.count(f".include {netlist}\n") != 1:
-        raise macro_deck.SimulationError("the macro deck does not include the leaf netlist once")
-    deck = deck.replace(f".include {netlist}\n", f".include {leaf}\n")
     macro_deck.run_ngspice(deck, run, "energy")
     traces = measure.read_wrdata(run / "waves.txt")
 
     print(f"code = {code}")
-    # the same window as the access bench's energy figure: the read that toggles every output, edge to edge
+    # the same window as the access bench's energy figure: each measured read, edge to edge
     figures = {}
-    for cycle in [access.TOGGLING]:
+    for cycle in access.MEASURED:
         start, stop = macro_deck.edge_time(cycle), macro_deck.edge_time(cycle + 1)
 
         def energy(current):
@@ -111,7 +92,6 @@ def main():
             return -measure.supply_energy(traces, current, vdd, start, stop) * 1e12
 
         read = {name: energy(f"i(v.xdut.v_{name})") for name in BLOCKS.values()}
-        read["address"] = sum(energy(f"i(v.xdut.{block}.v_address)") for block in ADDRESS_BLOCKS)
         for name in COLUMN_SUPPLIES:
             read[name] = sum(energy(f"i(v.xdut.xarr.xcol{k}.v_{name})") for k in range(macro_deck.BITS))
         read["total"] = measure.supply_energy(traces, "i(v_macro)", vdd, start, stop) * 1e12

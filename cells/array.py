@@ -12,10 +12,6 @@ ROW_WIRE_UM = 50
 SAE_WIRE_UM = 50
 PRE_WIRE_UM = 50
 WEN_WIRE_UM = 50
-# Half of the coupling between neighbouring bitlines, across the vss strap between columns,
-# sits in each column (cells/column.spice). An edge column's outer line faces a grounded guard,
-# which takes the other half here.
-COUPLING_HALF_FF = 0.5
 
 
 def netlist():
@@ -29,15 +25,7 @@ def netlist():
         "* columns",
     ]
     for j in range(COLUMNS):
-        left = f"xcol{j - 1}.blb" if j > 0 else "vss"
-        right = f"xcol{j + 1}.bl" if j < COLUMNS - 1 else "vss"
-        lines.append(f"xcol{j} {wordlines} pre_b wen wd{j} sae dout{j} {left} {right} vdd vss column")
-    lines += [
-        "",
-        "* guard lines beside the edge columns",
-        f"cc_guard_left xcol0.bl vss {COUPLING_HALF_FF:g}f",
-        f"cc_guard_right xcol{COLUMNS - 1}.blb vss {COUPLING_HALF_FF:g}f",
-    ]
+        lines.append(f"xcol{j} {wordlines} pre_b wen wd{j} sae dout{j} vdd vss column")
     lines += ["", "* wordline wires"]
     for i in range(ROWS):
         lines.append(f"cw_wl{i} wl{i} vss {WIRE_FF_PER_UM * ROW_WIRE_UM:g}f")

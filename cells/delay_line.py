@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Types out cells/delay_line.spice, the trimmed delay line with its decoder and WLE replica.
 
-The netlist is regular (64 switched units, eight nodes of the cell stack), so it is
+The netlist is regular (64 switched units, five copies of the cell stack), so it is
 written here and never edited by hand. Run from the project root:
 python3 cells/delay_line.py
 """
@@ -9,45 +9,31 @@ python3 cells/delay_line.py
 import pathlib
 import sys
 
-# Loaded stage. Four stacks and half-size units give the same fine step as eight stacks
-# and 2.42 um units, on half the capacitance.
-STACKS = 4
+# Units on the WLE replica node, set for a first passing code of 6 at tt
+REPLICA_UNITS = 19
+
+# Loaded stage
+STACKS = 8
 ACCESS_W, ACCESS_L = 0.45, 1.8
 PULLDOWN_W, PULLDOWN_L = 1.0, 0.3
 UNITS_PER_NODE = 16
-# Replica: stages copied from the line, and units tied to its last node, which set the first
-# passing code near 7 at tt
-REPLICA_STAGES = 2
-REPLICA_UNITS = 17
-UNIT_SIDE = 1.67
-SWITCH_NW, SWITCH_PW = 0.42, 0.42
+UNIT_SIDE = 2.42
+SWITCH_NW, SWITCH_PW = 0.42, 0.84
 HOLD_W = 0.42
-# Neighbouring units of a node are mirrored, so their switches share one drain on the node.
-SWITCH_PAIRS = True
-RESET_W = 6.0
-NODE_WIRE = "5.7f"
+RESET_W = 12.0
+REPLICA_RESET_W = 20.0
+NODE_WIRE = "7f"
 
 # Restorer stages (nfet, pfet width)
-RESTORE_SIZES = ((0.42, 3.0), (0.75, 1.5), (2.0, 4.0))
-INPUT_RESTORE_LAST = (3.0, 6.0)
+RESTORE_SIZES = ((0.42, 3.0), (1.0, 2.0), (3.0, 6.0))
 
 # Buffers and decoder
 START_SIZES = (1.0, 2.0)
 START_LINE_SIZES = (2.0, 4.0)
-START_RESET_SIZES = (3.0, 6.0)
-SAE_SIZES = ((6.0, 14.0), (6.0, 12.0))
-# dummy of the wordline's closing path (cells/row_decoder.py sizes, the predecoder at a quarter)
-DUMMY_PREDECODE = (2.0, 1.0)
-DUMMY_PREDECODE_WIRE = "2.5f"
-DUMMY_ROW = (3.0, 0.8)
-DUMMY_PREDRIVE = (2.0, 4.0)
+START_RESET_SIZES = (5.0, 10.0)
+SAE_SIZES = ((1.5, 3.0), (6.0, 12.0))
 WLER_SIZES = (2.5, 7.0)
 LOGIC_NW, LOGIC_PW = 0.42, 0.84
-# Strong coarse buffers: a node's swing couples into 16 switch gates, and on weaker
-# buffers the coarse units lagged more than the fine ones (boundary 31 to 32 at 0.35 LSB
-# at ss).
-COARSE_SIZES = ((2.0, 4.0), (4.0, 8.0))
-OUTPUT_DUMMY = 2
 BUDGET = 480
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -132,11 +118,9 @@ class Netlist:
         self.fet(f"mp_{name}_b", node_out, b, f"{name}_p", "p", LOGIC_PW, shared_source=True)
         self.fet(f"mp_{name}_c", f"{name}_p", c, "vdd", "p", LOGIC_PW, shared_drain=True)
 
-    def restorer(self, name, node_in, node_out, gated=True, last=None, note=""):
+    def restorer(self, name, node_in, node_out, gated=True):
         """Three stages from a loaded node to the next stack's gates."""
-        first, middle, final = RESTORE_SIZES
-        if last is not None:
-            final = last
+        first, middle, last = RESTORE_SIZES
         self.inverter(f"{name}_0", node_in, f"{name}_1", first,
                       note="small and high threshold, light on the node")
         if gated:
@@ -144,8 +128,8 @@ class Netlist:
                       nw=2 * middle[0], pw=middle[1], note="series pair at twice the width")
         else:
             self.inverter(f"{name}_1", f"{name}_1", f"{name}_2", middle)
-        self.inverter(f"{name}_2", f"{name}_2", node_out, final,
-                      note=note or "sharp edge into four access gates")
+        self.inverter(f"{name}_2", f"{name}_2", node_out, last,
+                      note="sharp edge into eight access gates")
 
     def stack(self, name, node, gate):
         """STACKS copies of the cell's read path, pull-down gate at vdd like q."""
@@ -156,14 +140,13 @@ class Netlist:
             self.fet(f"md_{name}_{j}", inner, "vdd", "vss", "n", PULLDOWN_W, PULLDOWN_L,
                      shared_drain=True, note="bitcell pull-down device" if j == 0 else "")
 
-    def reset(self, name, node):
+    def reset(self, name, node, width=RESET_W):
         # two fingers around one drain, so the node sees half a junction
-        width = RESET_W
         self.lines.append(
             f"xmr_{name} {node} reset_gate vdd vdd {PFET} w={fmt(width)} l={fmt(LENGTH)}"
             f" ad={fmt(width * DIFFUSION / 2)} as={fmt(width * DIFFUSION)}"
             f" pd={fmt(2 * DIFFUSION)} ps={fmt(width + 4 * DIFFUSION)}"
-            " $ returns a node of 16 units to 95% of vdd in 0.7 ns (1.2 ns at ss, -40 C)")
+            " $ settles the node and its units within 2 ns of start falling")
         self.devices += 1
 
     def unit(self, name, node):
@@ -175,39 +158,21 @@ class Netlist:
         node idles, so a unit switched on shares no charge, and the delay does not depend on
         where leakage or the power-up left a floating plate (a floating plate ramped up from
         0 V gave 3% less wordline-to-SAE at tt than one settled by leakage). The fine node's
-        sixteenth unit is never on. It keeps its switch, gated off for good, and its plate
-        is tied to vdd, which a hold would do anyway."""
+        sixteenth unit is never on; it keeps its switch and hold, gated off and on for good."""
         for i, (on, on_b) in enumerate(controls):
             plate = f"{name}_u{i}"
             first = i == 0
-            if on == "vss":
-                plate = "vdd"
-            self.fet(f"mt_{name}_{i}", node, on, plate, "n", SWITCH_NW, shared_drain=SWITCH_PAIRS,
+            self.fet(f"mt_{name}_{i}", node, on, plate, "n", SWITCH_NW,
                      note="smallest switch, junction on the node" if first else "")
-            self.fet(f"mu_{name}_{i}", node, on_b, plate, "p", SWITCH_PW, shared_drain=SWITCH_PAIRS,
+            self.fet(f"mu_{name}_{i}", node, on_b, plate, "p", SWITCH_PW,
                      note="carries the unit near vdd" if first else "")
-            if on != "vss":
-                self.fet(f"mh_{name}_{i}", plate, on, "vdd", "p", HOLD_W,
-                         note="holds the off plate at vdd, junction on the plate only" if first else "")
+            self.fet(f"mh_{name}_{i}", plate, on, "vdd", "p", HOLD_W,
+                     note="holds the off plate at vdd, junction on the plate only" if first else "")
             self.unit(f"{name}_{i}", plate)
-
-    def off_switches(self, name, node):
-        """One node's 16 off switches, lumped into one off device of each type with their
-        summed width, junction and gate overlap."""
-        for kind, width, gate, model, body in (("n", SWITCH_NW, "vss", NFET, "vss"),
-                                               ("p", SWITCH_PW, "vdd", PFET, "vdd")):
-            area, perimeter = junction(width, SWITCH_PAIRS)
-            self.lines.append(
-                f"xm{kind}_{name}_off {node} {gate} vdd {body} {model}"
-                f" w={fmt(UNITS_PER_NODE * width)} l={fmt(LENGTH)}"
-                f" ad={fmt(UNITS_PER_NODE * area)} as={fmt(UNITS_PER_NODE * area)}"
-                f" pd={fmt(UNITS_PER_NODE * perimeter)} ps={fmt(UNITS_PER_NODE * perimeter)}"
-                + (" $ the base of a line node at code 0" if kind == "n" else ""))
-            self.devices += 1
 
     def wire(self, name, node):
         self.lines.append(f"cw_{name} {node} vss {NODE_WIRE}"
-                          " $ 43 um of met2 along the unit row and 10 um of strap")
+                          " $ 55 um of met2 along the unit row and 10 um of strap")
 
 
 def decoder(net):
@@ -258,10 +223,10 @@ def build():
     net.blank()
 
     net.comment("coarse bit buffers")
-    net.inverter("c0_a", "trim4", "c0_b", COARSE_SIZES[0], note="16 switch gates")
-    net.inverter("c0_c", "c0_b", "c0", COARSE_SIZES[0])
-    net.inverter("c1_a", "trim5", "c1_b", COARSE_SIZES[1], note="32 switch gates")
-    net.inverter("c1_c", "c1_b", "c1", COARSE_SIZES[1])
+    net.inverter("c0_a", "trim4", "c0_b", (0.65, 1.3), note="16 switch gates")
+    net.inverter("c0_c", "c0_b", "c0", (0.65, 1.3))
+    net.inverter("c1_a", "trim5", "c1_b", (1.0, 2.0), note="32 switch gates")
+    net.inverter("c1_c", "c1_b", "c1", (1.0, 2.0))
     net.blank()
 
     decoder(net)
@@ -276,11 +241,9 @@ def build():
     ]
 
     # The input end's dummy is the restorer r_ds, fed by the start buffer: the
-    # fine stack sees the same restorer as every other stack. It drives the
-    # replica's first stack too, so its last stage is twice the others.
+    # fine stack sees the same restorer as every other stack.
     net.comment("input restorer")
-    net.restorer("r_ds", "start_b", "r_ds", gated=False, last=INPUT_RESTORE_LAST,
-                 note="eight access gates, line and replica")
+    net.restorer("r_ds", "start_b", "r_ds", gated=False)
     net.blank()
 
     previous = "r_ds"
@@ -295,70 +258,31 @@ def build():
         previous = f"r_{name}"
         net.blank()
 
-    line_out = previous
-
-    # The wler gate's input and the dummy predecoder on the restorer's middle node already
-    # load the last restorer; two dummy gates top it up to the four access gates the others drive.
+    # The output dummy is the gate load of a loaded stage, so the last
+    # restorer drives exactly what the others drive.
     net.comment("output dummy")
-    for j in range(OUTPUT_DUMMY):
-        net.fet(f"ma_de_{j}", "vss", line_out, "vss", "n", ACCESS_W, ACCESS_L,
-                note="with the wler gate, four access gates" if j == 0 else "")
+    for j in range(STACKS):
+        net.fet(f"ma_de_{j}", "vss", previous, "vss", "n", ACCESS_W, ACCESS_L,
+                note="gate load of one loaded stage" if j == 0 else "")
     net.blank()
 
-    # SAE follows a dummy of the wordline's closing path: a quarter of one predecoder on
-    # one row, one row gate and predriver, then the SAE driver in place of the wordline
-    # driver. SAE then carries the same CMOS gates as the wordline, and the window from
-    # the wordline's opening to SAE is left to the line's and replica's stacks and units,
-    # which scale with the cell current. The dummy starts from the last restorer's middle
-    # node, one stage ahead of wler's fall, so SAE leads the wordline's fall.
-    middle = f"{line_out}_2"
-    net.comment("sense enable through a dummy of the wordline's closing path")
-    pp, pn = DUMMY_PREDECODE
-    net.fet("mp_dpre_r", "dpre", middle, "dpre_w", "p", pp, shared_source=True,
-            note="a quarter of a predecoder, one row's load")
-    net.fet("mp_dpre_w", "dpre_w", "vss", "vdd", "p", pp, shared_drain=True)
-    net.fet("mn_dpre_r", "dpre", middle, "dpre_x", "n", pn, shared_source=True)
-    net.fet("mn_dpre_b", "dpre_x", "vdd", "dpre_y", "n", pn, shared_drain=True, shared_source=True)
-    net.fet("mn_dpre_a", "dpre_y", "vdd", "vss", "n", pn, shared_drain=True)
-    net.lines.append(f"cw_dpre dpre vss {DUMMY_PREDECODE_WIRE} $ a quarter of the predecode wire")
-    rp, rn = DUMMY_ROW
-    net.fet("mp_drow_q", "drow_x", "vss", "vdd", "p", rp, shared_drain=True, note="the row gate")
-    net.fet("mp_drow_p", "dsel", "dpre", "drow_x", "p", rp, shared_source=True)
-    net.fet("mn_drow_p", "dsel", "dpre", "vss", "n", rn)
-    net.fet("mn_drow_q", "dsel", "vss", "vss", "n", rn)
-    net.inverter("dsel", "dsel", "dselb", DUMMY_PREDRIVE, note="the row predriver")
-    net.inverter("sae_a", "dselb", "sae_b", SAE_SIZES[0], note="the wordline driver's gate load")
-    net.inverter("sae_c", "sae_b", "sae", SAE_SIZES[1],
-                 note="16 sense amplifier tails and precharge gates, latch feet, 50 um of wire")
+    net.comment("sense enable driver")
+    net.inverter("sae_a", previous, "sae_b", SAE_SIZES[0])
+    net.inverter("sae_c", "sae_b", "sae", SAE_SIZES[1], note="16 sense amps and 40 um of wire")
     net.blank()
 
-    # The replica is made of the line's stages at code 0: the same stacks, resets,
-    # wires and restorers behind the shared input restorer, with every node's 16 off
-    # switches lumped into one pair. Its last node needs only one inverter into the
-    # wler gate, which saves a gated restorer.
-    # It has two stages, not four, and fixed units on its last node in place of the
-    # other two stages' node ramps. The wordline then opens through the decoder's CMOS
-    # rise, which the two missing restorers about cancel, so the wordline-to-SAE window
-    # is made of units alone and scales with the cell current over supply and
-    # temperature. A four-stage copy left about 270 ps of CMOS delay in the window,
-    # and the code trimmed at 1.62 V, 25 C read 16 to 42 mV at -40 C.
-    previous = "r_ds"
-    for k in range(REPLICA_STAGES):
-        node = f"n_rep{k}"
-        net.comment(f"replica stage {k}")
-        net.stack(f"rep{k}", node, previous)
-        net.reset(f"rep{k}", node)
-        net.off_switches(f"rep{k}", node)
-        net.wire(f"rep{k}", node)
-        if k < REPLICA_STAGES - 1:
-            net.restorer(f"r_rep{k}", node, f"r_rep{k}")
-            previous = f"r_rep{k}"
-        else:
-            for i in range(REPLICA_UNITS):
-                net.unit(f"rep_{i}", node)
-            net.inverter("r_rep", node, "rep_done", RESTORE_SIZES[0],
-                         note="the restorer's first stage, the same load on the node")
-        net.blank()
+    # The replica copies the fine stage's restorer, stack and reset. Its units
+    # are tied straight to the node, because the 25 or so that it needs would
+    # cost two switch devices each.
+    net.comment("WLE replica")
+    net.restorer("r_rin", "start_b", "r_rin", gated=False)
+    net.stack("rep", "n_rep", "r_rin")
+    net.reset("rep", "n_rep", REPLICA_RESET_W)
+    for i in range(REPLICA_UNITS):
+        net.unit(f"rep_{i}", "n_rep")
+    net.wire("rep", "n_rep")
+    net.inverter("r_rep", "n_rep", "rep_done", (0.42, 1.0))
+    net.blank()
 
     # wler = rep_done & start & !r_c0, in one gate after the last restorer, so the
     # wordline falls two stages earlier than through a NAND and an inverter. r_c0
@@ -368,9 +292,9 @@ def build():
     net.nand("wle", ["rep_done", "start_buf"], "wle_open_b", nw=1.5, pw=1.5)
     nw, pw = WLER_SIZES
     net.fet("mn_wle_open", "wler", "wle_open_b", "vss", "n", nw, note="four predecoders, about 60 fF")
-    net.fet("mn_wle_done", "wler", line_out, "vss", "n", nw)
+    net.fet("mn_wle_done", "wler", previous, "vss", "n", nw)
     net.fet("mp_wle_open", "wle_s", "wle_open_b", "vdd", "p", pw, shared_drain=True)
-    net.fet("mp_wle_done", "wler", line_out, "wle_s", "p", pw, shared_source=True)
+    net.fet("mp_wle_done", "wler", previous, "wle_s", "p", pw, shared_source=True)
     net.blank()
 
     net.lines.append(".ends delay_line")

@@ -259,8 +259,12 @@ Fourth round
 The fourth round read the schematic macro of the clean CI run of 004e99e (its netlists and
 waveforms), the energy bench at tt, OpenRAM's own 16x16 macro on the same kit simulated
 pre-layout at tt for comparison (6.30 pJ a read), and the third revision of the plan. The
-sense amplifier, line, replica, decoder, control and array were then rebuilt on that plan.
-"Open" means the case is listed in ``signoff/pending``.
+control's fixes (29, 32 and 34) and finding 40 are in the macro. The others were built as a
+third read path and simulated on the schematic (``doc/failures.rst``, "Read path, third
+revision"), but that read path is not in the macro, because the code trimmed at 1.62 V,
+25 C reads under 50 mV at 1.62 V, -40 C there. Their "Covered by" names the bench that showed
+the fix on that read path, and they stay open in ``signoff/pending``
+(``read-path-third-revision``) until the macro carries them.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +281,8 @@ sense amplifier, line, replica, decoder, control and array were then rebuilt on 
      - costs the bitline rows' margin
      - din masters open only before a write and their slaves take a gated clock, so wd holds
        the written word while din moves
-     - access bench, every read with din at the complement of the stored word
+     - control bench (wd holds the written word while din moves); the access bench of the
+       third read path reads with din at the complement of the stored word
    * - 30
      - dout came from an inv_1-sized stage, 60 to 75 ps for each 10 fF at ss, 1.62 V, 85 C.
      - costs clock to dout margin
@@ -311,7 +316,8 @@ sense amplifier, line, replica, decoder, control and array were then rebuilt on 
      - leaves start-up unshown
      - the .ic lines live in the benches; the disturb bench powers up with both state registers
        set
-     - ``startup_clears_itself`` row (disturb bench)
+     - ``startup_clears_itself`` row: the disturb bench powers the macro up with both state
+       registers set and checks every sequence net at rest before the first read
    * - 35
      - Scaling the line alone leaves the read at 5.9 pJ or more.
      - blocks read_energy
@@ -328,14 +334,14 @@ sense amplifier, line, replica, decoder, control and array were then rebuilt on 
      - Once the line is drawn, a fault patch to cells/delay_line.py alone never reaches the
        delay rows.
      - blocks the planted-fault requirement
-     - the coarse_msb_bank patch edits the generator and its netlist alike; the layout script
-       joins it when the line is drawn
+     - on the third read path the coarse_msb_bank patch edits the generator and its netlist
+       alike; the layout script joins it when the line is drawn
      - the [[fault]] entry; open until the layout exists (``layout-fault``)
    * - 38
      - The bench targets summed to about 248 CPU-minutes with the characterisation left out.
      - blocks landing on a small machine
-     - characterisation cut to seven timed codes of the line, delay bench at about 2 minutes a
-       corner
+     - on the third read path, characterisation cut to seven timed codes of the line and the
+       delay bench at about 2 minutes a corner
      - CI prints each bench's CPU time and the total
    * - 39
      - The code register reset to 47 and no port reloaded the stored code.
@@ -345,5 +351,5 @@ sense amplifier, line, replica, decoder, control and array were then rebuilt on 
    * - 40
      - The characterisation was shared between runs through the build tree.
      - against the rule that benches share no results
-     - every run characterises for itself
+     - every run characterises for itself (in the macro's benches)
      - CI prints each bench's CPU time

@@ -149,7 +149,9 @@ which held the slave near 0.7 V. The gates were widened to 0.55 um, the master P
 The read and write state registers settled at mid-rail, so pre_b, wlw and wen sat
 mid-rail until the first edge. A .nodeset did not help, because the loop through the
 read timeout and the register clear has its own mid-rail solution. Every register
-node is now preset with .ic inside the control subcircuit.
+node was then preset with .ic inside the control subcircuit. Those lines now sit in the
+benches (``macro_deck.preset_control``), so that one bench can power the macro up with its
+state registers set.
 
 **Clock to start and pre_b too slow.**
 The first cut gave 483 ps from clk to start at tt. The state registers now have their
@@ -171,6 +173,32 @@ give 1.00 ns at tt and 1.46 ns at sf, 1.62 V, 85 C.
 With a 70/28 um driver the wordline rises in 68 ps at tt and 92 ps at ss, 1.62 V,
 -40 C, into the 290 fF first estimate. The driver was sized before the measured
 wordline load (about 100 fF) was known.
+
+The control was later rebuilt with one register subcircuit for its 22 registers, the keepers
+off the register outputs, address drivers sized for ra and rab (clk to rab 677 ps at ss,
+1.62 V, -40 C in the control bench, about 1.1 ns before), and the din registers clocked only
+on writes, so a din that moves during a read no longer reaches the write drivers. The four
+entries below were met on the way.
+
+**An .ic on a subcircuit port is dropped.**
+ngspice printed "IC on non-existent node" for the register's slave node, which is a port of
+the register subcircuit. The benches' .ic lines now name the net outside the register, and
+a test checks every preset node against the netlist.
+
+**din still cost energy through open masters.**
+With a clock gate on the slaves alone, the data registers' masters followed din during
+reads and each change swung about 13 fF, 1.0 pJ in the control bench's idle cycle. The
+masters now open only in the low phase before a write.
+
+**Shorter keepers lost the data registers at ss, -40 C.**
+Keepers shortened from 2.0 to 1.0 um saved 0.03 pJ at tt, but at ss, 1.62 V, -40 C the
+data registers would not take a 1 (48 data errors). They are back at 2.0 um.
+
+**The disturb bench's pulse ratio read a step-size effect.**
+At ngspice's default truncation error the steps around the wordline edges were up to
+100 ps apart, and the ratio read 0.985 at tt, 85 C with the third read path's blocks. The
+disturb deck now runs at trtol 1, and with the rebuilt control the ratio reads 0.9993 to
+1.0009 at every process at 1.62 V and both temperature ends (signoff sim, schematic).
 
 Macro benches
 -------------
@@ -969,10 +997,27 @@ mean of +0.8 mV, a sigma of 9.6 mV and a worst sample of -18.3 mV, within the pl
 Read path, third revision
 -------------------------
 
-The sense amplifier moved onto the bitlines, the replica became a copy of the line's stages,
-and the line, decoder, control and array were resized for energy. Figures in this section are
-from the schematic, from the block benches named or from the access bench through
-``signoff sim`` at the corner named.
+A third read path was designed for energy and simulated on the schematic: a StrongARM sense
+amplifier whose input pair sits on the bitlines, a line of four stacks and half-size units
+a node, a replica made of the line's own stages, a decoder and control sized at a fanout of
+four with din registered on writes only, a second pin-driver stage, neighbour coupling and a
+bitline load in the column, and wire loads between the blocks. Its control is in the macro (previous section); its other
+blocks and benches are in the project's history but not in the macro, because the whole
+macro misses a row that the macro meets (the entries on the replica below). Figures in this section are from the
+schematic of that read path, from the block benches named or from the access, hold, delay
+and energy benches run with ``signoff sim`` at the corner named.
+
+**Read energy on the third read path.**
+The energy bench (tt, code 10, each block on its own supply) gave 8.84 pJ a read as first
+built: line, replica, wler and SAE driver 3.55, sense amplifiers 1.76, output latches and
+pins 1.26, decoder 0.99, control 0.90, precharge 0.37. A 1.5/0.3 input pair in the sense
+amplifier gave 8.31 pJ (1.25 pJ in the sense amplifiers) but 15.9 mV of offset sigma against
+the plan's 10 mV, and the output latch's holding and buffer PMOS back at 0.42 um gave
+8.12 pJ with it and 8.65 pJ without it (latches and pins 1.10 pJ, address path 0.35 pJ of
+the control's and decoder's share). The sense amplifier's 100 fJ a read is set by its
+4.0/0.15 cross-coupled NMOS, which the offset needs, and the line's 3.1 to 3.4 pJ (delay
+bench, code 8) by the replica's stages, the restorers' four access gates each and the SAE
+load, so none of the three reaches the 5 pJ limit. The access bench gave 11.7 pJ at ff.
 
 **StrongARM with minimum cross-coupled NMOS had about 90 mV of offset sigma.**
 With 1.5/0.3 inputs and 0.42/0.15 latch devices (tt, 8 samples), the cross-coupled NMOS sit
@@ -1005,7 +1050,8 @@ bitline. Without them the bitline slew at tt went from 0.93 to 1.22 mV/ps, the s
 fine step to 64 mV, and the first access run (tt) read 128 to 231 mV at SAE with a
 trimmed code of c1 + 2, which leaves no room for mismatch under 250 mV. A 1.9 um MIM on
 each bitline, a unit-like capacitor that tracks the line's units over the cap corner,
-brings the swing per step to 40 to 51 mV at the five corners (65 mV at sf, 1.62 V, -40 C).
+brings the swing per step to 40 to 51 mV at the five corners (65 mV at sf, 1.62 V, -40 C)
+and the differential at the trimmed code to 115 to 145 mV there.
 
 **Neighbour coupling at minimum spacing spread the differential by ±28%.**
 With 7.35 fF between neighbouring lines, a solid word read 129 mV and the checkerboard
@@ -1030,27 +1076,39 @@ The buffers are back and stronger (2/4 and 4/8), and the boundary is 0.78 to 0.8
 The node reached 95% of vdd 1.46 ns after start fell at ss. A 6 um reset gives 1.13 ns
 there and 0.67 ns at tt, at 30 ps on D0 and 0.07 pJ a read.
 
-**An .ic on a subcircuit port is dropped.**
-ngspice printed "IC on non-existent node" for the register's slave node, which is a port of
-the register subcircuit. The benches' .ic lines now name the net outside the register, and
-a test checks every preset node against the netlist.
+**A replica made of the line's stages does not hold the trimmed code across temperature.**
+With a four-stage copy of the line at code 0 as the replica, the access bench at the five
+corners read 115 to 145 mV at the trimmed code with no error, clock to dout 4.19 ns at ss,
+1.62 V, -40 C, and model agreement within 2.3%. But the hold bench (code trimmed at 1.62 V,
+25 C) read 17, 42, 21, 178 and 16 mV at tt, ss, ff, sf and fs at 1.62 V, -40 C, against the
+50 mV row that the macro meets (72 mV worst). Taken from the access bench at tt, 1.8 V, the
+window less code times δ stays near -270 ps at -40, 25 and 85 C while δ moves by 20%, so the
+window holds about 270 ps that do not scale with the cell current: the decoder's rise after
+wler and the rising wordline's kick, against SAE's two stages. At the cold end the cell runs
+about 30% faster and that fixed part costs about 100 mV.
 
-**din still cost energy through open masters.**
-With a clock gate on the slaves alone, the data registers' masters followed din during
-reads and each change swung about 13 fF, 1.0 pJ in the control bench's idle cycle. The
-masters now open only in the low phase before a write.
+**A shorter replica with fixed units did not move it.**
+Two of the replica's four stages were replaced by 14 units on its last node, on the belief
+that a stage's restorers carried most of that fixed part. The fixed part fell only from 273
+to 216 ps at tt, 1.8 V, and the hold bench read 14 mV at tt, 1.62 V, -40 C.
 
-**Shorter keepers lost the data registers at ss, -40 C.**
-Keepers shortened from 2.0 to 1.0 um saved 0.03 pJ at tt, but at ss, 1.62 V, -40 C the
-data registers would not take a 1 (48 data errors). They are back at 2.0 um.
-
-**The disturb bench's pulse ratio read a step-size effect.**
-At ngspice's default truncation error the steps around the wordline edges were up to
-100 ps apart, and the ratio read 0.985 at tt, 85 C. With trtol 1 it reads 1.0003 and
-1.0011, and the run takes 74 s.
+**SAE through a dummy of the wordline's path brought the cold end to 38 mV.**
+SAE was then taken from the last restorer's middle node through a quarter of a predecoder,
+one row gate and a predriver before the SAE driver, with 17 units on the replica. At tt the
+differential at the trimmed code held 89 to 121 mV from -40 to 85 C at 1.8 V, and the wordline
+fell 104 to 139 ps after SAE, but the hold bench read 38, 25, 74, 166 and 25 mV at tt, ss,
+ff, sf and fs at 1.62 V, -40 C, and 195, 314, 143, 185 and 135 mV at 1.98 V, 85 C (the tt
+point from a run of its own, as the run at all corners lost it to memory). D0 rose to
+2.04 ns and the range ratio fell to 2.60. What is left at the low supply was not traced.
+This read path stays out of the macro until the held code meets the 50 mV row.
 
 **Characterisation at seven codes lost SAE at ss, 85 C.**
 With the line run only at codes 0, 4, 8, 12, 15, 16 and 19, each transient stopped 0.4 ns
 after the previous timed code's SAE, which four fine steps pass at ss, 1.62 V, 85 C, so the
-measure found no SAE and the run failed. Each transient now stops 1 ns after the previous
-one's SAE.
+measure found no SAE and the run failed. Stopping each transient 1 ns after the previous
+one's SAE mended it there. The macro's characterisation still times every code from 0 to 19.
+
+**Characterisation is no longer shared between runs.**
+Runs at one corner took their model parameters from the first run's through a folder of the
+build tree. Every run now characterises for itself, which costs about a minute of CPU a run
+(access bench at tt, schematic) and leaves no run with another's figures.

@@ -73,64 +73,50 @@ def test_missing_edge_or_trace_fails():
         access.closing_figures(missing, VDD, CYCLE, 0)
 
 
-def dout_traces(arrivals, stored, previous, wl_open=0.5e-9):
-    """A read of row 0 at CYCLE: clk rises at START, the wordline opens wl_open later, and each
-    dout bit moves from `previous` to `stored` at arrivals[bit] after START (or START + 3 ns)."""
+def sense_traces(lags_mv, at_sae=0.15):
+    """Every column discharges the side that reads its stored bit of row 0 by `at_sae` volts at
+    SAE; its sense node on that side trails by lags_mv[column] (default 0)."""
     traces = read_traces(SAE + 0.1e-9, {})
     time = traces["time"]
-    traces["clk"] = [VDD if t >= START else 0.0 for t in time]
-    traces["xdut.wl0"] = [VDD if START + wl_open <= t < SAE + 0.1e-9 else 0.0 for t in time]
-    traces["i(v_macro)"] = [-1e-3 if START <= t < START + 1e-9 else 0.0 for t in time]
-    for bit in range(macro_deck.BITS):
-        moved = START + arrivals.get(bit, 3e-9)
-        old, new = (previous >> bit) & 1, (stored >> bit) & 1
-        traces[f"dout{bit}"] = [VDD * (new if t >= moved else old) for t in time]
+    stored = macro_deck.checkerboard(0)
+    for column in range(macro_deck.BITS):
+        lag = lags_mv.get(column, 0.0) * 1e-3
+        falling = bitline(at_sae, at_sae)
+        trailing = bitline(at_sae - lag, at_sae - lag)
+        bl, blb = access.column_nets(column)
+        s, sb = access.sense_nets(column)
+        low, high = (bl, blb) if (stored >> column) & 1 == 0 else (blb, bl)
+        low_node, high_node = (s, sb) if low == bl else (sb, s)
+        traces[low] = [falling(t) for t in time]
+        traces[high] = [VDD for _ in time]
+        traces[low_node] = [trailing(t) for t in time]
+        traces[high_node] = [VDD for _ in time]
     return traces
 
 
-def test_read_figures_known_times_and_energy():
-    traces = dout_traces({4: 3.2e-9}, 0x5555, 0xAAAA)
-    figures = access.read_figures(traces, VDD, CYCLE, 0, 0x5555, 0xAAAA)
-    assert figures["tcq_ns"] == pytest.approx(3.2, abs=0.02)
-    assert figures["wl_open_ns"] == pytest.approx(0.5, abs=0.02)
-    assert figures["energy_pj"] == pytest.approx(1.8, abs=0.05)
-    assert figures["word"] == 0x5555
+def test_known_sense_lag():
+    assert access.sense_lag(sense_traces({column: 20.0 for column in range(16)}), VDD, CYCLE, 0) == \
+        pytest.approx(20.0, abs=0.5)
 
 
-def test_clock_to_dout_counts_only_the_bits_that_change():
-    # bit 3 would be the latest, but it holds its level from the previous word
-    traces = dout_traces({3: 4.0e-9, 6: 3.5e-9}, 0x0048, 0x0008)
-    figures = access.read_figures(traces, VDD, CYCLE, 0, 0x0048, 0x0008)
-    assert figures["tcq_ns"] == pytest.approx(3.5, abs=0.02)
-    unchanged = access.read_figures(dout_traces({}, 0x1234, 0x1234), VDD, CYCLE, 0, 0x1234, 0x1234)
-    assert unchanged["tcq_ns"] is None
+def test_sense_nodes_ahead_give_a_negative_lag():
+    assert access.sense_lag(sense_traces({column: -12.0 for column in range(16)}), VDD, CYCLE, 0) == \
+        pytest.approx(-12.0, abs=0.5)
 
 
-def test_read_figures_fails_on_a_bit_that_never_moves():
-    traces = dout_traces({}, 0x5555, 0xAAAA)
-    traces["dout7"] = [0.0 for _ in traces["time"]]
+def test_sense_lag_takes_the_worst_column_in_both_orders():
+    for worst, other in ((2, 13), (13, 2)):
+        lags = {column: 5.0 for column in range(16)}
+        lags[worst], lags[other] = 30.0, 10.0
+        assert access.sense_lag(sense_traces(lags), VDD, CYCLE, 0) == pytest.approx(30.0, abs=0.5)
+
+
+def test_sense_lag_without_a_trace_or_edge_fails():
+    missing = sense_traces({})
+    del missing["xdut.xarr.xcol15.sb"]
     with pytest.raises(MeasureError):
-        access.read_figures(traces, VDD, CYCLE, 0, 0x5555, 0xAAAA)
-
-
-def test_sequence_reads_hands_each_read_the_word_before_it(monkeypatch):
-    seen = []
-    monkeypatch.setattr(access, "read_figures",
-                        lambda traces, vdd, cycle, row, stored, previous: seen.append((cycle, stored, previous)) or {})
-    contents = {6: 0x0000, 15: 0xAAAA, 0: 0x5555}
-    sequence = [("idle",), ("read", 6, 0xFFFF), ("read", 15), ("read", 0)]
-    reads = access.sequence_reads({}, VDD, sequence, [1, 2, 3], contents)
-    assert sorted(reads) == [1, 2, 3]
-    assert seen == [(1, 0x0000, 0x0000), (2, 0xAAAA, 0x0000), (3, 0x5555, 0xAAAA)]
+        access.sense_lag(missing, VDD, CYCLE, 0)
+    never = sense_traces({})
+    never["xdut.sae"] = [0.0 for _ in never["time"]]
     with pytest.raises(MeasureError):
-        access.sequence_reads({}, VDD, sequence, [0, 1], contents)
-
-
-def test_reads_drive_din_with_the_complement_of_the_stored_word():
-    levels = macro_deck.pin_levels(access.SEQUENCE)
-    for cycle, operation in enumerate(access.SEQUENCE):
-        if operation[0] != "read":
-            continue
-        din = sum(levels[f"din{bit}"][cycle] << bit for bit in range(macro_deck.BITS))
-        assert din == access.CONTENTS[operation[1]] ^ 0xFFFF
-        assert levels["we"][cycle] == 0
+        access.sense_lag(never, VDD, CYCLE, 0)

@@ -15,24 +15,20 @@ spec.loader.exec_module(delay_post)
 
 D0 = 500.0
 DELTA = 46.0
-REPLICA = [450.0] * 64
 
 
 def ideal(coarse_units=16):
     return [D0 + (coarse_units * (code // 16) + code % 16) * DELTA for code in range(64)]
 
 
-def write(folder, delays, wordline=None, header="code delay_ps wler_ps replica_ps", skip=(),
-          line="name value\nenergy_code8_pj 1.25\nreset_code63_ps 830\n"):
+def write(folder, delays, wordline=None, header="code delay_ps wler_ps", skip=()):
     wordline = wordline or [900.0] * len(delays)
     lines = [header]
     for code, (delay, wler) in enumerate(zip(delays, wordline)):
         if code not in skip:
-            lines.append(f"{code} {delay} {wler} {REPLICA[code]}")
+            lines.append(f"{code} {delay} {wler}")
     path = folder / "delays.txt"
     path.write_text("\n".join(lines) + "\n")
-    if line is not None:
-        (folder / "line.txt").write_text(line)
     return path
 
 
@@ -45,7 +41,7 @@ def run(folder):
 # known answers
 
 def test_ideal_line():
-    result = delay_post.figures(ideal(), [900.0] * 64, REPLICA)
+    result = delay_post.figures(ideal(), [900.0] * 64)
     assert result["min_step_ps"] == pytest.approx(DELTA)
     assert result["lsb_ps"] == pytest.approx(DELTA)
     assert result["boundary_min_lsb"] == pytest.approx(1.0)
@@ -56,19 +52,11 @@ def test_ideal_line():
     assert result["d0_ps"] == pytest.approx(D0)
     assert result["d63_ps"] == pytest.approx(D0 + 63 * DELTA)
     assert result["wler_ps"] == pytest.approx(900.0)
-    assert result["replica_ps"] == pytest.approx(450.0)
-
-
-def test_replica_mean_and_spread():
-    replica = [440.0] * 32 + [460.0] * 32
-    result = delay_post.figures(ideal(), [900.0] * 64, replica)
-    assert result["replica_ps"] == pytest.approx(450.0)
-    assert result["replica_spread_ps"] == pytest.approx(20.0)
 
 
 def test_coarse_step_twice_too_large():
     # 32 units a coarse step: each boundary is 32 - 15 = 17 fine steps
-    result = delay_post.figures(ideal(coarse_units=32), [900.0] * 64, REPLICA)
+    result = delay_post.figures(ideal(coarse_units=32), [900.0] * 64)
     assert result["boundary_min_lsb"] == pytest.approx(17.0)
     assert result["step_coarse0_ps"] == pytest.approx(2 * DELTA)
     assert result["lsb_ps"] == pytest.approx(DELTA)
@@ -78,7 +66,7 @@ def test_coarse_msb_with_one_bank():
     # coarse bit 1 worth 16 units instead of 32: 31 to 32 steps back 15 units
     delays = [D0 + (16 * ((code >> 4) & 1) + 16 * ((code >> 5) & 1) + code % 16) * DELTA
               for code in range(64)]
-    result = delay_post.figures(delays, [900.0] * 64, REPLICA)
+    result = delay_post.figures(delays, [900.0] * 64)
     assert result["min_step_ps"] == pytest.approx(-15 * DELTA)
     assert result["boundary_31_32_lsb"] == pytest.approx(-15.0)
     assert result["boundary_15_16_lsb"] == pytest.approx(1.0)
@@ -91,7 +79,7 @@ def test_steps_are_later_minus_earlier():
 
 def test_falling_line_has_no_lsb():
     with pytest.raises(delay_post.TableError):
-        delay_post.figures(list(reversed(ideal())), [900.0] * 64, REPLICA)
+        delay_post.figures(list(reversed(ideal())), [900.0] * 64)
 
 
 # the worst is picked wherever it is
@@ -103,7 +91,7 @@ def test_smallest_step_found(small, other):
         delays[code] -= 30.0
     for code in range(other + 1, 64):
         delays[code] -= 10.0
-    result = delay_post.figures(delays, [900.0] * 64, REPLICA)
+    result = delay_post.figures(delays, [900.0] * 64)
     assert result["min_step_ps"] == pytest.approx(DELTA - 30.0)
 
 
@@ -114,7 +102,7 @@ def test_worst_boundaries_found(low, high):
         delays[code] -= 0.5 * DELTA
     for code in range(high + 1, 64):
         delays[code] += 0.5 * DELTA
-    result = delay_post.figures(delays, [900.0] * 64, REPLICA)
+    result = delay_post.figures(delays, [900.0] * 64)
     assert result["boundary_min_lsb"] == pytest.approx(0.5)
     assert result["boundary_max_lsb"] == pytest.approx(1.5)
     assert result[f"boundary_{low}_{low + 1}_lsb"] == pytest.approx(0.5)
@@ -131,25 +119,6 @@ def test_script_prints_figures(tmp_path):
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["min_step_ps"]) == pytest.approx(DELTA)
     assert float(printed["boundary_max_lsb"]) == pytest.approx(1.0)
-    assert float(printed["energy_code8_pj"]) == pytest.approx(1.25)
-    assert float(printed["reset_code63_ps"]) == pytest.approx(830.0)
-    assert float(printed["replica_ps"]) == pytest.approx(450.0)
-
-
-@pytest.mark.parametrize("line", [
-    None,
-    "",
-    "name value\nenergy_code8_pj 1.25\n",
-    "name value\nenergy_code8_pj -0.5\nreset_code63_ps 830\n",
-    "name value\nenergy_code8_pj 1.25\nreset_code63_ps abc\n",
-    "name value\nenergy_code8_pj 1.25\nreset_code63_ps 830\nreset_code63_ps 830\n",
-    "name value\nenergy_code8_pj 1.25\nreset_ps 830\n",
-])
-def test_missing_or_garbled_line_figures_fail(tmp_path, line):
-    write(tmp_path, ideal(), line=line)
-    done = run(tmp_path)
-    assert done.returncode != 0
-    assert done.stdout == ""
 
 
 def test_missing_file_fails(tmp_path):
@@ -168,7 +137,7 @@ def test_missing_code_fails(tmp_path):
 def test_failed_measure_fails(tmp_path):
     path = write(tmp_path, ideal())
     lines = path.read_text().splitlines()
-    lines[21] = "20 failed failed failed"
+    lines[21] = "20 failed failed"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(delay_post.TableError, match="20"):
         delay_post.read_table(path)
@@ -178,12 +147,10 @@ def test_failed_measure_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    "code delay_ps wler_ps replica_ps\n0 abc 900 450\n",
-    "code delay_ps wler_ps replica_ps\n0 nan 900 450\n",
-    "code delay_ps wler_ps replica_ps\n0 -1 900 450\n",
-    "code delay_ps wler_ps replica_ps\n0 500 900 -1\n",
-    "code delay_ps wler_ps replica_ps\n0 500 900\n",
-    "code delay_ps wler_ps\n0 500 900\n",
+    "code delay_ps wler_ps\n0 abc 900\n",
+    "code delay_ps wler_ps\n0 nan 900\n",
+    "code delay_ps wler_ps\n0 -1 900\n",
+    "code delay_ps\n0 500\n",
     "",
 ])
 def test_garbled_table_fails(tmp_path, text):
@@ -195,7 +162,7 @@ def test_garbled_table_fails(tmp_path, text):
 
 def test_duplicate_code_fails(tmp_path):
     path = write(tmp_path, ideal())
-    path.write_text(path.read_text() + f"5 {ideal()[5]} 900 450\n")
+    path.write_text(path.read_text() + f"5 {ideal()[5]} 900\n")
     with pytest.raises(delay_post.TableError):
         delay_post.read_table(path)
 
@@ -203,7 +170,8 @@ def test_duplicate_code_fails(tmp_path):
 def test_wordline_late_at_low_codes(tmp_path):
     wordline = ["-"] * 5 + [900.0] * 59
     write(tmp_path, ideal(), wordline)
-    result = delay_post.figures(*delay_post.read_table(tmp_path / "delays.txt"))
+    delays, read_wordline = delay_post.read_table(tmp_path / "delays.txt")
+    result = delay_post.figures(delays, read_wordline)
     assert result["wler_first_code"] == 5
     assert result["wler_ps"] == pytest.approx(900.0)
 

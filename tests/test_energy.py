@@ -59,33 +59,3 @@ def test_missing_block_or_misplaced_supply_fails():
         energy.split_column(COLUMN.replace("xc1 bl blb wl1 vdd vss", "xc1 bl blb vdd wl1 vss"))
     with pytest.raises(SimulationError):
         energy.split_column(COLUMN.replace("xol s sb sae dout vdd vss output_latch\n", ""))
-
-
-LEAVES_TEXT = """* leaf cells
-.subckt control clk addr0 ra0 vdd vss
-xaddr0 addr0 ckb ck ck ckb vss vdd ra0 addr0_s vdd vss control_register
-xread rdd sckb sck sck sckb rst rstb rd read_s vdd vss control_register
-.ends control
-.subckt row_decoder ra0 wl0 vdd vss
-xpc0 rab0 ra0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-xnc0 rab0 ra0 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-xpp0a pb0 rab0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-.ends row_decoder
-"""
-
-
-def test_split_address_moves_only_the_address_path():
-    lines = energy.split_address(LEAVES_TEXT).splitlines()
-    # the register's clear_b pin stays on vdd; its supply pin moves
-    assert "xaddr0 addr0 ckb ck ck ckb vss vdd ra0 addr0_s vdd_address vss control_register" in lines
-    assert "xread rdd sckb sck sck sckb rst rstb rd read_s vdd vss control_register" in lines
-    assert "xpc0 rab0 ra0 vdd_address vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15" in lines
-    assert "xpp0a pb0 rab0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15" in lines
-    assert lines.count("v_address vdd vdd_address 0") == 2
-
-
-def test_split_address_fails_without_an_address_path():
-    with pytest.raises(SimulationError):
-        energy.split_address(LEAVES_TEXT.replace("xpc0", "xzz0"))
-    with pytest.raises(SimulationError):
-        energy.split_address(LEAVES_TEXT.replace("xaddr0", "xdata0"))

@@ -55,7 +55,7 @@ def test_trim_header_refuses_a_missing_or_repeated_line():
         hold.trim_header(HEADER + ".temp 85\n", 1.62, 25)
 
 
-def test_both_ends_of_one_process_trim_at_one_condition(tmp_path):
+def test_both_ends_of_one_process_trim_at_one_condition():
     trimmed = []
     for temp, vdd in ((-40, 1.62), (85, 1.98)):
         read = HEADER.replace(".temp -40", f".temp {temp}").replace("vdd=1.98", f"vdd={vdd}")

@@ -3,8 +3,7 @@
 
 Each sample is its own ngspice run with the kit's mismatch on (MC_MM_SWITCH=1) and a fixed
 seed. Within a run the input differential is bisected by `alter` on the bitline sources, so
-the netlist is never parsed again and the sample keeps its draw. The offset is the bl - blb
-differential at which the read turns from 0 to 1.
+the netlist is never parsed again and the sample keeps its draw.
 
 usage: tools/sense_mc.py [--corner tt] [--vdd 1.8] [--temp 25] [--samples 20] [--out build/sense_mc]
 """
@@ -20,14 +19,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["sense_amp", "output_latch"]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 RESULT = re.compile(r"^offset_mv = ([-0-9.eE+]+)\s*$", re.M)
-
-# bitline pair as the SA sees it at SAE
-BITLINE_FF = 26
-COMMON_MV = 100
-# SAE's other 15 amplifiers and latches and 50 um of wire
-SAE_LOAD_FF = 74
-SAE_RISE = 0.4e-9
-SAE_WIDTH = 1.2e-9
 
 
 def header(corner, vdd, temp, seed):
@@ -49,30 +40,22 @@ def header(corner, vdd, temp, seed):
 
 
 def deck(corner, vdd, temp, seed, span_mv, resolution_mv):
-    common = vdd - COMMON_MV / 1000
-    sae_end = SAE_RISE + SAE_WIDTH
     lines = header(corner, vdd, temp, seed)
     lines += [
         "",
-        "* supplies and bitlines",
-        "* Each bitline is its capacitance behind 100 kOhm, so the operating point sets it and it",
-        "* floats while the amplifier decides, taking the input pair's kickback as in the column.",
+        "* supplies and bitlines, both a little under vdd as after a short discharge",
         "vdd vdd 0 {vdd}",
-        f"vbl bl_set 0 dc {common:g}",
-        f"vblb blb_set 0 dc {common:g}",
-        "rbl bl_set bl 100k",
-        "rblb blb_set blb 100k",
-        f"cbl bl 0 {BITLINE_FF}f",
-        f"cblb blb 0 {BITLINE_FF}f",
-        f"vsae sae_in 0 pwl(0 0 {SAE_RISE:g} 0 {SAE_RISE + 0.1e-9:g} {{vdd}} {sae_end:g} {{vdd}} {sae_end + 0.1e-9:g} 0)",
+        "vbl bl 0 dc {vdd-0.05}",
+        "vblb blb 0 dc {vdd-0.05}",
+        "vsae sae_in 0 pwl(0 0 0.3n 0 0.4n {vdd})",
         "xsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4",
-        f"csae sae 0 {SAE_LOAD_FF}f",
         "",
         "* SA and output latch, dout loaded as on the macro",
         "xsa bl blb sae s sb vdd 0 sense_amp",
         "xol s sb sae dout vdd 0 output_latch",
         "xload dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__inv_1",
         "cw dout 0 10f",
+        "csae sae 0 150f $ the other 15 slices and the SAE wire",
         "",
         ".ic v(xol.m)={vdd/2} v(xol.mb)={vdd/2}",
         "",
@@ -81,18 +64,17 @@ def deck(corner, vdd, temp, seed, span_mv, resolution_mv):
         "save v(s) v(sb) v(dout)",
         f"let low = {-span_mv}",
         f"let high = {span_mv}",
-        f"let common = {common:g}",
+        f"let common = {vdd - 0.05:g}",
         f"while high - low gt {resolution_mv}",
         "  let middle = (low + high) / 2",
         "  let up = common + middle / 2000",
         "  let down = common - middle / 2000",
         "  alter vbl dc = $&up",
         "  alter vblb dc = $&down",
-        f"  tran 5p {sae_end + 0.6e-9:g}",
-        "  * judged just before SAE falls, as the macro's output latch is",
-        f"  meas tran s_end find v(s) at={sae_end - 0.02e-9:g}",
-        f"  meas tran sb_end find v(sb) at={sae_end - 0.02e-9:g}",
-        f"  meas tran dout_end find v(dout) at={sae_end + 0.5e-9:g}",
+        "  tran 5p 6n",
+        "  meas tran s_end find v(s) at=5.9n",
+        "  meas tran sb_end find v(sb) at=5.9n",
+        "  meas tran dout_end find v(dout) at=5.9n",
         "  * within a fraction of a millivolt of the trip point the latch may still be leaving",
         "  * its metastable point, and only the sign of s - sb counts there",
         f"  if abs(s_end - sb_end) gt {0.8 * vdd:g}",
@@ -117,28 +99,6 @@ def deck(corner, vdd, temp, seed, span_mv, resolution_mv):
     return "\n".join(lines) + "\n"
 
 
-def offset_from_log(log, seed, span_mv, resolution_mv, returncode=0):
-    """The offset in mV that one sample's ngspice log reports; a failed run, a missing figure,
-    a latch that disagreed with the amplifier or a sample clipped at the span raises."""
-    found = RESULT.findall(log)
-    if returncode != 0 or not found:
-        raise RuntimeError(f"seed {seed}: no offset found")
-    if "dout_disagrees_at_mv" in log:
-        raise RuntimeError(f"seed {seed}: dout disagrees with the sense amplifier")
-    offset = float(found[-1])
-    # an offset on the edge of the search span is a clipped sample, not a measurement
-    if abs(offset) > span_mv - resolution_mv:
-        raise RuntimeError(f"seed {seed}: offset {offset:g} mV at the end of the search span")
-    return offset
-
-
-def summary(offsets):
-    """Mean, sample sigma and the largest offset by magnitude, mV."""
-    if len(offsets) < 2:
-        raise ValueError("a sigma needs at least two samples")
-    return statistics.mean(offsets), statistics.stdev(offsets), max(offsets, key=abs)
-
-
 def run_sample(folder, corner, vdd, temp, seed, span_mv, resolution_mv):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -146,10 +106,16 @@ def run_sample(folder, corner, vdd, temp, seed, span_mv, resolution_mv):
     done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "offset.log").write_text(log)
-    try:
-        return offset_from_log(log, seed, span_mv, resolution_mv, done.returncode)
-    except RuntimeError as error:
-        raise RuntimeError(f"{error}, see {folder / 'offset.log'}") from None
+    found = RESULT.findall(log)
+    if done.returncode != 0 or not found:
+        raise RuntimeError(f"seed {seed}: no offset found, see {folder / 'offset.log'}")
+    if "dout_disagrees_at_mv" in log:
+        raise RuntimeError(f"seed {seed}: dout disagrees with the sense amplifier, see {folder / 'offset.log'}")
+    offset = float(found[-1])
+    # an offset on the edge of the search span is a clipped sample, not a measurement
+    if abs(offset) > span_mv - resolution_mv:
+        raise RuntimeError(f"seed {seed}: offset {offset:g} mV at the end of the search span")
+    return offset
 
 
 def main():
@@ -174,10 +140,11 @@ def main():
         offsets.append(offset)
         print(f"seed {seed}: offset {offset:+.2f} mV", flush=True)
 
-    mean, sigma, worst = summary(offsets)
+    mean = statistics.mean(offsets)
+    sigma = statistics.stdev(offsets)
     print(f"offset_mean_mv = {mean:.2f}")
     print(f"offset_sigma_mv = {sigma:.2f}")
-    print(f"offset_worst_mv = {worst:.2f}")
+    print(f"offset_worst_mv = {max(offsets, key=abs):.2f}")
     return 0
 
 

@@ -194,6 +194,25 @@ before the decoder's write-enable buffer was added, which does not switch in a r
 | control and registers | 1.24 | 0.8 |
 | macro | 10.05 | 4.5 |
 
+### Third read path, not in the macro
+
+A read path built for the 5 pJ limit was designed and simulated on the schematic, and is in
+the project's history but not in the macro (doc/failures.rst, "Read path, third revision").
+It puts a StrongARM sense amplifier's input pair on the bitlines (offset sigma 9.15 mV over
+20 samples at tt, `make sense-mc`), scales the line to four stacks and half-size units a node
+(D0 1.91 ns, range ratio 2.72 at tt, boundary steps 0.74 to 0.96 LSB at the five corners,
+delay bench, with SAE two stages after the line; 2.04 ns and 2.60 with SAE through a dummy of
+the wordline's closing path), replaces the 19-unit replica with copies of the line's stages, sizes the decoder
+and control at a fanout of four with din registered on writes only, adds a second pin-driver
+stage, neighbour coupling and a MIM load on each bitline, and wires between the blocks. Its
+access bench read every word at the five corners with 115 to 145 mV at SAE and 4.19 ns from
+clock to dout at ss, 1.62 V, -40 C, but a read took 8.65 pJ at tt (energy bench: line,
+replica and SAE 3.55, sense amplifiers 1.74, latches and pins 1.10, decoder 0.99, control
+0.90, precharge 0.37), and the code trimmed at 1.62 V, 25 C read 25 to 38 mV at tt, ss and
+fs, 1.62 V, -40 C, under the 50 mV that this macro holds there. About 270 ps of its
+wordline-to-SAE window do not scale with the cell current, so c1 moves with temperature
+within one die (`read-path-third-revision` in signoff/pending).
+
 ## Simulation cost
 
 Every bench is a transistor simulation in ngspice, one thread a run, under the kit's
@@ -204,6 +223,9 @@ about 20 s, and costs about 300 accepted points a cycle in the access bench, who
 truncation error (``trtol=1``) keeps the window within 1% of a finer run, and about 150 in
 the trim bench, which runs at the default and whose window is long by up to 15%
 (`trim-precision` in signoff/pending). Each macro run holds about 2.5 GB of memory.
+Every run of the trim, access and hold benches characterises the line, decoder and column at
+its own corner before its macro run (about 60 to 80 s of CPU at tt), so no run takes another
+run's figures; the CI runs in the table below still shared one characterisation per corner.
 
 CPU time of each bench in the CI run of commit f787abb, the run of the table above (from
 `tools/cpu_report.py`; the run of cbd009f, with the same circuits and no hold bench, in
