@@ -183,16 +183,25 @@ close.
 ### Read energy by block
 
 `make energy-split` runs the access bench's reads at tt with each block's supply behind its
-own 0 V source (benches/energy.py, code 8, schematic). It was run on the tree of commit 85f51ad
-before the decoder's write-enable buffer was added, which does not switch in a read:
+own 0 V source (benches/energy.py, code 8, schematic). It was run through `signoff sim` on the
+tree of this revision, with the rebuilt control, whose din registers no longer clock on reads
+(1.24 pJ before):
 
 | Block | Energy a read, pJ | Budget, pJ |
 |---|---|---|
-| delay line with its replica, wordline enable and SAE driver | 5.00 | 1.3 |
-| row decoder and wordline | 1.94 | 1.0 |
-| array: precharge 0.84, output latches and pins 0.92, sense amplifiers 0.17 | 1.94 | 1.4 |
-| control and registers | 1.24 | 0.8 |
-| macro | 10.05 | 4.5 |
+| delay line with its replica, wordline enable and SAE driver | 5.00 | 1.6 + 0.2 for SAE |
+| row decoder and wordline | 1.94 | 0.8 |
+| array: precharge 0.85, output latches and pins 0.92, sense amplifiers 0.18 | 1.95 | 1.4 |
+| control and registers | 1.16 | 0.5 |
+| macro | 9.96 | 4.5 |
+
+The energy of a read is E = sum of C V^2 over the nodes that switch once in a read and are
+restored after it, at V = 1.8 V. Taking the capacitances the plan reads from the netlists
+(about 815 fF recharged in the line's reset, 410 fF of access gates while it runs, 240 fF of
+SAE load and 206 fF of wordline with the driver's junctions), those nodes give 5.4 pJ against
+the 6.94 pJ measured for the line and the decoder together; the rest of those two blocks
+(predecode, select and address lines, and current through gates while they switch) was not
+split further.
 
 ### Third read path, not in the macro
 
