@@ -288,7 +288,7 @@ the fix on that read path, and they stay open in ``signoff/pending``
      - costs clock to dout margin
      - a second pin-driver stage (2.52/1.26 um), about 27 ps for each 10 fF there; the rows
        hold dout at a kit inv_1 and 10 fF of wire
-     - access bench; column bench with 30 fF more on dout
+     - the third read path's access bench, and its column bench with 30 fF more on dout
    * - 31
      - The bitlines carried no neighbour coupling, and a checkerboard trim never sees the worst
        word.
@@ -296,7 +296,8 @@ the fix on that read path, and they stay open in ``signoff/pending``
      - columns mirrored with a vss strap between neighbouring bitlines, so about 1 fF is left
        between neighbours (7.35 fF at minimum spacing without it, which gave 129 mV on a solid
        word against 230 mV on the checkerboard at tt)
-     - access bench reads a solid word (``dvbl_solid_min_mv``) besides the checkerboard rows
+     - the third read path's access bench reads a solid word (``dvbl_solid_min_mv``) besides
+       the checkerboard rows
    * - 32
      - ra carried 51 fF from a small inverter with keeper gates on every register output, so
        clk to rab was about 1.1 ns at ss, 1.62 V, -40 C.
@@ -309,7 +310,7 @@ the fix on that read path, and they stay open in ``signoff/pending``
      - costs timing and energy accuracy
      - wire loads on ra, wlw, start, wler, sae, pre_b, wen and wd between the blocks; the timing
        characterisation carries the same wires on sae and wler. The supply is still ideal.
-     - every macro bench; open for the supply impedance
+     - the third read path's macro benches; the supply impedance is open
    * - 34
      - The control's .ic lines sat inside the cell netlist, so the macro's own power-up clear was
        never shown.
@@ -323,13 +324,15 @@ the fix on that read path, and they stay open in ``signoff/pending``
      - blocks read_energy
      - sense amplifier with its input pair on the bitlines, replica made of the line's stages,
        drivers at fanout four, din on writes only
-     - read_energy row and ``make energy-split``; open (``read_energy``)
+     - read_energy row and ``make energy-split``; 8.65 pJ on the third read path, open
+       (``read_energy``)
    * - 36
      - A replica of the line's stages opens the wordline later, which can take clock to dout
        past 5 ns at ss, 1.62 V, 85 C.
      - blocks clock_to_data_out
      - faster wordline rise from wler (269 ps at tt against 321) and an SA without lag
-     - access bench prints ``clk_to_wl_open_ns`` beside clock to dout
+     - the third read path's access bench prints ``clk_to_wl_open_ns`` beside clock to dout
+       (clock to dout 4.19 ns at ss, 1.62 V, -40 C)
    * - 37
      - Once the line is drawn, a fault patch to cells/delay_line.py alone never reaches the
        delay rows.

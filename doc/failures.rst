@@ -1001,11 +1001,12 @@ A third read path was designed for energy and simulated on the schematic: a Stro
 amplifier whose input pair sits on the bitlines, a line of four stacks and half-size units
 a node, a replica made of the line's own stages, a decoder and control sized at a fanout of
 four with din registered on writes only, a second pin-driver stage, neighbour coupling and a
-bitline load in the column, and wire loads between the blocks. Its control is in the macro (previous section); its other
-blocks and benches are in the project's history but not in the macro, because the whole
-macro misses a row that the macro meets (the entries on the replica below). Figures in this section are from the
-schematic of that read path, from the block benches named or from the access, hold, delay
-and energy benches run with ``signoff sim`` at the corner named.
+bitline load in the column, and wire loads between the blocks. Its control is in the macro
+(previous section). Its other blocks and benches are in the project's history but not in the
+macro, because the whole macro misses a row that the macro meets (the entries on the replica
+below). Figures in this section are from the schematic of that read path, from the block
+benches named or from the access, hold, delay and energy benches run with ``signoff sim`` at
+the corner named.
 
 **Read energy on the third read path.**
 The energy bench (tt, code 10, each block on its own supply) gave 8.84 pJ a read as first
