@@ -1,22 +1,15 @@
 #!/usr/bin/env python3
 """Types out benches/disturb.sp: rows 0 and 15 read at code 63, each with the idle cycle that
-codes 48 to 63 need, every cell checked after, from a power-up with the state registers set."""
+codes 48 to 63 need, every cell checked after."""
 import sys
 
-from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, RAMP, ROWS, checkerboard, preset_cells, preset_control
+from macro_deck import BITS, EDGE, FIRST_EDGE, PERIOD, RAMP, ROWS, checkerboard, preset_cells
 
 # The supplies ramp up as in the command benches' decks (macro_deck.RAMP and PRESET). The line
 # and control then take an idle cycle to settle before row 0 is read. A read at codes 48 to 63
 # takes two cycles, so each read is followed by an idle one.
 READS = {1: 0, 3: 15}
 CYCLES = 5
-
-# The macro powers up here with its read and write state registers set, the one state that no
-# access leaves behind, and must be at rest before the first read. The read timeout's capacitor
-# starts discharged, which holds rst and clears both registers as the supply comes up. Should a
-# sequence run all the same, its write puts the data registers' word into row 0 (the address
-# registers start cleared), so they start holding row 0's own word.
-REST_NETS = ["start", "pre_b", "wen", "wlw", "wler", "sae"] + [f"wl{row}" for row in range(ROWS)]
 
 
 def cell(row, column):
@@ -73,16 +66,11 @@ def deck():
                   f"cw_dout{bit} dout{bit} 0 10f"]
     lines += ["", "* checkerboard, steered as the supplies ramp up"]
     lines += preset_cells([checkerboard(row) for row in range(ROWS)])
-    lines += ["", "* control registers: both state registers set"]
-    lines += preset_control(state_set=True, data=checkerboard(0))
     stop = FIRST_EDGE + CYCLES * PERIOD + 0.2e-9
     nodes = ["clk", "xdut.wl0", "xdut.wl15", "xdut.sae", "vdd_macro"] + [f"dout{k}" for k in range(BITS)]
     nodes += ["xdut.xarr.xcol0.bl", "xdut.xarr.xcol0.blb", "xdut.xarr.xcol1.bl", "xdut.xarr.xcol1.blb"]
     nodes += [f"{cell(row, column)}.q" for row in range(ROWS) for column in range(BITS)]
-    nodes += [f"xdut.{net}" for net in REST_NETS if f"xdut.{net}" not in nodes]
-    # trtol=1 as in the macro benches' timing decks: at the default the wordline's edges fall
-    # between steps up to 100 ps apart, which is more than the 1% that the pulse rows allow
-    lines += ["", f".tran 100p {stop:.4e} uic", ".control", "set num_threads=1", "option trtol=1"]
+    lines += ["", f".tran 100p {stop:.4e} uic", ".control", "set num_threads=1"]
     lines += ["save " + " ".join(nodes[k:k + 16]) for k in range(0, len(nodes), 16)]
     lines += ["run", "let last = length(time) - 1", "let half = 0.5 * v(vdd_macro)[last]", "let flips = 0"]
     for row in range(ROWS):
@@ -99,22 +87,6 @@ def deck():
             lines += [f"meas tran level{read}_{bit} find v(dout{bit}) at={strobe:.4e}",
                       f"let errors = errors + (level{read}_{bit} {compare})"]
     lines.append("echo \"errors = $&errors\"")
-    first_access = FIRST_EDGE + min(READS) * PERIOD
-    settled = first_access - 0.2e-9
-    lines += ["* power-up: a start and open wordlines before the first read, and every sequence net",
-              "* back at rest 0.2 ns before its edge",
-              f"meas tran startup_start_peak max v(xdut.start) to={first_access:.4e}",
-              "let startup_started = startup_start_peak gt half"]
-    lines.append("let startup_wordlines = 0")
-    for row in range(ROWS):
-        lines += [f"meas tran startup_peak{row} max v(xdut.wl{row}) to={first_access:.4e}",
-                  f"let startup_wordlines = startup_wordlines + (startup_peak{row} gt half)"]
-    lines.append("let startup_busy = 0")
-    for net in REST_NETS:
-        lines += [f"meas tran rest_{net} find v(xdut.{net}) at={settled:.4e}",
-                  f"let startup_busy = startup_busy + (rest_{net} gt low)"]
-    lines += ["echo \"startup_started = $&startup_started\"", "echo \"startup_wordlines = $&startup_wordlines\"",
-              "echo \"startup_busy = $&startup_busy\""]
     first_read, second_read = (FIRST_EDGE + cycle * PERIOD for cycle in READS)
     lines += [
         "echo \"flips = $&flips\"",

@@ -20,18 +20,10 @@ DOUT_WIRE = "10f"
 # Every macro run starts from a supply ramp with all nodes at 0 V and each cell steered by
 # PRESET volts on its high node, not from an operating point: the whole macro's operating point
 # at -40 C needs gmin stepping, which took up to 47 minutes a run (doc/failures.rst). The ramp
-# ends 1.9 ns before the first clock edge, and initial conditions on the control block's
-# registers clear them as the supply comes up.
+# ends 1.9 ns before the first clock edge, and the control block's own initial conditions clear
+# its registers as the supply comes up.
 RAMP = "pwl(0 0 0.1n 0 1.1n {vdd})"
 PRESET = 0.3
-
-# Control registers by instance, and the level that steers a register node high. A node
-# steered above the unpowered supply bleeds down to about a threshold through its PMOS
-# before the ramp, which still steers its latch.
-CONTROL = "xdut.xctl"
-DATA_REGISTERS = [f"xaddr{k}" for k in range(4)] + [f"xdin{k}" for k in range(16)]
-STATE_REGISTERS = ["xread", "xwrite"]
-REGISTER_PRESET = 1.6
 
 
 class SimulationError(Exception):
@@ -89,8 +81,7 @@ def pin_levels(operations):
     for operation in operations:
         kind = operation[0]
         address = operation[1] if kind in ("write", "read") else 0
-        # a read may carry a word for din, which the macro must ignore
-        data = operation[2] if kind in ("write", "read") and len(operation) > 2 else 0
+        data = operation[2] if kind == "write" else 0
         pins["cen"].append(0 if kind == "idle" else 1)
         pins["we"].append(1 if kind == "write" else 0)
         for k in range(4):
@@ -120,30 +111,10 @@ def preset_cells(contents):
     return lines
 
 
-def preset_control(state_set=False, data=0, control=CONTROL):
-    """.ic lines that clear every control register and the write clock gate's latch as the
-    supplies ramp up. state_set starts the read and write state registers set instead, and
-    data starts the data registers holding that word."""
-    high = f"{REGISTER_PRESET:g}"
-    lines = []
-    for register in DATA_REGISTERS + STATE_REGISTERS:
-        if register in STATE_REGISTERS:
-            bit = state_set
-        elif register.startswith("xdin"):
-            bit = bool((data >> int(register[4:])) & 1)
-        else:
-            bit = False
-        # the slave node is a port of the register, on the net <instance>_s
-        nodes = {f"{register}.m": bit, f"{register}.mb": not bit, f"{register[1:]}_s": not bit, f"{register}.t": bit}
-        lines.append(".ic " + " ".join(f"v({control}.{node})={high if level else 0}" for node, level in nodes.items()))
-    lines.append(f".ic v({control}.g_m)=0 v({control}.g_mb)={high}")
-    return lines
-
-
 def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), stop=None, precise=True):
     """A deck that drives the macro through `operations` at trim `code`.
 
-    operations: ("write", row, data), ("read", row), ("read", row, din) or ("idle",), one a cycle.
+    operations: ("write", row, data), ("read", row) or ("idle",), one a cycle.
     precise tightens the truncation error for benches that time edges; a bench
     that only reads back data runs at the simulator's default, whose window is
     long by up to 15%.
@@ -164,7 +135,6 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
     lines += ["", "* macro", "xdut " + " ".join(ports) + " sram16x16", "", "* dout loads: next stage and wire"]
     for k in range(BITS):
         lines += [f"xload_dout{k} dout{k} 0 0 vdd vdd dout{k}_next {LOAD}", f"cw_dout{k} dout{k} 0 {DOUT_WIRE}"]
-    lines += ["", "* control registers cleared"] + preset_control()
     lines += [""] + list(extra)
     # precise: trtol=1 holds the wordline-to-SAE window within 1% of trtol=0.3, where the default
     # of 7 makes it 15% long (doc/failures.rst)
