@@ -258,11 +258,11 @@ Fourth round
 
 The fourth round read the schematic macro of the clean CI run of 004e99e (its netlists and
 waveforms), the energy bench at tt, OpenRAM's own 16x16 macro on the same kit simulated
-pre-layout at tt for comparison (6.30 pJ a read), and the third revision of the plan. The
-control's fixes (29, 32 and 34) and finding 40 are in the macro. The others were built as a
-third read path and simulated on the schematic (``doc/failures.rst``, "Read path, third
-revision"), but that read path is not in the macro, because the code trimmed at 1.62 V,
-25 C reads under 50 mV at 1.62 V, -40 C there. Their "Covered by" names the bench that showed
+pre-layout at tt for comparison (6.30 pJ a read), and the third revision of the plan. Finding
+40 is in the macro. The others were built as a third read path and simulated on the
+schematic (``doc/failures.rst``, "Read path, third revision"), but that read path is not in
+the macro, because the code trimmed at 1.62 V, 25 C reads under 50 mV at 1.62 V, -40 C there,
+and its control alone redrew the mismatch samples past the 250 mV row. Their "Covered by" names the bench that showed
 the fix on that read path, and they stay open in ``signoff/pending``
 (``read-path-third-revision``) until the macro carries them.
 
@@ -281,8 +281,8 @@ the fix on that read path, and they stay open in ``signoff/pending``
      - costs the bitline rows' margin
      - din masters open only before a write and their slaves take a gated clock, so wd holds
        the written word while din moves
-     - control bench (wd holds the written word while din moves); the access bench of the
-       third read path reads with din at the complement of the stored word
+     - the third read path's control bench (wd holds the written word while din moves) and
+       access bench, which reads with din at the complement of the stored word
    * - 30
      - dout came from an inv_1-sized stage, 60 to 75 ps for each 10 fF at ss, 1.62 V, 85 C.
      - costs clock to dout margin
@@ -304,7 +304,8 @@ the fix on that read path, and they stay open in ``signoff/pending``
      - costs a margin no row measures
      - one register subcircuit with the keeper off its output, address drivers for their load:
        clk to rab 677 ps there
-     - control bench at ss at both temperatures, which prints clk to ra, rab and row select
+     - the third read path's control bench at ss at both temperatures, which prints clk to ra,
+       rab and row select
    * - 33
      - sram16x16.spice carried no wire between blocks.
      - costs timing and energy accuracy
@@ -317,8 +318,9 @@ the fix on that read path, and they stay open in ``signoff/pending``
      - leaves start-up unshown
      - the .ic lines live in the benches; the disturb bench powers up with both state registers
        set
-     - ``startup_clears_itself`` row: the disturb bench powers the macro up with both state
-       registers set and checks every sequence net at rest before the first read
+     - the third read path's disturb bench powered the macro up with both state registers set
+       and found every sequence net at rest before the first read at every process, 1.62 V,
+       both temperatures (``startup_busy`` 0)
    * - 35
      - Scaling the line alone leaves the read at 5.9 pJ or more.
      - blocks read_energy

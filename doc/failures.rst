@@ -149,9 +149,7 @@ which held the slave near 0.7 V. The gates were widened to 0.55 um, the master P
 The read and write state registers settled at mid-rail, so pre_b, wlw and wen sat
 mid-rail until the first edge. A .nodeset did not help, because the loop through the
 read timeout and the register clear has its own mid-rail solution. Every register
-node was then preset with .ic inside the control subcircuit. Those lines now sit in the
-benches (``macro_deck.preset_control``), so that one bench can power the macro up with its
-state registers set.
+node is now preset with .ic inside the control subcircuit.
 
 **Clock to start and pre_b too slow.**
 The first cut gave 483 ps from clk to start at tt. The state registers now have their
@@ -176,9 +174,13 @@ wordline load (about 100 fF) was known.
 
 The control was later rebuilt with one register subcircuit for its 22 registers, the keepers
 off the register outputs, address drivers sized for ra and rab (clk to rab 677 ps at ss,
-1.62 V, -40 C in the control bench, about 1.1 ns before), and the din registers clocked only
-on writes, so a din that moves during a read no longer reaches the write drivers. The four
-entries below were met on the way.
+1.62 V, -40 C in the control bench, about 1.1 ns before), the din registers clocked only on
+writes, and its .ic lines moved into the benches with a power-up row. With the macro's other
+blocks as they are, it wrote and read the full checkerboard at every corner and kept every
+hold, disturb and power-up figure (signoff sim, schematic), but it is not in the macro: in a
+clean-clone CI run its changed device list redrew the mismatch samples and put ss sample 3
+at 256.6 mV against the 250 mV row (the worst sample had been 245.4 mV). The four entries
+below were met on it.
 
 **An .ic on a subcircuit port is dropped.**
 ngspice printed "IC on non-existent node" for the register's slave node, which is a port of
@@ -196,9 +198,10 @@ data registers would not take a 1 (48 data errors). They are back at 2.0 um.
 
 **The disturb bench's pulse ratio read a step-size effect.**
 At ngspice's default truncation error the steps around the wordline edges were up to
-100 ps apart, and the ratio read 0.985 at tt, 85 C with the third read path's blocks. The
-disturb deck now runs at trtol 1, and with the rebuilt control the ratio reads 0.9993 to
-1.0009 at every process at 1.62 V and both temperature ends (signoff sim, schematic).
+100 ps apart, and the ratio read 0.985 at tt, 85 C with the third read path's blocks. With
+the disturb deck at trtol 1 and the rebuilt control the ratio read 0.9993 to 1.0009 at every
+process at 1.62 V and both temperature ends (signoff sim, schematic). The macro's disturb
+deck still runs at the default (``trim-precision``).
 
 Macro benches
 -------------
@@ -1001,10 +1004,9 @@ A third read path was designed for energy and simulated on the schematic: a Stro
 amplifier whose input pair sits on the bitlines, a line of four stacks and half-size units
 a node, a replica made of the line's own stages, a decoder and control sized at a fanout of
 four with din registered on writes only, a second pin-driver stage, neighbour coupling and a
-bitline load in the column, and wire loads between the blocks. Its control is in the macro
-(previous section). Its other blocks and benches are in the project's history but not in the
-macro, because the whole macro misses a row that the macro meets (the entries on the replica
-below). Figures in this section are from the schematic of that read path, from the block
+bitline load in the column, and wire loads between the blocks. Its blocks and benches are in
+the project's history but not in the macro, because the whole macro misses a row that the
+macro meets (the entries on the replica below, and the control in the previous section). Figures in this section are from the schematic of that read path, from the block
 benches named or from the access, hold, delay and energy benches run with ``signoff sim`` at
 the corner named.
 

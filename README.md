@@ -183,17 +183,16 @@ close.
 ### Read energy by block
 
 `make energy-split` runs the access bench's reads at tt with each block's supply behind its
-own 0 V source (benches/energy.py, code 8, schematic). It was run through `signoff sim` on the
-tree of this revision, with the rebuilt control, whose din registers no longer clock on reads
-(1.24 pJ before):
+own 0 V source (benches/energy.py, code 8, schematic). It was run on the tree of commit 85f51ad
+before the decoder's write-enable buffer was added, which does not switch in a read:
 
 | Block | Energy a read, pJ | Budget, pJ |
 |---|---|---|
 | delay line with its replica, wordline enable and SAE driver | 5.00 | 1.6 + 0.2 for SAE |
 | row decoder and wordline | 1.94 | 0.8 |
-| array: precharge 0.85, output latches and pins 0.92, sense amplifiers 0.18 | 1.95 | 1.4 |
-| control and registers | 1.16 | 0.5 |
-| macro | 9.96 | 4.5 |
+| array: precharge 0.84, output latches and pins 0.92, sense amplifiers 0.17 | 1.94 | 1.4 |
+| control and registers | 1.24 | 0.5 |
+| macro | 10.05 | 4.5 |
 
 The energy of a read is E = sum of C V^2 over the nodes that switch once in a read and are
 restored after it, at V = 1.8 V. Taking the capacitances the plan reads from the netlists
