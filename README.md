@@ -69,11 +69,12 @@ is left floating and the line's delay after the ramp is the one an operating poi
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), made by `signoff run` in
-a full run of `.ci/run` on a clean clone of commit f787abb, which carries this table's
-benches and circuits (8 cores, six runs at once, 60 minutes for `make check`). Its circuits
-are those of commit cbd009f, and every row that both runs measured has the same worst figure. The verdict of that
-configuration is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off.
-"Not measured" rows have no bench yet.
+a full run of `.ci/run` on a clean clone of commit 7ce104d, which carries this table's
+benches and circuits (8 cores, six runs at once, 39 minutes for `make check`, every run
+characterising for itself). Its circuits are those of commit cbd009f, and every row that it
+and the run of f787abb measured has the same worst figure. The verdict of that configuration
+is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off. "Not measured"
+rows have no bench yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -235,23 +236,21 @@ Every run of the trim, access and hold benches characterises the line, decoder a
 its own corner before its macro run (about 60 to 80 s of CPU at tt), so no run takes another
 run's figures; the CI runs in the table below still shared one characterisation per corner.
 
-CPU time of each bench in the CI run of commit f787abb, the run of the table above (from
-`tools/cpu_report.py`; the run of cbd009f, with the same circuits and no hold bench, in
-brackets):
+CPU time of each bench in the CI run of commit 7ce104d, the run of the table above (from
+`tools/cpu_report.py`; the run of f787abb, with the same circuits and one characterisation
+shared by the runs of each corner, in brackets):
 
 | Bench | Runs | CPU s total | Largest run, s |
 |---|---|---|---|
-| access | 33 | 7508 (4708) | 480 (294) |
-| trim | 6 | 5604 (4004) | 1133 (876) |
-| hold | 10 | 3397 | 572 |
-| delay | 5 | 1330 (740) | 325 (165) |
-| disturb | 10 | 1258 (732) | 141 (80) |
-| all benches | 64 | 19097, 318.3 CPU-minutes (10184, 169.7) | |
+| access | 33 | 6973 (7508) | 292 (480) |
+| trim | 6 | 2932 (5604) | 576 (1133) |
+| hold | 10 | 2085 (3397) | 239 (572) |
+| delay | 5 | 454 (1330) | 104 (325) |
+| disturb | 10 | 563 (1258) | 65 (141) |
+| all benches | 64 | 13008, 216.8 CPU-minutes (19097, 318.3) | |
 
-The same access, trim, delay and disturb runs cost 60 to 80% more CPU time in the later run,
-and `make check` took 60 minutes there against 37. With six macro runs at once a run costs
-more CPU time than alone, as the runs share the memory bandwidth, so the figure depends on
-the machine's load. The hold bench's ten runs add about 57 CPU-minutes on their own, so the
+The run of f787abb was made on a busier machine, and its runs cost 60 to 80% more than the
+same runs of cbd009f (169.7 CPU-minutes). With every run characterising for itself the
 whole run is over the 200 CPU-minutes allowed (`ci-cpu` in signoff/pending), and a run on
 two cores has not been made.
 
