@@ -210,12 +210,13 @@ the project's history but not in the macro (doc/failures.rst, "Read path, third 
 It puts a StrongARM sense amplifier's input pair on the bitlines (offset sigma 9.15 mV over
 20 samples at tt, `make sense-mc`), scales the line to four stacks and half-size units a node
 (D0 1.91 ns, range ratio 2.72 at tt, boundary steps 0.74 to 0.96 LSB at the five corners,
-delay bench, with SAE two stages after the line; 2.04 ns and 2.60 with SAE through a dummy of
-the wordline's closing path), replaces the 19-unit replica with copies of the line's stages, sizes the decoder
-and control at a fanout of four with din registered on writes only, adds a second pin-driver
+delay bench, with SAE two stages after the line; 2.04 ns and 2.60 with SAE through a dummy
+of the wordline's closing path), replaces the 19-unit replica with copies of the line's
+stages, sizes the decoder and control at a fanout of four with din registered on writes only, adds a second pin-driver
 stage, neighbour coupling and a MIM load on each bitline, and wires between the blocks. Its
 access bench read every word at the five corners with 115 to 145 mV at SAE and 4.19 ns from
-clock to dout at ss, 1.62 V, -40 C, but a read took 8.65 pJ at tt (energy bench: line,
+clock to dout at ss, 1.62 V, -40 C (schematic, signoff sim), but with its four-stage
+replica a read took 8.65 pJ at tt (energy bench, schematic: line,
 replica and SAE 3.55, sense amplifiers 1.74, latches and pins 1.10, decoder 0.99, control
 0.90, precharge 0.37), and the code trimmed at 1.62 V, 25 C read 25 to 38 mV at tt, ss and
 fs, 1.62 V, -40 C, under the 50 mV that this macro holds there. About 270 ps of its
@@ -233,8 +234,8 @@ truncation error (``trtol=1``) keeps the window within 1% of a finer run, and ab
 the trim bench, which runs at the default and whose window is long by up to 15%
 (`trim-precision` in signoff/pending). Each macro run holds about 2.5 GB of memory.
 Every run of the trim, access and hold benches characterises the line, decoder and column at
-its own corner before its macro run (about 60 to 80 s of CPU at tt), so no run takes another
-run's figures; the CI runs in the table below still shared one characterisation per corner.
+its own corner before its macro run (about 60 to 120 s of CPU a run in the CI run below), so
+no run takes another run's figures.
 
 CPU time of each bench in the CI run of commit 7ce104d, the run of the table above (from
 `tools/cpu_report.py`; the run of f787abb, with the same circuits and one characterisation
