@@ -32,7 +32,7 @@ generated:
 
 model:
 	mkdir -p $(BUILD)/model
-	iverilog -g2012 -Wall -o $(BUILD)/model/search.vvp model/sram16x16_model.sv model/search_tb.sv
+	iverilog -g2012 -Wall -o $(BUILD)/model/search.vvp rtl/trim_controller.sv model/sram16x16_model.sv model/search_tb.sv
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -126,7 +126,7 @@ def main():
     wl_to_sae = max(r["wl_to_sae_ps"] for r in reads)
     model_wl_to_sae = model["model_wl_to_sae_ps"]
     errors = sum(measure.bit_errors(r["stored"], r["word"]) for r in reads)
-    step = characterise.fine_step_ps(parameters["delays_ps"])
+    step = parameters["delta_ps"]
 
     print(f"dvbl_min_mv = {low:.2f}")
     print(f"dvbl_max_mv = {high:.2f}")
@@ -139,6 +139,10 @@ def main():
     print(f"wl_to_sae_ps = {wl_to_sae:.2f}")
     print(f"model_wl_to_sae_ps = {model_wl_to_sae:.2f}")
     print(f"model_dvbl_mv = {model['model_dvbl_mv']:.2f}")
+    print(f"model_wl_fall_after_sae_ps = {model['model_wl_fall_after_sae_ps']:.2f}")
+    print(f"d0_ps = {parameters['d0_ps']:.2f}")
+    print(f"model_fit_residual_ps = {parameters['fit_residual_ps']:.2f}")
+    print(f"d_rep_ps = {parameters['d_rep_ps']:.2f}")
     print(f"fine_step_ps = {step:.2f}")
     print(f"slew_mv_per_ps = {parameters['slew_mv_per_ps']:.4f}")
     print(f"swing_per_lsb_mv = {parameters['slew_mv_per_ps'] * step:.2f}")

@@ -1,10 +1,11 @@
 """Characterisation decks for the real-number model, at the bench's own corner.
 
 The timing deck holds the delay line, the row decoder, one full row of cells
-and the full SAE load (16 sense amplifiers and output latches), and measures
-D(code) and the wordline opening for the codes a search visits. The bitline
-decks hold one column with the real row decoder and a full wordline load, and
-measure the bitline slew and the window that the sense amplifier needs.
+and the full SAE load (16 sense amplifiers and output latches). At a few codes it
+times the line's and the replica's outputs, the wordline and SAE, and the model's
+line equation is fitted to them. The bitline decks hold one column with the real
+row decoder and a full wordline load, and measure the bitline slew and the window
+that the sense amplifier needs.
 In a mismatch sample every deck here runs with the mismatch switched off, so
 that the code is the corner's nominal one.
 """
@@ -21,10 +22,13 @@ _spec = importlib.util.spec_from_file_location("array_netlist", macro_deck.ROOT 
 array_netlist = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(array_netlist)
 
-# codes 0 to 19: the search's first pass plus two, with room past the first coarse boundary
-CODES = 20
-SCALARS = ("t_wl_ps", "open_offset_ps", "slew_mv_per_ps", "threshold_one_mv", "threshold_zero_mv",
-           "sae_to_dout_ps", "zero_input_bit")
+# The fine step is fitted over the middle of the first coarse segment, where the searches
+# land, and each coarse boundary's step error from the first code past it.
+FIT_CODES = (2, 6, 10, 14)
+BOUNDARY_CODES = (16, 32, 48)
+TIMED_CODES = FIT_CODES + BOUNDARY_CODES
+SCALARS = ("d0_ps", "delta_ps", "d_rep_ps", "t_rise_ps", "t_fall_ps", "t_sae_ps", "t_open_ps",
+           "slew_mv_per_ps", "threshold_one_mv", "threshold_zero_mv", "sae_to_dout_ps", "zero_input_bit")
 ROW_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.ROW_WIRE_UM:g}f"
 SAE_WIRE = f"{array_netlist.WIRE_FF_PER_UM * array_netlist.SAE_WIRE_UM:g}f"
 START_EDGE = 0.2e-9
@@ -51,7 +55,8 @@ def control_start(saves):
 
 
 def timing_deck(header, netlist, vdd):
-    """One short transient a code, each from rest: the line, the decoder on row 0, the row and SAE loads."""
+    """One short transient a timed code, each from rest: the line, the decoder on row 0, the row
+    and SAE loads."""
     lines = header_lines("characterisation: delay line and wordline", header, netlist)
     lines += macro_deck.driven("start", f"pulse(0 {{vdd}} {START_EDGE:g} {EDGE:g} {EDGE:g} 40n 80n)")
     for bit in range(6):
@@ -72,43 +77,94 @@ def timing_deck(header, netlist, vdd):
                   f"xfoot{column} foot{column} sae 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58"]
         bit = column % 2
         lines.append(f".ic v(xc{column}.q)={bit * vdd:g} v(xc{column}.qb)={(1 - bit) * vdd:g}")
-    lines += control_start(["start", "sae", "wl0"])
-    lines += ["set window = 6e-9", "let code = 0", f"while code < {CODES}",
-              "  let rest = code", "  let bit = 0", "  while bit < 6",
+    signals = ["start", "xdl.rep_done", "xdl.r_c0", "sae", "wl0"]
+    lines += control_start(signals)
+    # Each run stops 0.5 ns past the SAE that the codes timed so far predict, at 1.5 times
+    # their step, which leaves room for the wordline's fall. Shell variables carry the
+    # figures from one run to the next, as `destroy all` takes every vector of a run.
+    lines += ["set step = 100e-12", "set last_code = 0", "set last_fired = 4e-9", "set first = 1",
+              "foreach code " + " ".join(str(code) for code in TIMED_CODES),
+              "  let stop = $last_fired + 1.5 * $step * ($code - $last_code) + 0.5e-9",
+              "  let rest = $code", "  let bit = 0", "  while bit < 6",
               f"    let level = {vdd:g} * (rest - 2 * floor(rest / 2))",
               "    alter v_trim$&bit dc = $&level", "    let rest = floor(rest / 2)", "    let bit = bit + 1", "  end",
-              "  tran 100p $window", "  wrdata timing_$&code v(start) v(sae) v(wl0)",
-              "  * the next code stops 0.4 ns after this one's SAE, past its wordline",
+              "  tran 100p $&stop", "  wrdata timing_$code " + " ".join(f"v({name})" for name in signals),
               f"  meas tran fired when v(sae)={vdd / 2:g} rise=1",
-              "  let next = fired + 0.4e-9", "  set window = \"$&next\"",
-              "  destroy all", "  let code = code + 1", "end", ".endc", ".end"]
+              "  if $first = 0", "    let step_now = (fired - $last_fired) / ($code - $last_code)",
+              "    set step = \"$&step_now\"", "  end",
+              "  let fired_now = fired", "  set last_fired = \"$&fired_now\"", "  set last_code = $code",
+              "  set first = 0", "  destroy all", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def timing_results(folder, vdd):
-    """D(code) in ps for every code, and the start-to-wordline delay in ps."""
+def code_timing(traces, vdd):
+    """Edges of one timed code, ps after start: the line's output, the replica's output, SAE, and
+    the wordline's rise and fall where it opened fully before SAE (None otherwise)."""
+    time = traces["time"]
     half = vdd / 2
-    delays = []
-    openings = []
-    for code in range(CODES):
-        traces = measure.read_wrdata(pathlib.Path(folder) / f"timing_{code}")
-        time = traces["time"]
-        started = measure.crossing(time, traces["v(start)"], half, "rise")
-        fired = measure.crossing(time, traces["v(sae)"], half, "rise", started)
-        delays.append((fired - started) * 1e12)
-        # A runt wordline cut by SAE says nothing about the opening time, nor does a short pulse
-        # that crosses only after SAE (sf, 1.62 V, 25 C, one code above the replica's count).
-        if max(traces["v(wl0)"]) > 0.9 * vdd:
-            opened = measure.crossing(time, traces["v(wl0)"], half, "rise", started)
-            if opened < fired:
-                openings.append((opened - started) * 1e12)
-    if len(openings) < 3:
-        raise measure.MeasureError(f"the wordline opened fully at only {len(openings)} codes")
+    started = measure.crossing(time, measure.trace(traces, "v(start)"), half, "rise")
+    line = measure.crossing(time, measure.trace(traces, "v(xdl.r_c0)"), half, "rise", started)
+    replica = measure.crossing(time, measure.trace(traces, "v(xdl.rep_done)"), half, "rise", started)
+    fired = measure.crossing(time, measure.trace(traces, "v(sae)"), half, "rise", started)
+    wordline = measure.trace(traces, "v(wl0)")
+    opened = closed = None
+    # A runt wordline cut by SAE says nothing about the opening time, nor does a short pulse
+    # that crosses only after SAE (sf, 1.62 V, 25 C, one code above the replica's count).
+    if max(wordline) > 0.9 * vdd:
+        rise = measure.crossing(time, wordline, half, "rise", started)
+        if rise < fired:
+            opened = rise
+            closed = measure.crossing(time, wordline, half, "fall", rise)
+    edges = {"line": line, "replica": replica, "sae": fired, "opened": opened, "closed": closed}
+    return {name: None if edge is None else (edge - started) * 1e12 for name, edge in edges.items()}
+
+
+def fit_line(timings):
+    """D0, delta and the three boundary errors (ps) from {code: start to the line's output, ps}:
+    a least-squares line over FIT_CODES, then each boundary's error from the first code past it."""
+    codes = list(FIT_CODES)
+    mean_code = sum(codes) / len(codes)
+    mean_delay = sum(timings[code] for code in codes) / len(codes)
+    delta = (sum((code - mean_code) * (timings[code] - mean_delay) for code in codes)
+             / sum((code - mean_code) ** 2 for code in codes))
+    d0 = mean_delay - delta * mean_code
+    if not delta > 0:
+        raise measure.MeasureError(f"the line's fitted step is {delta:.2f} ps")
+    boundaries = []
+    for code in BOUNDARY_CODES:
+        boundaries.append(timings[code] - (d0 + delta * code) - sum(boundaries))
+    return d0, delta, boundaries
+
+
+def fit_residual_ps(timings, d0, delta):
+    """Largest distance of a fitted code's measured delay from the model's line, ps."""
+    return max(abs(timings[code] - (d0 + delta * code)) for code in FIT_CODES)
+
+
+def timing_results(folder, vdd):
+    """The model's line, replica, wordline and SAE parameters, ps."""
+    edges = {code: code_timing(measure.read_wrdata(pathlib.Path(folder) / f"timing_{code}"), vdd)
+             for code in TIMED_CODES}
+    lines = {code: edge["line"] for code, edge in edges.items()}
+    d0, delta, boundaries = fit_line(lines)
+    opened = [edge for edge in edges.values() if edge["opened"] is not None]
+    if len(opened) < 3:
+        raise measure.MeasureError(f"the wordline opened fully at only {len(opened)} codes")
+    rises = [edge["opened"] - edge["replica"] for edge in opened]
     # the opening moves a few ps with the code through the shared supply and start buffer;
     # more than this means a wrong edge was taken
-    if max(openings) - min(openings) > 20.0:
-        raise measure.MeasureError(f"wordline opening moves by {max(openings) - min(openings):.1f} ps with the code")
-    return delays, statistics.median(openings)
+    if max(rises) - min(rises) > 20.0:
+        raise measure.MeasureError(f"wordline opening moves by {max(rises) - min(rises):.1f} ps with the code")
+    return {
+        "d0_ps": d0,
+        "delta_ps": delta,
+        "boundaries_ps": boundaries,
+        "fit_residual_ps": fit_residual_ps(lines, d0, delta),
+        "d_rep_ps": statistics.median(edge["replica"] for edge in edges.values()),
+        "t_rise_ps": statistics.median(rises),
+        "t_fall_ps": statistics.median(edge["closed"] - edge["line"] for edge in opened),
+        "t_sae_ps": statistics.median(edge["sae"] - edge["line"] for edge in edges.values()),
+    }
 
 
 def bitline_deck(header, netlist, vdd, reads, wl_delay_ps, sae_delay_ps):
@@ -230,33 +286,41 @@ def characterise(folder):
 
 def read_parameters(path):
     """The dict that characterise() returns, read back from a model_parameters.txt."""
-    delays, parameters = {}, {}
+    boundaries, parameters = {}, {}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
         words = line.split()
         try:
-            if words[0] == "delay_ps" and len(words) == 3:
-                delays[int(words[1])] = float(words[2])
-            elif len(words) == 2:
+            if words[0] == "boundary_ps" and len(words) == 3:
+                boundaries[int(words[1])] = float(words[2])
+            elif len(words) == 2 and words[0] in SCALARS:
                 parameters[words[0]] = float(words[1])
             else:
-                raise ValueError("wrong number of fields")
+                raise ValueError("not a parameter of the model")
         except (ValueError, IndexError) as error:
             raise measure.MeasureError(f"{path}:{number}: {line!r}: {error}") from error
-    if sorted(delays) != list(range(CODES)):
-        raise measure.MeasureError(f"{path}: delays missing for some of codes 0 to {CODES - 1}")
+    if sorted(boundaries) != [1, 2, 3]:
+        raise measure.MeasureError(f"{path}: the three coarse boundaries are not all given")
     missing = set(SCALARS) - set(parameters)
     if missing:
         raise measure.MeasureError(f"{path}: no {', '.join(sorted(missing))}")
     parameters["zero_input_bit"] = int(parameters["zero_input_bit"])
-    parameters["delays_ps"] = [delays[code] for code in range(CODES)]
+    parameters["boundaries_ps"] = [boundaries[b] for b in (1, 2, 3)]
     parameters["path"] = pathlib.Path(path)
     return parameters
+
+
+def write_parameters(path, parameters):
+    with open(path, "w") as handle:
+        for key in SCALARS:
+            handle.write(f"{key} {parameters[key]:.4f}\n")
+        for index, error in enumerate(parameters["boundaries_ps"], 1):
+            handle.write(f"boundary_ps {index} {error:.4f}\n")
 
 
 def run_characterisation(folder, header, netlist, vdd):
     """Runs every deck in `folder` and writes model parameters; returns them as a dict."""
     macro_deck.run_ngspice(timing_deck(header, netlist, vdd), folder / "char_timing", "timing")
-    delays, t_wl = timing_results(folder / "char_timing", vdd)
+    parameters = timing_results(folder / "char_timing", vdd)
 
     # pilot read: decoder delay, SAE driver delay and bitline slew from one long window
     pilot = folder / "char_pilot"
@@ -285,35 +349,26 @@ def run_characterisation(folder, header, netlist, vdd):
     dout_delays = [r["dout_delay"] for r in reads if r["dout_delay"] is not None]
     if not dout_delays:
         raise measure.MeasureError("dout never moved in the ladder")
-    parameters = {
-        "t_wl_ps": t_wl,
-        "open_offset_ps": open_offset_ps,
+    parameters.update({
+        "t_open_ps": open_offset_ps,
         "slew_mv_per_ps": slew_mv_per_ps,
         "threshold_one_mv": threshold([r for r, (b, _) in zip(reads, ladder) if b == 1], 1),
         "threshold_zero_mv": threshold([r for r, (b, _) in zip(reads, ladder) if b == 0], 0),
         "sae_to_dout_ps": max(dout_delays),
         "zero_input_bit": zero_bits.pop(),
-    }
-    with open(folder / "model_parameters.txt", "w") as handle:
-        for code, delay in enumerate(delays):
-            handle.write(f"delay_ps {code} {delay:.3f}\n")
-        for key, value in parameters.items():
-            handle.write(f"{key} {value:.4f}\n")
-    return read_parameters(folder / "model_parameters.txt")
-
-
-def fine_step_ps(delays):
-    """Mean fine step over the first fine segment, ps."""
-    if len(delays) < 16:
-        raise measure.MeasureError("the fine step needs codes 0 to 15")
-    return (delays[15] - delays[0]) / 15.0
+    })
+    write_parameters(folder / "model_parameters.txt", parameters)
+    written = read_parameters(folder / "model_parameters.txt")
+    written["fit_residual_ps"] = parameters["fit_residual_ps"]
+    return written
 
 
 def run_model(parameters_path, folder, start_code=0, last_row=15):
-    """The model's search at this corner; returns its printed figures."""
+    """The model's search at this corner, made by the trim controller; returns its printed figures."""
     import subprocess
     binary = pathlib.Path(folder) / "search.vvp"
-    sources = [macro_deck.ROOT / "model" / "sram16x16_model.sv", macro_deck.ROOT / "model" / "search_tb.sv"]
+    sources = [macro_deck.ROOT / "rtl" / "trim_controller.sv", macro_deck.ROOT / "model" / "sram16x16_model.sv",
+               macro_deck.ROOT / "model" / "search_tb.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
                            capture_output=True, text=True)
     if build.returncode != 0:
@@ -328,11 +383,11 @@ def run_model(parameters_path, folder, start_code=0, last_row=15):
         if " = " in line:
             name, value = line.split(" = ", 1)
             figures[name.strip()] = float(value)
-    for required in ("model_fail", "model_code", "model_unknown_codes"):
+    if "model_fail" not in figures:
+        raise SimulationError("model search printed no model_fail")
+    if figures["model_fail"]:
+        raise SimulationError("the model search found no passing code")
+    for required in ("model_c1", "model_code", "model_wl_to_sae_ps", "model_dvbl_mv"):
         if required not in figures:
             raise SimulationError(f"model search printed no {required}")
-    if figures["model_fail"] or figures["model_unknown_codes"]:
-        raise SimulationError("the model search found no passing code among the characterised ones")
-    if not 0 <= figures["model_code"] < CODES:
-        raise SimulationError(f"the model chose code {figures['model_code']:g}, which the decks did not characterise")
     return figures

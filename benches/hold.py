@@ -109,7 +109,7 @@ def main():
     print(f"dvbl_max_mv = {high:.2f}")
     print(f"code = {code}")
     print(f"c1 = {int(model['model_c1'])}")
-    print(f"swing_per_lsb_mv = {parameters['slew_mv_per_ps'] * characterise.fine_step_ps(parameters['delays_ps']):.2f}")
+    print(f"swing_per_lsb_mv = {parameters['slew_mv_per_ps'] * parameters['delta_ps']:.2f}")
     if "--own-c1" in sys.argv[1:]:
         own = characterise.characterise(folder / "own")
         own_model = characterise.run_model(own["path"], folder / "own")

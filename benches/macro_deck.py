@@ -137,8 +137,10 @@ def macro_deck(title, operations, code, saves, vdd, header, netlist, extra=(), s
         lines += [f"xload_dout{k} dout{k} 0 0 vdd vdd dout{k}_next {LOAD}", f"cw_dout{k} dout{k} 0 {DOUT_WIRE}"]
     lines += [""] + list(extra)
     # precise: trtol=1 holds the wordline-to-SAE window within 1% of trtol=0.3, where the default
-    # of 7 makes it 15% long (doc/failures.rst)
-    lines += ["", f".tran 100p {stop:.4e} uic", ".control", "set num_threads=1"] + (["option trtol=1"] if precise else [])
+    # of 7 makes it 15% long (doc/failures.rst). Otherwise the step may grow to 1 ns in the quiet
+    # part of each cycle, which took a third of the points out of the trim bench at tt.
+    step = "100p" if precise else "1n"
+    lines += ["", f".tran {step} {stop:.4e} uic", ".control", "set num_threads=1"] + (["option trtol=1"] if precise else [])
     lines += ["set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saves), "run", "wrdata waves.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"

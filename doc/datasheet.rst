@@ -83,6 +83,101 @@ error at both ends of the supply and temperature range at every process in the h
 291 mV (sf, 1.62 V, -40 C), so a die trimmed once does not yet keep the 50 to 250 mV window
 across the range (``signoff/pending``).
 
+Trim controller
+---------------
+
+The trim controller (rtl/trim_controller.sv) sits between the system and the macro and owns
+the trim pins. While it is idle, the system's accesses pass straight through to the macro.
+A search starts on ``start``: the controller sets the code to ``start_code`` and, at each
+code, writes rows 0 to ``last_row`` with a checkerboard (0x5555 on even rows, 0xAAAA on odd
+rows), reads them back and compares each word with ``!==``, so an unknown bit counts as a
+miss. At the first code with no miss it stores that code plus two (at most 63) and raises
+``done``. If code 63 still misses, it raises ``fail`` and keeps 63. At codes 48 to 63 it
+leaves an idle cycle after every access, as the timing rules above ask.
+
+Every macro input that the controller drives changes on the falling edge of clk, and a
+read's dout is compared on the rising edge after the one that captured the read. The write
+data change on writes only, because a changed din moves the write driver's gates and kicks
+the bitlines by about 25 mV during a read (search bench at tt, schematic).
+
+The code register resets to 47, a code that reads on every die, and the first rising edge
+after reset loads ``stored_code`` into it when ``stored_valid`` is high, so a die trimmed
+once keeps its code through every reset. ``busy`` is high for that edge and during a search.
+
+============  =========  =====  =========================================================
+Port          Direction  Width  Function
+============  =========  =====  =========================================================
+clk           input      1      the macro's clock
+rst_n         input      1      asynchronous reset, active low
+start         input      1      starts a search when the controller is idle
+start_code    input      6      first code tried
+last_row      input      4      rows 0 to last_row are tested, taken at start
+sys_cen       input      1      system access enable, passed to the macro while idle
+sys_we        input      1      system write enable, passed while idle
+sys_addr      input      4      system address, passed while idle
+sys_din       input      16     system write data, passed while idle
+mem_dout      input      16     the macro's dout
+stored_code   input      6      the die's trimmed code, from fuses or registers
+stored_valid  input      1      stored_code holds a trimmed code
+mem_cen       output     1      to the macro's cen
+mem_we        output     1      to the macro's we
+mem_addr      output     4      to the macro's addr
+mem_din       output     16     to the macro's din
+trim          output     6      to the macro's trim
+code          output     6      the code register, for the chip to store after done
+busy          output     1      loading the stored code or searching
+done          output     1      the last search passed and its code is kept
+fail          output     1      the last search found no passing code
+============  =========  =====  =========================================================
+
+Production trim is run once on each die at 1.62 V and 25 C: hold ``stored_valid`` low, pulse
+``start`` with ``start_code`` at 0 and ``last_row`` at 15, wait for ``done``, and store
+``code``. From then on the chip presents that code on ``stored_code`` with ``stored_valid``
+high. A search over the full array takes 34 cycles a code below 48 (16 writes, 16 reads and
+two cycles for the last compare), so a die whose first passing code is 6 is trimmed in
+238 cycles (model search at tt). The system must keep ``sys_cen`` low while ``busy`` is high
+and in the cycle that raises ``start``, because the controller takes the macro over at once.
+
+The controller goes through the kit's stock OpenROAD flow on sky130hd (flow/) with a 10 ns
+clock, the slow and fast Liberty corners and a 5% on-chip-variation derate. Its port delays
+follow the macro's own timing: outputs to the macro are due 0.3 ns before the capturing
+edge and held 0.3 ns after it, and mem_dout arrives 2 to 5 ns after the rising edge.
+
+Model
+-----
+
+The real-number model (model/sram16x16_model.sv) is written as the read path's equations.
+The line's output comes D(code) = D0 + δ (fine + 16 coarse) + e_1 + ... + e_coarse after the
+line starts, where e_b is the step error at coarse boundary b, and the replica's output
+D_rep after it. The wordline opens t_rise after the replica's output and closes t_fall after
+the line's, SAE fires t_sae after the line's output, and the differential at SAE is
+
+    ΔV = S (D(code) + t_sae - D_rep - t_rise - t_open)
+
+for each column, against a threshold for each polarity of the stored bit. Each parameter is
+fitted at the bench's own corner: D0 and δ by least squares over codes 2, 6, 10 and 14, each
+e_b from codes 16, 32 and 48, the other delays from the same seven runs of the line with its
+real decoder, row and SAE loads, and S, t_open and the thresholds from one column read at a
+ladder of windows. At tt (access bench, schematic):
+
+=============  ====================  ==================================================
+Parameter      Value                 Meaning
+=============  ====================  ==================================================
+D0             1765.6 ps             line delay at code 0, fitted
+δ              50.4 ps               fine step
+e_1, e_2, e_3  4.7, -22.5, -24.1 ps  step errors at the coarse boundaries
+D_rep          1556.6 ps             replica
+t_rise         527.4 ps              replica output to wordline crossing
+t_fall         361.6 ps              line output to wordline fall
+t_sae          163.6 ps              line output to SAE
+t_open         85.1 ps               wordline crossing to the start of the differential
+S              0.93 mV/ps            bitline slew
+thresholds     12.3 and 23.7 mV      stored 1 and stored 0
+=============  ====================  ==================================================
+
+The trim, access, hold and search benches each run the controller on this model over the
+full array to pick the code that they then simulate on the transistors.
+
 Characteristics
 ---------------
 

@@ -1115,3 +1115,89 @@ one's SAE mended it there. The macro's characterisation still times every code f
 Runs at one corner took their model parameters from the first run's through a folder of the
 build tree. Every run now characterises for itself, which costs about a minute of CPU a run
 (access bench at tt, schematic) and leaves no run with another's figures.
+
+Model equations and planted circuit slip
+----------------------------------------
+
+**A line through D(0) and D(15) moved the first passing code at tt.**
+The model's line was first drawn through the delays at codes 0 and 15. The fine node's
+first steps are short (36, 42 and 46 ps at tt against about 50 ps from code 4 on, timing
+deck of the access bench, schematic), so that line put D(5) and D(6) about 22 ps late,
+and the differential it predicted at code 5 (29 mV) passed the 23.7 mV threshold: the
+search would have kept 7 instead of 8. This was found by refitting the recorded
+characterisation of each corner before any new run. The line is now a least-squares fit
+over codes 2, 6, 10 and 14, where the searches land, which keeps the first passing code
+of every corner (6, 12, 4, 6 and 5 at tt, ss, ff, sf and fs) and brings the model's
+error on the window at the kept code to 0.2 to 4.7% (access bench, schematic).
+
+**The bitcell's pull-down at half its width flipped no cell.**
+A planted slip in the bitcell was to be caught by read_disturb at code 63. With the
+pull-down at 0.5/0.3, and also at 1.0/3 (a tenth of its strength), the disturb bench read
+both rows at tt, 1.62 V, -40 C and 85 C with no cell flipped (signoff sim of a patched
+copy, schematic). The access device is 0.45/1.8, so the weakened pull-down still keeps a
+read ratio (pull-down W/L over access W/L) of 6.7 at half width and 1.3 at 1.0/3. The planted
+circuit slip is instead the fine node's units typed at half their area, which shrinks the
+fine step that the model's delta is fitted to and took the step from code 15 to 16 to
+10.1 fine LSB at tt (delay bench on a patched copy, schematic), caught by
+delay_coarse_boundary_high.
+
+Trim controller, its search and its flow
+----------------------------------------
+
+**trim moved during the idle cycle at codes 48 to 63.**
+The controller first decided each code on the edge after the last read's compare, at
+every code. At codes 48 to 63 that edge falls inside the last read's idle cycle, so the
+next code, or the stored result, reached trim while that slow access still needed it
+(the logic bench flagged it at every step from 48 to 63). The verdict now waits one edge
+more at those codes, which costs one cycle a slow code.
+
+**Reset never reached the controller in d_cosim.**
+ngspice's Icarus interface sets every d_cosim input to 0 at time 0 without an event, so a
+reset held low from time 0 never fires the controller's asynchronous reset; a counter
+deck through the same bridges kept its count unknown. The bench's rst_n now starts high,
+falls at 0.1 ns and is held low over the supply ramp.
+
+**XSPICE tightened the truncation error without a word in the results.**
+A deck with A devices drops trtol to 1, and the first search deck set ``xtrtol=7`` to put
+back the default that the trim bench runs at. At that default the wordline-to-SAE window
+is long (see the trim bench's entry on truncation error), and once the controller held din
+through its reads the search at tt stored code 6 against the model's 8 (offset 2, against
+the row's 1). With trtol at 1 it stored 8 (search bench at tt, schematic), so the search
+deck keeps XSPICE's trtol of 1 and lets the step grow to 1 ns in the quiet part of each
+cycle.
+
+**The controller's reads carried the checkerboard on din.**
+The macro's din registers capture on every edge, and a changed din swings the write
+driver's gates, which kicks the bitlines by about 25 mV at precharge release (a debug
+deck of the search at tt, code 2, schematic). The first controller drove the read row's
+checkerboard on din during each read, so every read at the search's codes began 25 mV
+against its own data, and the reads below the first passing code failed partly on that
+kick. The controller now changes din on writes only and holds it through the reads.
+
+**Port buffers were delay cells.**
+Left to itself, the flow's buffer_ports used clkdlybuf4s15_1 for all 94 port buffers,
+which adds 0.36 to 0.55 ns to each port path at the slow corner. With buf_2 named for
+them, the slow setup slack went from 0.79 to 1.29 ns and the area from 3617 to 3161 um2
+on the same RTL.
+
+**Hold repair on a shared input cost setup.**
+With 0.15 ns of minimum input delay against about 0.7 ns of clock-tree delay at the slow
+corner, the flow adds hold-fix delay cells on rst_n (about 2.2 ns) and on the code
+register's D input, which it shares with the mem_dout compare. On an earlier RTL, with
+the delay-cell port buffers, that left 0.35 ns of slow setup slack; buf_2 port buffers
+raised it.
+
+**The RTL path pointed into $FLOW_HOME.**
+PROJECT_ROOT set with ``?=`` in flow/config.mk was evaluated after the stock flow had
+included its platform configuration, so the RTL path landed under its platform folder and
+make stopped. It is now set once, at the top, inside ``ifndef``.
+
+**Detailed routing ran for 16 minutes.**
+After the controller gained its held write data and last_row register, the detailed router
+spent 986 s on the flow's routing step (1065 CPU-s for the bench, against 140 before),
+grinding through met3 spacing violations between VDD and pins on the die's right edge
+(mem_din and sys_din among them), where the grid's via stacks land next to the met3 pins.
+Utilisation alone did not settle it: at 25% the bench took 125 CPU-s, but at 20% the
+router was still in its eleventh stubborn-tiles iteration when the run was stopped. With
+the core 4 um inside the die (CORE_MARGIN) the bench took 140 CPU-s at 25% utilisation and
+175 at 35% (flow bench, signoff sim).

@@ -8,6 +8,7 @@ import access  # noqa: E402
 import characterise  # noqa: E402
 import macro_deck  # noqa: E402
 import trim  # noqa: E402
+from macro_deck import SimulationError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -104,37 +105,29 @@ def test_bitline_opening_refuses_a_falling_differential():
         characterise.bitline_opening(traces, opened)
 
 
-def test_fine_step_from_table():
-    delays = [1000.0 + 48.0 * code for code in range(16)]
-    assert characterise.fine_step_ps(delays) == pytest.approx(48.0)
-    with pytest.raises(MeasureError):
-        characterise.fine_step_ps(delays[:10])
-
-
-def write_parameters(path, drop=None):
-    lines = [f"delay_ps {code} {1000 + 46 * code}" for code in range(characterise.CODES)]
-    lines += [f"{key} 1.5" for key in characterise.SCALARS if key != drop]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def parameters_for_test():
+    parameters = {key: 1.5 for key in characterise.SCALARS}
+    parameters.update({"d0_ps": 1800.0, "delta_ps": 48.25, "zero_input_bit": 1, "boundaries_ps": [4.0, -9.5, 2.25]})
+    return parameters
 
 
 def test_read_parameters_gives_back_what_was_written(tmp_path):
-    parameters = characterise.read_parameters(write_parameters(tmp_path / "p.txt"))
-    assert parameters["delays_ps"][0] == 1000 and parameters["delays_ps"][19] == 1000 + 46 * 19
-    assert parameters["t_wl_ps"] == 1.5 and parameters["zero_input_bit"] == 1
+    characterise.write_parameters(tmp_path / "p.txt", parameters_for_test())
+    parameters = characterise.read_parameters(tmp_path / "p.txt")
+    assert parameters["d0_ps"] == 1800.0 and parameters["delta_ps"] == 48.25
+    assert parameters["boundaries_ps"] == [4.0, -9.5, 2.25]
+    assert parameters["t_open_ps"] == 1.5 and parameters["zero_input_bit"] == 1
 
 
 def test_read_parameters_refuses_a_missing_or_garbled_entry(tmp_path):
-    with pytest.raises(MeasureError):
-        characterise.read_parameters(write_parameters(tmp_path / "p.txt", drop="open_offset_ps"))
-    path = write_parameters(tmp_path / "q.txt")
-    path.write_text(path.read_text().replace("delay_ps 7 1322", "delay_ps 7 fast"))
-    with pytest.raises(MeasureError):
-        characterise.read_parameters(path)
-    path = write_parameters(tmp_path / "r.txt")
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if line != "delay_ps 12 1552") + "\n")
-    with pytest.raises(MeasureError):
-        characterise.read_parameters(path)
+    path = tmp_path / "p.txt"
+    characterise.write_parameters(path, parameters_for_test())
+    good = path.read_text()
+    for broken in (good.replace("t_open_ps 1.5000\n", ""), good.replace("delta_ps 48.2500", "delta_ps fast"),
+                   good.replace("boundary_ps 2 -9.5000\n", ""), good + "t_wl_ps 2000\n"):
+        path.write_text(broken)
+        with pytest.raises(MeasureError):
+            characterise.read_parameters(path)
 
 
 LOGS = pathlib.Path(__file__).parent / "cases" / "ngspice_logs"
@@ -154,3 +147,26 @@ def test_log_voids_a_singular_matrix_left_standing():
 
 def test_log_voids_errors():
     assert macro_deck.log_problems((LOGS / "measure_error.log").read_text()) == ["Error: measure  wordline  failed"]
+
+
+def model_parameters(path, threshold_one, threshold_zero):
+    # window at SAE = 50 code - 50 ps and dV = 50 code - 130 mV
+    parameters = {"d0_ps": 1800.0, "delta_ps": 50.0, "d_rep_ps": 1500.0, "t_rise_ps": 500.0, "t_fall_ps": 300.0,
+                  "t_sae_ps": 150.0, "t_open_ps": 80.0, "slew_mv_per_ps": 1.0, "threshold_one_mv": threshold_one,
+                  "threshold_zero_mv": threshold_zero, "sae_to_dout_ps": 500.0, "zero_input_bit": 0,
+                  "boundaries_ps": [3.0, -4.0, 2.0]}
+    characterise.write_parameters(path, parameters)
+    return path
+
+
+@pytest.mark.parametrize("threshold_one, threshold_zero, c1", [(20.0, 25.0, 4), (75.0, 10.0, 5), (10.0, 75.0, 5)])
+def test_model_search_through_the_controller_keeps_the_first_pass_plus_two(tmp_path, threshold_one, threshold_zero, c1):
+    figures = characterise.run_model(model_parameters(tmp_path / "p.txt", threshold_one, threshold_zero), tmp_path)
+    assert figures["model_c1"] == c1 and figures["model_code"] == c1 + 2
+    assert figures["model_dvbl_mv"] == pytest.approx(50 * (c1 + 2) - 130, abs=0.01)
+    assert figures["model_wl_to_sae_ps"] == pytest.approx(50 * (c1 + 2) - 50, abs=0.01)
+
+
+def test_model_search_refuses_a_die_that_never_passes(tmp_path):
+    with pytest.raises(SimulationError):
+        characterise.run_model(model_parameters(tmp_path / "p.txt", 5000.0, 5000.0), tmp_path)

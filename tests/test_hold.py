@@ -177,29 +177,66 @@ def test_figures_refuse_a_folder_without_runs(tmp_path):
         figures.table(tmp_path, ["c1"])
 
 
-def write_timing(folder, code, fired_ps, opened_ps, peak):
-    """One code's timing trace: start at 200 ps, SAE and wl0 rising at the given times, 1 ps steps."""
+def write_timing(folder, code, line_ps, opened_ps, peak, closed_ps=None):
+    """One code's timing trace at 1 ps steps: start at 200 ps, the replica's output at 700 ps,
+    the line's output at line_ps, SAE 150 ps after it, and wl0 up to `peak` at opened_ps and
+    back down at closed_ps (200 ps after the line's output unless given)."""
     vdd = 1.62
-    lines = [" time v(start) v(sae) v(wl0)"]
+    closed_ps = line_ps + 200 if closed_ps is None else closed_ps
+    lines = [" time v(start) v(xdl.rep_done) v(xdl.r_c0) v(sae) v(wl0)"]
     for k in range(4000):
         t = k * 1e-12
 
         def ramp(at, top=vdd):
             return top * min(max((t - at * 1e-12) / 20e-12 + 0.5, 0.0), 1.0)
-        lines.append(f" {t:.6e} {ramp(200):.5f} {ramp(fired_ps):.5f} {ramp(opened_ps, peak):.5f}")
+        wordline = ramp(opened_ps, peak) - ramp(closed_ps, peak) if peak else 0.0
+        lines.append(f" {t:.6e} {ramp(200):.5f} {ramp(700):.5f} {ramp(line_ps):.5f} {ramp(line_ps + 150):.5f}"
+                     f" {wordline:.5f}")
     (folder / f"timing_{code}").write_text("\n".join(lines) + "\n")
 
 
-def test_timing_results_skip_a_wordline_that_opens_after_sae(tmp_path):
-    # codes 0 to 2 never open, code 3 opens late after SAE, the rest open at 2600 ps
-    for code in range(characterise.CODES):
-        fired = 2400 + 60 * code
-        if code < 3:
-            write_timing(tmp_path, code, fired, 0, 0.0)
-        elif code == 3:
-            write_timing(tmp_path, code, fired, fired + 54, 1.63)
+def test_timing_results_fit_the_line_and_skip_a_wordline_that_opens_after_sae(tmp_path):
+    # D = 800 + 20 code after start, with boundary errors 6, -8 and 3 ps; codes 2 and 6 never
+    # open the wordline, code 10 opens it only after SAE, the rest at 1250 ps (1251 at code 16)
+    boundaries = {16: 6, 32: -2, 48: 1}
+    for code in characterise.TIMED_CODES:
+        line = 1000 + 20 * code + boundaries.get(code, 0)
+        if code in (2, 6):
+            write_timing(tmp_path, code, line, 0, 0.0)
+        elif code == 10:
+            write_timing(tmp_path, code, line, line + 160, 1.63, line + 400)
         else:
-            write_timing(tmp_path, code, fired, 2600 + (code % 2) * 2, 1.70)
-    delays, opening = characterise.timing_results(tmp_path, 1.62)
-    assert delays[5] == pytest.approx(2500, abs=1)
-    assert opening == pytest.approx(2400, abs=2)
+            write_timing(tmp_path, code, line, 1250 + (code == 16), 1.70)
+    result = characterise.timing_results(tmp_path, 1.62)
+    assert result["d0_ps"] == pytest.approx(800, abs=1)
+    assert result["delta_ps"] == pytest.approx(20, abs=0.05)
+    assert result["boundaries_ps"] == pytest.approx([6, -8, 3], abs=0.5)
+    assert result["d_rep_ps"] == pytest.approx(500, abs=1)
+    assert result["t_rise_ps"] == pytest.approx(550, abs=1)
+    assert result["t_sae_ps"] == pytest.approx(150, abs=1)
+    assert result["t_fall_ps"] == pytest.approx(200, abs=2)
+
+
+def test_timing_results_refuse_too_few_openings_and_a_missing_code(tmp_path):
+    for code in characterise.TIMED_CODES:
+        write_timing(tmp_path, code, 1000 + 20 * code, 0 if code < 32 else 1250, 1.70 if code >= 32 else 0.0)
+    with pytest.raises(MeasureError):
+        characterise.timing_results(tmp_path, 1.62)
+    for code in characterise.TIMED_CODES:
+        write_timing(tmp_path, code, 1000 + 20 * code, 1250, 1.70)
+    (tmp_path / "timing_32").unlink()
+    with pytest.raises(MeasureError):
+        characterise.timing_results(tmp_path, 1.62)
+
+
+def test_fit_line_recovers_the_step_and_the_boundaries_in_order():
+    timings = {code: 900 + 45 * code for code in characterise.FIT_CODES}
+    timings.update({16: 900 + 45 * 16 + 5, 32: 900 + 45 * 32 + 5 - 12, 48: 900 + 45 * 48 + 5 - 12 + 9})
+    d0, delta, boundaries = characterise.fit_line(timings)
+    assert (d0, delta) == pytest.approx((900, 45))
+    assert boundaries == pytest.approx([5, -12, 9])
+    timings[6] += 7
+    assert characterise.fit_residual_ps(timings, d0, delta) == pytest.approx(7)
+    falling = {code: 900 - 45 * code for code in timings}
+    with pytest.raises(MeasureError):
+        characterise.fit_line(falling)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Prints the CPU time of every bench run that the last sign-off run left in build/signoff/NAME/spec.
+"""Prints the CPU time of every bench run that the last sign-off run left in build/signoff/NAME,
+the planted faults' reruns included.
 
 Command benches print bench_cpu_s themselves (their own and their simulations' CPU time).
 Deck benches end with ngspice's `rusage all`, whose elapsed time stands for CPU time
@@ -11,6 +12,7 @@ import sys
 
 COMMAND = re.compile(r"^bench_cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 DECK = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.M)
+RUN_LOGS = ("command.log", "run.log")
 
 
 def run_seconds(folder):
@@ -25,20 +27,43 @@ def run_seconds(folder):
     return None
 
 
-def main(root):
-    spec = pathlib.Path(root) / "spec"
-    if not spec.is_dir():
-        print(f"cpu report: no {spec}", file=sys.stderr)
-        return 1
-    print("bench        runs   CPU s total   CPU s largest   unknown")
+def runs_by_bench(root):
+    """{label: [run folders]}, a run folder being one that holds a bench's log; the label is
+    its bench folder's path under root, without the leading spec/."""
+    groups = {}
+    folders = sorted({log.parent for name in RUN_LOGS for log in pathlib.Path(root).rglob(name)})
+    for folder in folders:
+        label = folder.parent.relative_to(root).as_posix()
+        label = label[len("spec/"):] if label.startswith("spec/") else label
+        groups.setdefault(label, []).append(folder)
+    return groups
+
+
+def report(root):
+    """The report's lines and the total CPU seconds of the runs that printed their time."""
+    groups = runs_by_bench(root)
+    if not groups:
+        raise ValueError(f"no bench run under {root}")
+    width = max(12, max(len(label) for label in groups))
+    lines = [f"{'bench':<{width}} {'runs':>5} {'CPU s total':>13} {'CPU s largest':>15} {'unknown':>9}"]
     total = 0.0
-    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
-        runs = sorted(p for p in bench.iterdir() if p.is_dir())
+    for label, runs in sorted(groups.items()):
         seconds = [run_seconds(run) for run in runs]
         known = [s for s in seconds if s is not None]
         total += sum(known)
-        print(f"{bench.name:<12} {len(runs):>4} {sum(known):>13.0f} {max(known, default=0):>15.0f} {len(seconds) - len(known):>9}")
-    print(f"all benches  {total:>18.0f} s, {total / 60:.1f} CPU-minutes")
+        lines.append(f"{label:<{width}} {len(runs):>5} {sum(known):>13.0f} {max(known, default=0):>15.0f}"
+                     f" {len(seconds) - len(known):>9}")
+    lines.append(f"{'all runs':<{width}} {total:>19.0f} s, {total / 60:.1f} CPU-minutes")
+    return lines, total
+
+
+def main(root):
+    try:
+        lines, _ = report(root)
+    except ValueError as error:
+        print(f"cpu report: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
     return 0
 
 

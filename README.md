@@ -7,33 +7,46 @@ sets both the read wordline pulse and the wordline-to-sense-enable delay. A sear
 the code upward with a checkerboard and keeps the first passing code plus two, so each die
 reads with margin but without over-discharging its bitlines.
 
-Every block is hand-written or script-typed SPICE on the kit's devices, and the read
-timing is predicted by a real-number SystemVerilog model whose parameters come from
-characterisation decks run at the same corner.
+Every block is hand-written or script-typed SPICE on the kit's devices. The search is made
+by a trim controller in synthesisable SystemVerilog (rtl/trim_controller.sv), which sits
+between the system and the macro. Each bench that needs the trimmed code runs that
+controller on a real-number SystemVerilog model of the read path, written as its
+equations (model/sram16x16_model.sv), whose parameters are fitted to characterisation
+decks run at the bench's own corner; the search bench also runs the controller on the
+transistor macro through ngspice's d_cosim. doc/datasheet.rst describes the macro and the
+controller for an integrator.
 
 ## Block diagram
 
 ```
-            clk cen we addr[3:0] din[15:0]                trim[5:0]
-                     |                                        |
-              +------v-------+   start    +-------------------v--------------+
-              |   control    |----------->|  delay_line                      |
-              | registers,   |<-----------|  4-to-15 decoder, fine node,     |
-              | read/write   |    sae     |  coarse nodes, WLE replica       |
-              | sequence     |            +-------+--------------------+-----+
-              +--+--+--+--+--+                wler|                 sae|
-          ra[3:0]|  |  |  |wlw                   |                    |
-              +--v--v--+  |  +--------------------v--+                 |
-              | row_decoder <------------------------+                 |
-              +--+---------+  pre_b, wen, wd[15:0]                     |
-           wl[15:0]           |                                        |
-              +--v------------v----------------------------------------v---+
-              |  array: 16 columns of 16 bitcells, precharge, write driver, |
-              |  latch sense amplifier, output latch                        |
-              +------------------------------+------------------------------+
-                                             v
-                                         dout[15:0]
+  sys_cen sys_we sys_addr sys_din     start start_code last_row     stored_code stored_valid
+         |                                   |                               |
+  +------v-----------------------------------v-------------------------------v------+
+  |  trim_controller (rtl/trim_controller.sv)                                        |---> code, busy,
+  |  passes system accesses while idle, searches the code on start, keeps the code   |     done, fail
+  +------+-----------------------------------+-------------------------------^------+
+         | cen we addr[3:0] din[15:0]        | trim[5:0]                     | dout[15:0]
+         |  (launched on the falling edge)   |                               |
+  - - - -|- - - - - - - - - - - - - - - - - -|- - - - - - - sram16x16 - - - -|- - - - -
+         |          clk                      |                               |
+  +------v-------+   start    +--------------v-------------------+           |
+  |   control    |----------->|  delay_line                      |           |
+  | registers,   |<-----------|  4-to-15 decoder, fine node,     |           |
+  | read/write   |    sae     |  coarse nodes, WLE replica       |           |
+  | sequence     |            +-------+--------------------+-----+           |
+  +--+--+--+--+--+                wler|                 sae|                 |
+ ra[3:0]|  |  |  |wlw                 |                    |                 |
+  +-----v--v--+  |  +-----------------v--+                 |                 |
+  | row_decoder <---------------------+                    |                 |
+  +--+--------+  pre_b, wen, wd[15:0]                      |                 |
+  wl[15:0]         |                                       |                 |
+  +--v-------------v---------------------------------------v---+             |
+  |  array: 16 columns of 16 bitcells, precharge, write driver, |             |
+  |  latch sense amplifier, output latch                        |-------------+
+  +-------------------------------------------------------------+
 ```
+
+The macro's pins are below.
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
@@ -257,8 +270,9 @@ two cores has not been made.
 
 ## Set-up and use
 
-The project needs, on the PATH: ngspice, Icarus Verilog (iverilog, vvp), Python 3 with
-pytest, GNU make, and the sign-off command `signoff`. The kit is SKY130 (sky130A) under
+The project needs, on the PATH: ngspice (with its d_cosim code model and Icarus interface),
+Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD with the stock OpenROAD flow at
+`$FLOW_HOME`, Python 3 with pytest, GNU make, and the sign-off command `signoff`. The kit is SKY130 (sky130A) under
 `$PDK_ROOT`. `signoff` judges every row of the specification; only its last line
 SIGNOFF PASS means signed off, and any other verdict is not a sign-off.
 
@@ -295,8 +309,10 @@ met or not built yet are listed, each with its reason, in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file; array, control, row_decoder and delay_line are typed out by the script of the same name beside each |
-| benches/ | plain ngspice decks (delay, column, control, and disturb typed out by disturb.py) and the command benches (trim, access, hold, energy) with their characterisation decks and measurements |
-| model/ | the real-number model and its search testbench |
+| benches/ | plain ngspice decks (delay, column, control, and disturb typed out by disturb.py), the command benches (trim, access, hold, search, energy) with their characterisation decks and measurements, and the controller's logic bench |
+| rtl/ | the trim controller |
+| model/ | the real-number model and the search through the controller |
+| flow/ | the controller's run through the stock OpenROAD flow (configuration, constraints, slack script) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests, test inputs (cases) and planted faults |
 | doc/ | datasheet, design review, design failures, review plots |
