@@ -39,20 +39,27 @@ First round
      - A linear delay model ignores the boundary step, and a characterisation deck with light loads
        shifts D by tens of ps, so 10% agreement on a 100 ps window is lost.
      - costs model_agreement
-     - the model reads a table D(code) measured with the full decoder, wordline and SAE load
-     - model_agreement at every corner (access bench); the model-against-deck check at codes 15,
-       16, 31 and 32 comes with the controller work
+     - the model's line is D0 + δ code with a step error e_b at each coarse boundary, fitted
+       to runs of the line with the full decoder, wordline and SAE load (least squares over
+       codes 2, 6, 10 and 14, and codes 16, 32 and 48 for the boundaries)
+     - model_agreement at every corner (access bench), and the fit's largest residual at the
+       fitted codes (``model_fit_residual_ps``, 6.6 ps at tt); codes 15 and 31 are not run
    * - 4
      - A controller that launches on the capturing edge violates the macro's 0.3 ns hold.
      - blocks the search rows
-     - the controller launches on the falling edge
-     - open: comes with the controller and its flow script
+     - the controller launches on the falling edge; the flow times its outputs against 0.3 ns
+       of setup and hold at the rising edge
+     - search bench prints the setup and hold at the macro's pins over every access (4.4 to
+       4.6 ns and 5.4 to 5.5 ns at the five corners, signoff sim); flow rows
    * - 5
      - A d_cosim bridge with a gap between its thresholds posts unknown states, which Verilog counts
        as extra clock edges.
      - blocks the search rows
      - in_low equal to in_high at vdd/2; compare with ``!==``
-     - open: comes with the transistor search
+     - search bench: its cycle count matches the controller's schedule of six edges a code at
+       every corner, so the clock bridge steps once a cycle; a counter deck through the same
+       bridges was run while the bench was written (it showed the reset fault in
+       ``doc/failures.rst``) and is not kept, and no count of 20 cycles was recorded
    * - 6
      - Characterisation decks that carry a mismatch sample's devices trim each sample on its own.
      - both mismatch rows measured under the wrong condition
@@ -225,7 +232,8 @@ clock to dout at ss, 1.62 V, 85 C was 6.53 ns against the 5 ns that the first cu
      - blocks production trim and the search rows
      - designed: SAE from the line's output at every code; the redesigned macro read right
        after a read at code 0 at tt, ff and ss, 85 C
-     - open
+     - search bench: the controller reads from c1 - 4 (code 0 at ff) with dout at a rail at
+       every compare edge (``unsettled_bits`` 0) and lands on the model's code
    * - 24
      - A two-node line's switch lag makes its top coarse boundaries 1.7 to 2.2 LSB.
      - costs delay_coarse_boundary_high once drawn
@@ -351,8 +359,9 @@ the fix on that read path, and they stay open in ``signoff/pending``
    * - 39
      - The code register reset to 47 and no port reloaded the stored code.
      - costs clock to dout and energy in the field
-     - stored_code and stored_valid ports in the controller
-     - open (``controller``)
+     - stored_code and stored_valid ports in the controller, loaded on the first edge after
+       reset
+     - logic bench: reset after done with the code stored, and with stored_valid low
    * - 40
      - The characterisation was shared between runs through the build tree.
      - against the rule that benches share no results
