@@ -6,7 +6,7 @@ BUILD := build
 # A macro run holds up to about 3 GB, so at most six run at once on a 24 GB machine.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all netlists generated model test signoff check trim-tt access-tt delay-tt disturb-tt energy-split clean
+.PHONY: all netlists generated model test signoff check trim-tt access-tt delay-tt disturb-tt search-tt logic flow energy-split clean
 .PHONY: hold-grid timing-mc crossings sense-mc
 
 all: generated model
@@ -52,8 +52,12 @@ check: all test
 	exit $$status
 
 # one bench at one corner, while designing
-trim-tt access-tt delay-tt disturb-tt:
+trim-tt access-tt delay-tt disturb-tt search-tt:
 	signoff sim signoff/sram16x16.toml $(@:-tt=) --corner tt
+
+# the controller's logic bench and its run through the stock flow
+logic flow:
+	signoff sim signoff/sram16x16.toml $@ --corner tt
 
 # read energy by block at tt, each block's supply behind its own 0 V source (no row reads it)
 energy-split:

@@ -2,6 +2,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -120,6 +121,9 @@ def main(arguments):
     print(f"checks = {totals['checks']}")
     print(f"reset_unknown = {totals['reset_unknown']}")
     print(f"failures = {totals['failures']}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

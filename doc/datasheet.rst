@@ -6,9 +6,11 @@ sram16x16 is a 16-word by 16-bit single-port 6T SRAM hard macro on SKY130 (sky13
 once on each die, so a die reads with a bitline differential near 150 mV instead of the
 margin a fixed timing chain would need for the slowest die.
 
-Every figure on this sheet comes from transistor simulation of the schematic (no block is
-drawn yet), in the clean-clone CI run named in the README's results, unless another run is
-named beside it.
+Every figure on this sheet comes from the clean-clone CI run of commit 02b3070 named in the
+README's results, unless another run is named beside it. The macro's figures are from
+transistor simulation of the schematic (no block is drawn yet), the controller's from its
+RTL in Icarus, through d_cosim on the schematic, or from its routed layout with extracted
+parasitics, as the results table says row by row.
 
 Pins
 ----
@@ -192,6 +194,429 @@ Read stability at code 63                 no cell flips at 1.62 V, every process
 Sense amplifier offset                    sigma 9.6 mV (``make sense-mc``, tt, 20 samples)
 Devices                                   2,985 MOSFETs and 85 kit MIM capacitors
 ========================================  =================================================
+
+Read energy
+-----------
+
+The energy of a read is E = sum of C V^2 over the nodes that switch once in a read and are
+restored after it, at V = 1.8 V, with every output toggling. ``make energy-split`` puts each
+block's supply behind its own 0 V source in the access bench's reads at tt (code 8; energy
+bench through signoff sim on the circuits of this macro, schematic):
+
+===========================================================  =================
+Block                                                        Energy a read, pJ
+===========================================================  =================
+delay line with its replica, wordline enable and SAE driver  5.00
+row decoder and wordline                                     1.94
+control and registers                                        1.24
+precharge                                                    0.84
+output latches and pins                                      0.92
+sense amplifiers                                             0.17
+macro                                                        10.05
+===========================================================  =================
+
+Plots
+-----
+
+The plots are drawn by committed scripts from the waveforms of the CI run of 02b3070:
+doc/delay_codes.png (the delay bench's D(code) and wler at every corner) and
+doc/access_reads.png (two reads at tt, at the slow and cold end and at the fast and hot end,
+with the supply current) by ``tools/plot_waves.py``, and doc/search.png by
+``tools/plot_search.py``. The delay line is not drawn yet, so there is no layout plot.
+
+.. image:: delay_codes.png
+   :alt: delay of the line against its code at every corner
+
+.. image:: access_reads.png
+   :alt: two reads at tt, at ss, 1.62 V, -40 C and at ff, 1.98 V, 85 C
+
+.. image:: search.png
+   :alt: the controller's search on the transistors at ss and ff
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+     - Source
+   * - full-array checkerboard write and read at the trimmed code, transistors
+     - at most 0
+     - 0
+     - ..
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+     - schematic
+   * - full-array checkerboard write and read, trimmed, every corner: zero errors
+     - at most 0
+     - 0
+     - ..
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable, trimmed, every corner: at least 50 mV
+     - at least 50
+     - 122.39
+     - mV
+     - ff
+     - 122.39
+     - 174.74
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable, trimmed, every corner: at most 250 mV
+     - at most 250
+     - 176.62
+     - mV
+     - ss
+     - 123.42
+     - 176.62
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable with mismatch at the corner's code: at least 50 mV
+     - at least 50
+     - 85.79
+     - mV
+     - ff sample 3
+     - 85.79
+     - 224.9
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable with mismatch at the corner's code: at most 250 mV
+     - at most 250
+     - 245.41
+     - mV
+     - ss sample 4
+     - 91.51
+     - 245.41
+     - met on the schematic
+     - schematic
+   * - every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise)
+     - at least 0.1
+     - 24.3
+     - ps
+     - fs
+     - 24.3
+     - 53.47
+     - met on the schematic
+     - schematic
+   * - each coarse-boundary step at least 0.25 fine LSB
+     - at least 0.25
+     - 0.82194
+     - LSB
+     - ff
+     - 0.82194
+     - 1.0569
+     - met on the schematic
+     - schematic
+   * - each coarse-boundary step at most 2 fine LSB
+     - at most 2
+     - 1.1656
+     - LSB
+     - fs
+     - 0.85007
+     - 1.1656
+     - met on the schematic
+     - schematic
+   * - longest delay at least 2.5 times the shortest, typical, extracted
+     - at least 2.5
+     - 2.5729
+     - ..
+     - tt
+     - 2.5729
+     - 2.5729
+     - met on the schematic
+     - schematic
+   * - clock to data out, trimmed, worst corner: at most 5 ns
+     - at most 5
+     - 4.7781
+     - ns
+     - ss temp=85
+     - 4.237
+     - 4.7781
+     - met on the schematic
+     - schematic
+   * - clock to data out, trimmed, worst corner: at most 4 ns (stretch)
+     - at most 4
+     - 4.7781
+     - ns
+     - ss temp=85
+     - 4.237
+     - 4.7781
+     - missed on the schematic (stretch)
+     - schematic
+   * - read energy per word, typical, trimmed: at most 5 pJ
+     - at most 5
+     - 10.061
+     - pJ
+     - tt
+     - 10.061
+     - 10.061
+     - missed on the schematic
+     - schematic
+   * - cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero
+     - at most 0
+     - 0
+     - ..
+     - tt temp=-40 vdd=1.62
+     - 0
+     - 0
+     - met on the schematic
+     - schematic
+   * - model against transistors on wordline-to-sense-enable delay at the model's code: within 10%
+     - at most 10
+     - 4.71
+     - %
+     - ss
+     - 0.21
+     - 4.71
+     - met on the schematic
+     - model against schematic
+   * - transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails
+     - at least 1
+     - 16
+     - ..
+     - tt
+     - 16
+     - 24
+     - met on the schematic
+     - schematic, RTL through d_cosim
+   * - transistor search lands within one code of the model's choice
+     - at most 1
+     - 0
+     - ..
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+     - schematic, RTL through d_cosim
+   * - self-checking bench of the trim controller around the real-number model: zero failures
+     - at most 0
+     - 0
+     - ..
+     - tt
+     - 0
+     - 0
+     - met
+     - RTL on the model, Icarus
+   * - reset test in Icarus: no unknown output after reset
+     - at most 0
+     - 0
+     - ..
+     - tt
+     - 0
+     - 0
+     - met
+     - RTL on the model, Icarus
+   * - trim controller through the stock OpenROAD flow: routed with no violation
+     - at most 0
+     - 0
+     - ..
+     - tt
+     - 0
+     - 0
+     - met
+     - routed controller, extracted
+   * - trim controller routed with no antenna violation
+     - at most 0
+     - 0
+     - ..
+     - tt
+     - 0
+     - 0
+     - met
+     - routed controller, extracted
+   * - on-chip variation derate applied to the slack figures
+     - at least 5
+     - 5
+     - %
+     - tt
+     - 5
+     - 5
+     - met
+     - routed controller, extracted
+   * - the controller is timed at the macro's 100 MHz clock
+     - at most 10
+     - 10
+     - ns
+     - tt
+     - 10
+     - 10
+     - met
+     - routed controller, extracted
+   * - setup slack at the slow corner with a 5% derate
+     - at least 0
+     - 0.5868
+     - ns
+     - tt
+     - 0.5868
+     - 0.5868
+     - met
+     - routed controller, extracted
+   * - hold slack at the slow corner with a 5% derate
+     - at least 0
+     - 0.4567
+     - ns
+     - tt
+     - 0.4567
+     - 0.4567
+     - met
+     - routed controller, extracted
+   * - setup slack at the fast corner with a 5% derate
+     - at least 0
+     - 2.4307
+     - ns
+     - tt
+     - 2.4307
+     - 2.4307
+     - met
+     - routed controller, extracted
+   * - hold slack at the fast corner with a 5% derate
+     - at least 0
+     - 0.125
+     - ns
+     - tt
+     - 0.125
+     - 0.125
+     - met
+     - routed controller, extracted
+   * - both reads of the disturb bench at code 63 return their rows
+     - at most 0
+     - 0
+     - ..
+     - tt temp=-40 vdd=1.62
+     - 0
+     - 0
+     - met on the schematic
+     - schematic
+   * - the second of two back-to-back reads at code 63 opens its wordline as long as the first
+     - at least 0.99, at most 1.01
+     - 0.99061
+     - ..
+     - sf temp=85 vdd=1.62
+     - 0.99061
+     - 1.0064
+     - met on the schematic
+     - schematic
+   * - bitline swing beyond the differential at SAE, any column, both reads: at most 50 mV
+     - at most 50
+     - 314.09
+     - mV
+     - ss
+     - 216.84
+     - 314.09
+     - missed on the schematic
+     - schematic
+   * - the read wordline falls at most 50 ps after SAE
+     - at most 50
+     - 298.6
+     - ps
+     - ss
+     - 150.67
+     - 298.6
+     - missed on the schematic
+     - schematic
+   * - the read wordline falls at most 50 ps before SAE
+     - at least -50
+     - 150.61
+     - ps
+     - ff
+     - 150.61
+     - 298.26
+     - met on the schematic
+     - schematic
+   * - full-array checkerboard write and read, trimmed, at ss, 1.62 V, 85 C: zero errors
+     - at most 0
+     - 0
+     - ..
+     - ss temp=85
+     - 0
+     - 0
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV
+     - at least 50
+     - 95.88
+     - mV
+     - ff vdd=1.62
+     - 95.88
+     - 95.88
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV
+     - at most 250
+     - 97.89
+     - mV
+     - ff vdd=1.62
+     - 97.89
+     - 97.89
+     - met on the schematic
+     - schematic
+   * - reads of rows 0 and 15 at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: zero errors
+     - at most 0
+     - 0
+     - ..
+     - tt temp=-40 vdd=1.62
+     - 0
+     - 0
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at least 50 mV
+     - at least 50
+     - 72.27
+     - mV
+     - fs temp=-40 vdd=1.62
+     - 72.27
+     - 287.55
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at most 250 mV
+     - at most 250
+     - 290.67
+     - mV
+     - sf temp=-40 vdd=1.62
+     - 75.16
+     - 290.67
+     - missed on the schematic
+     - schematic
+   * - reads of rows 0 and 15 at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: zero errors
+     - at most 0
+     - 0
+     - ..
+     - tt temp=85 vdd=1.98
+     - 0
+     - 0
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at least 50 mV
+     - at least 50
+     - 33.78
+     - mV
+     - ff temp=85 vdd=1.98
+     - 33.78
+     - 265.15
+     - missed on the schematic
+     - schematic
+   * - bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at most 250 mV
+     - at most 250
+     - 266.06
+     - mV
+     - ss temp=85 vdd=1.98
+     - 34.54
+     - 266.06
+     - missed on the schematic
+     - schematic
 
 Known limits
 ------------

@@ -28,13 +28,17 @@ def run_seconds(folder):
 
 
 def runs_by_bench(root):
-    """{label: [run folders]}, a run folder being one that holds a bench's log; the label is
-    its bench folder's path under root, without the leading spec/."""
+    """{label: [run folders]}. A run folder is spec/BENCH/RUN, at the top of root or inside a
+    planted fault's copy; the label is the bench, after the fault's folder for a fault's rerun."""
+    root = pathlib.Path(root)
     groups = {}
-    folders = sorted({log.parent for name in RUN_LOGS for log in pathlib.Path(root).rglob(name)})
+    folders = sorted({log.parent for name in RUN_LOGS for log in root.rglob(name)})
     for folder in folders:
-        label = folder.parent.relative_to(root).as_posix()
-        label = label[len("spec/"):] if label.startswith("spec/") else label
+        parts = folder.relative_to(root).parts
+        if len(parts) < 3 or parts[-3] != "spec":
+            continue
+        prefix = [part for part in parts[:-3] if part != "run"]
+        label = "/".join(prefix + [parts[-2]])
         groups.setdefault(label, []).append(folder)
     return groups
 

@@ -81,64 +81,68 @@ is left floating and the line's delay after the ramp is the one an operating poi
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by `signoff run` in
-a full run of `.ci/run` on a clean clone of commit 7ce104d, which carries this table's
-benches and circuits (8 cores, six runs at once, 39 minutes for `make check`, every run
-characterising for itself). Its circuits are those of commit cbd009f, and every row that it
-and the run of f787abb measured has the same worst figure. The verdict of that configuration
-is SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off. "Not measured"
-rows have no bench yet.
+Every figure below was made by `signoff run` in a full run of `.ci/run` on a clean clone of
+commit 02b3070 (8 cores, six runs at once, 29 minutes for `make check`, every run
+characterising for itself). Its circuits are those of commit cbd009f, so every row that the
+run of 7ce104d measured has the same worst figure. The Source column says what made each
+figure: the schematic (no block is drawn yet), the model against the schematic, the
+controller's RTL in Icarus, the RTL through d_cosim on the schematic, or the routed
+controller with its extracted parasitics. The table is typed out by
+`tools/results_table.py` from the run's spec/table.md. The verdict of that configuration is
+SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| full-array checkerboard write and read at the trimmed code, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| full-array checkerboard write and read, trimmed, every corner: zero errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bitline differential at sense enable, trimmed, every corner: at least 50 mV | at least 50 | 122.39 | mV | ff | 122.39 | 174.74 | met on the schematic |
-| bitline differential at sense enable, trimmed, every corner: at most 250 mV | at most 250 | 176.62 | mV | ss | 123.42 | 176.62 | met on the schematic |
-| bitline differential at sense enable with mismatch at the corner's code: at least 50 mV | at least 50 | 85.79 | mV | ff sample 3 | 85.79 | 224.9 | met on the schematic |
-| bitline differential at sense enable with mismatch at the corner's code: at most 250 mV | at most 250 | 245.41 | mV | ss sample 4 | 91.51 | 245.41 | met on the schematic |
-| every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise) | at least 0.1 | 24.3 | ps | fs | 24.3 | 53.47 | met on the schematic |
-| each coarse-boundary step at least 0.25 fine LSB | at least 0.25 | 0.82194 | LSB | ff | 0.82194 | 1.0569 | met on the schematic |
-| each coarse-boundary step at most 2 fine LSB | at most 2 | 1.1656 | LSB | fs | 0.85007 | 1.1656 | met on the schematic |
-| longest delay at least 2.5 times the shortest, typical, extracted | at least 2.5 | 2.5729 |  | tt | 2.5729 | 2.5729 | met on the schematic |
-| clock to data out, trimmed, worst corner: at most 5 ns | at most 5 | 4.7781 | ns | ss temp=85 | 4.237 | 4.7781 | met on the schematic |
-| clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.7781 | ns | ss temp=85 | 4.237 | 4.7781 | missed on the schematic (stretch) |
-| read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 10.061 | pJ | tt | 10.061 | 10.061 | missed on the schematic |
-| cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
-| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 3.97 | % | ss | 1.22 | 3.97 | met on the schematic |
-| transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails | at least 1 |  |  |  |  |  | not measured |
-| transistor search lands within one code of the model's choice | at most 1 |  |  |  |  |  | not measured |
-| self-checking bench of the trim controller around the real-number model: zero failures | at most 0 |  |  |  |  |  | not measured |
-| reset test in Icarus: no unknown output after reset | at most 0 |  |  |  |  |  | not measured |
-| trim controller through the stock OpenROAD flow: routed with no violation | at most 0 |  |  |  |  |  | not measured |
-| trim controller routed with no antenna violation | at most 0 |  |  |  |  |  | not measured |
-| on-chip variation derate applied to the slack figures | at least 5 |  | % |  |  |  | not measured |
-| the controller is timed at the macro's 100 MHz clock | at most 10 |  | ns |  |  |  | not measured |
-| setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| both reads of the disturb bench at code 63 return their rows | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
-| the second of two back-to-back reads at code 63 opens its wordline as long as the first | at least 0.99, at most 1.01 | 0.99061 |  | sf temp=85 vdd=1.62 | 0.99061 | 1.0064 | met on the schematic |
-| bitline swing beyond the differential at SAE, any column, both reads: at most 50 mV | at most 50 | 314.09 | mV | ss | 216.84 | 314.09 | missed on the schematic |
-| the read wordline falls at most 50 ps after SAE | at most 50 | 298.6 | ps | ss | 150.67 | 298.6 | missed on the schematic |
-| the read wordline falls at most 50 ps before SAE | at least -50 | 150.61 | ps | ff | 150.61 | 298.26 | met on the schematic |
-| full-array checkerboard write and read, trimmed, at ss, 1.62 V, 85 C: zero errors | at most 0 | 0 |  | ss temp=85 | 0 | 0 | met on the schematic |
-| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV | at least 50 | 95.88 | mV | ff vdd=1.62 | 95.88 | 95.88 | met on the schematic |
-| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV | at most 250 | 97.89 | mV | ff vdd=1.62 | 97.89 | 97.89 | met on the schematic |
-| reads of rows 0 and 15 at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: zero errors | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic |
-| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 72.27 | mV | fs temp=-40 vdd=1.62 | 72.27 | 287.55 | met on the schematic |
-| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 290.67 | mV | sf temp=-40 vdd=1.62 | 75.16 | 290.67 | missed on the schematic |
-| reads of rows 0 and 15 at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: zero errors | at most 0 | 0 |  | tt temp=85 vdd=1.98 | 0 | 0 | met on the schematic |
-| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 33.78 | mV | ff temp=85 vdd=1.98 | 33.78 | 265.15 | missed on the schematic |
-| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 266.06 | mV | ss temp=85 vdd=1.98 | 34.54 | 266.06 | missed on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| full-array checkerboard write and read at the trimmed code, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
+| full-array checkerboard write and read, trimmed, every corner: zero errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
+| bitline differential at sense enable, trimmed, every corner: at least 50 mV | at least 50 | 122.39 | mV | ff | 122.39 | 174.74 | met on the schematic | schematic |
+| bitline differential at sense enable, trimmed, every corner: at most 250 mV | at most 250 | 176.62 | mV | ss | 123.42 | 176.62 | met on the schematic | schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at least 50 mV | at least 50 | 85.79 | mV | ff sample 3 | 85.79 | 224.9 | met on the schematic | schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at most 250 mV | at most 250 | 245.41 | mV | ss sample 4 | 91.51 | 245.41 | met on the schematic | schematic |
+| every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise) | at least 0.1 | 24.3 | ps | fs | 24.3 | 53.47 | met on the schematic | schematic |
+| each coarse-boundary step at least 0.25 fine LSB | at least 0.25 | 0.82194 | LSB | ff | 0.82194 | 1.0569 | met on the schematic | schematic |
+| each coarse-boundary step at most 2 fine LSB | at most 2 | 1.1656 | LSB | fs | 0.85007 | 1.1656 | met on the schematic | schematic |
+| longest delay at least 2.5 times the shortest, typical, extracted | at least 2.5 | 2.5729 |  | tt | 2.5729 | 2.5729 | met on the schematic | schematic |
+| clock to data out, trimmed, worst corner: at most 5 ns | at most 5 | 4.7781 | ns | ss temp=85 | 4.237 | 4.7781 | met on the schematic | schematic |
+| clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.7781 | ns | ss temp=85 | 4.237 | 4.7781 | missed on the schematic (stretch) | schematic |
+| read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 10.061 | pJ | tt | 10.061 | 10.061 | missed on the schematic | schematic |
+| cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic | schematic |
+| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 4.71 | % | ss | 0.21 | 4.71 | met on the schematic | model against schematic |
+| transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails | at least 1 | 16 |  | tt | 16 | 24 | met on the schematic | schematic, RTL through d_cosim |
+| transistor search lands within one code of the model's choice | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic | schematic, RTL through d_cosim |
+| self-checking bench of the trim controller around the real-number model: zero failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL on the model, Icarus |
+| reset test in Icarus: no unknown output after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL on the model, Icarus |
+| trim controller through the stock OpenROAD flow: routed with no violation | at most 0 | 0 |  | tt | 0 | 0 | met | routed controller, extracted |
+| trim controller routed with no antenna violation | at most 0 | 0 |  | tt | 0 | 0 | met | routed controller, extracted |
+| on-chip variation derate applied to the slack figures | at least 5 | 5 | % | tt | 5 | 5 | met | routed controller, extracted |
+| the controller is timed at the macro's 100 MHz clock | at most 10 | 10 | ns | tt | 10 | 10 | met | routed controller, extracted |
+| setup slack at the slow corner with a 5% derate | at least 0 | 0.5868 | ns | tt | 0.5868 | 0.5868 | met | routed controller, extracted |
+| hold slack at the slow corner with a 5% derate | at least 0 | 0.4567 | ns | tt | 0.4567 | 0.4567 | met | routed controller, extracted |
+| setup slack at the fast corner with a 5% derate | at least 0 | 2.4307 | ns | tt | 2.4307 | 2.4307 | met | routed controller, extracted |
+| hold slack at the fast corner with a 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met | routed controller, extracted |
+| both reads of the disturb bench at code 63 return their rows | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic | schematic |
+| the second of two back-to-back reads at code 63 opens its wordline as long as the first | at least 0.99, at most 1.01 | 0.99061 |  | sf temp=85 vdd=1.62 | 0.99061 | 1.0064 | met on the schematic | schematic |
+| bitline swing beyond the differential at SAE, any column, both reads: at most 50 mV | at most 50 | 314.09 | mV | ss | 216.84 | 314.09 | missed on the schematic | schematic |
+| the read wordline falls at most 50 ps after SAE | at most 50 | 298.6 | ps | ss | 150.67 | 298.6 | missed on the schematic | schematic |
+| the read wordline falls at most 50 ps before SAE | at least -50 | 150.61 | ps | ff | 150.61 | 298.26 | met on the schematic | schematic |
+| full-array checkerboard write and read, trimmed, at ss, 1.62 V, 85 C: zero errors | at most 0 | 0 |  | ss temp=85 | 0 | 0 | met on the schematic | schematic |
+| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV | at least 50 | 95.88 | mV | ff vdd=1.62 | 95.88 | 95.88 | met on the schematic | schematic |
+| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV | at most 250 | 97.89 | mV | ff vdd=1.62 | 97.89 | 97.89 | met on the schematic | schematic |
+| reads of rows 0 and 15 at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: zero errors | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic | schematic |
+| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 72.27 | mV | fs temp=-40 vdd=1.62 | 72.27 | 287.55 | met on the schematic | schematic |
+| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 290.67 | mV | sf temp=-40 vdd=1.62 | 75.16 | 290.67 | missed on the schematic | schematic |
+| reads of rows 0 and 15 at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: zero errors | at most 0 | 0 |  | tt temp=85 vdd=1.98 | 0 | 0 | met on the schematic | schematic |
+| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 33.78 | mV | ff temp=85 vdd=1.98 | 33.78 | 265.15 | missed on the schematic | schematic |
+| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 266.06 | mV | ss temp=85 vdd=1.98 | 34.54 | 266.06 | missed on the schematic | schematic |
 
 Typical-corner figures of the same run (access bench at tt, schematic): code 8 (first
 passing code 6), bitline differential 156 mV, clock to dout 2.87 ns, read energy 10.06 pJ.
-The model picks code 6 at ff, 7 at fs, 8 at sf and tt, 10 at ss, 85 C and 14 at ss, -40 C,
-where the first passing code (12) is at the top of its budget of 4 to 12. With mismatch the
-differential stayed between 85.8 and 245.4 mV over the 25 samples. The trim bench read the
-full checkerboard with no error at every corner and at ss, 1.62 V, 85 C.
+The model, searched by the controller, picks code 6 at ff, 7 at fs, 8 at sf and tt, 10 at
+ss, 85 C and 14 at ss, -40 C, where the first passing code (12) is at the top of its budget
+of 4 to 12. With mismatch the differential stayed between 85.8 and 245.4 mV over the 25
+samples. The trim bench read the full checkerboard with no error at every corner and at
+ss, 1.62 V, 85 C. The planted faults coarse_msb_bank, fine_unit_half and logic_guard were
+each caught by their rows.
 
 ### Production trim held across the range
 
@@ -155,6 +159,52 @@ temperature within one die (same run, schematic):
 | ff | 2, 4 | 131 to 133 mV | 34 to 35 mV |
 | sf | 6, 8 | 288 to 291 mV | 154 to 156 mV |
 | fs | 5, 7 | 72 to 75 mV | 85 mV |
+
+### Trim controller, model and search
+
+rtl/trim_controller.sv holds the code register and runs the search (doc/datasheet.rst has its
+ports and use). The model it searches on is model/sram16x16_model.sv, whose line is
+D(code) = D0 + δ (fine + 16 coarse) plus a step error at each coarse boundary, with the
+replica, wordline and SAE offsets and the bitline slew beside it. Each bench fits it from
+seven runs of the line (codes 2, 6, 10 and 14 for D0 and δ, 16, 32 and 48 for the
+boundaries) and one column read at a ladder of windows. Against the old table of 20
+measured codes it keeps every corner's code, and its window at the kept code lies within
+0.2 to 4.7% of the transistors' (model_agreement in the table). The largest residual of
+the line's fit at the fitted codes is 1.6 to 10.6 ps across the corners
+(`model_fit_residual_ps`), and the wordline's fall after SAE that the model predicts lies
+within 6 ps of the measured one (access bench, same run).
+
+The search bench compiles the controller with Icarus and runs it through ngspice's d_cosim
+on the transistor macro, from four codes under the model's first passing code, over rows 0
+and 1, at XSPICE's truncation error (trtol 1). From the same CI run (schematic):
+
+| Corner | Model's c1, code | Start code | Misses at start | Stored code | Setup, hold at the pins | CPU |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 6, 8 | 2 | 16 bits | 8 | 4.57, 5.40 ns | 388 s |
+| ss, 1.62 V, -40 C | 12, 14 | 8 | 24 bits | 14 | 4.45, 5.47 ns | 389 s |
+| ff, 1.98 V, 85 C | 4, 6 | 0 | 16 bits | 6 | 4.61, 5.37 ns | 357 s |
+| sf, 1.62 V, 85 C | 6, 8 | 2 | 24 bits | 8 | 4.53, 5.42 ns | 362 s |
+| fs, 1.98 V, -40 C | 5, 7 | 1 | 16 bits | 7 | 4.61, 5.38 ns | 405 s |
+
+Every run raised done after 32 cycles, and dout was at a rail at every compare edge. The
+trim pins change 5.4 to 5.6 ns after a rising edge at the five corners, once a code and
+15.4 to 15.5 ns after the last access that the macro captured at ss and ff, so never inside
+an access (read from the same runs' waveforms; `tools/plot_search.py` draws doc/search.png
+from them at ss and ff). The pins driven by the kit buffers go 0.06 to 0.16 V past the rails
+as they switch, as the clock from the access bench's buf_4 does (0.13 V at ss), which we read
+as the drivers' gate-drain coupling.
+
+![search](doc/search.png)
+
+The logic bench runs the controller on the model in Icarus with the five corners' recorded
+parameters and made-up edge cases (a pass at code 0, no pass, a pass only at 62 or 63, reset
+in a search and after done with the code stored, X on dout, a start while busy, the
+system's accesses while idle, the idle cycle at codes 48 to 63): 66,783 checks, no failure,
+and no unknown output after reset. The flow script takes the controller through the stock
+OpenROAD flow on sky130hd (367 cells, 3,384 um2 at 25% utilisation) with a 10 ns clock, the
+slow and fast Liberty corners and a 5% derate: no routing or antenna violation, setup slack
+0.59 ns slow and 2.43 ns fast, hold slack 0.46 ns slow and 0.13 ns fast, each corner timed
+with only its own Liberty loaded on the routed design with its extracted parasitics.
 
 ### How a read ends
 
@@ -243,43 +293,53 @@ behaviour settings (``ngbehavior=hsa``, ``ng_nomodcheck``), which signoff gives 
 through its own start-up file, and with the KLU solver. Each macro run starts from a supply
 ramp rather than an operating point (see doc/failures.rst), expands the kit's subcircuits in
 about 20 s, and costs about 300 accepted points a cycle in the access bench, whose tight
-truncation error (``trtol=1``) keeps the window within 1% of a finer run, and about 150 in
-the trim bench, which runs at the default and whose window is long by up to 15%
-(`trim-precision` in signoff/pending). Each macro run holds about 2.5 GB of memory.
-Every run of the trim, access and hold benches characterises the line, decoder and column at
-its own corner before its macro run (about 60 to 120 s of CPU a run in the CI run below), so
-no run takes another run's figures.
+truncation error (``trtol=1``) keeps the window within 1% of a finer run. The trim bench runs
+at the default truncation error, whose window is long by up to 15% (`trim-precision` in
+signoff/pending), and lets the step grow to 1 ns in the quiet part of each cycle, about 100
+points a cycle. The search bench runs at XSPICE's trtol of 1 with the same 1 ns step limit.
+Each macro run holds about 2.5 GB of memory. Every run of the trim, access, hold and search
+benches characterises the line, decoder and column at its own corner before its macro run
+(28 to 60 s of CPU a run, 36 s at the median, in the CI run below), so no run takes another
+run's figures.
 
-CPU time of each bench in the CI run of commit 7ce104d, the run of the table above (from
-`tools/cpu_report.py`; the run of f787abb, with the same circuits and one characterisation
-shared by the runs of each corner, in brackets):
+CPU time of each bench in the CI run of commit 02b3070, the run of the table above (from
+`tools/cpu_report.py`; the run of 7ce104d, with the same circuits, a table of 20 codes in
+the characterisation and no search, flow or logic bench, in brackets):
 
 | Bench | Runs | CPU s total | Largest run, s |
 |---|---|---|---|
-| access | 33 | 6973 (7508) | 292 (480) |
-| trim | 6 | 2932 (5604) | 576 (1133) |
-| hold | 10 | 2085 (3397) | 239 (572) |
-| delay | 5 | 454 (1330) | 104 (325) |
-| disturb | 10 | 563 (1258) | 65 (141) |
-| all benches | 64 | 13008, 216.8 CPU-minutes (19097, 318.3) | |
+| access | 33 | 3735 (6973) | 137 (292) |
+| search | 5 | 1901 | 405 |
+| trim | 6 | 1554 (2932) | 300 (576) |
+| hold | 10 | 952 (2085) | 98 (239) |
+| disturb | 10 | 459 (563) | 49 (65) |
+| delay | 5 | 313 (454) | 79 (104) |
+| flow | 1 | 136 | 136 |
+| planted faults (two delay reruns, one logic rerun) | 11 | 525 | 60 |
+| logic | 1 | not printed (about 1 s) | |
+| all runs | 82 | 9574, 159.6 CPU-minutes (13008, 216.8) | |
 
-The run of f787abb was made on a busier machine, and its runs cost 60 to 80% more than the
-same runs of cbd009f (169.7 CPU-minutes). With every run characterising for itself the
-whole run is over the 200 CPU-minutes allowed (`ci-cpu` in signoff/pending), and a run on
-two cores has not been made.
+Most of the saving is in the characterisation, which now runs seven codes of the line
+instead of 20, and in the trim bench's step limit. The logic bench did not print its CPU time in that run and now does. At 160
+CPU-minutes the whole run would take about 80 minutes on two cores; a run on two cores has
+not been made.
 
 ## Set-up and use
 
 The project needs, on the PATH: ngspice (with its d_cosim code model and Icarus interface),
 Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD with the stock OpenROAD flow at
-`$FLOW_HOME`, Python 3 with pytest, GNU make, and the sign-off command `signoff`. The kit is SKY130 (sky130A) under
-`$PDK_ROOT`. `signoff` judges every row of the specification; only its last line
+`$FLOW_HOME`, Python 3 with pytest, GNU make, and the sign-off command `signoff`. The kit is
+SKY130 (sky130A) under `$PDK_ROOT`. `signoff` judges every row of the specification; only its last line
 SIGNOFF PASS means signed off, and any other verdict is not a sign-off.
 
 The main job, the full-array checkerboard write and read at the trimmed code at the
 typical corner:
 
     make trim-tt
+
+One bench at one corner while designing: `make access-tt` (also `trim-tt`, `delay-tt`,
+`disturb-tt` and `search-tt`), and the controller's logic bench and flow with `make logic`
+and `make flow`.
 
 The tests (the build, the measurement tests, and `signoff run` on every configuration in
 signoff/, followed by the list of open items):
@@ -316,4 +376,4 @@ met or not built yet are listed, each with its reason, in `signoff/pending`.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests, test inputs (cases) and planted faults |
 | doc/ | datasheet, design review, design failures, review plots |
-| tools/ | the CPU report that CI prints, the review plots with their figures, the records' configuration (records.toml) with its figure table, and the sense amplifier's Monte Carlo |
+| tools/ | the CPU report that CI prints, the results table's generator, the review plots with their figures (access, delay and search), the records' configuration (records.toml) with its figure table, and the sense amplifier's Monte Carlo |
