@@ -89,7 +89,9 @@ figure: the schematic (no block is drawn yet), the model against the schematic, 
 controller's RTL in Icarus, the RTL through d_cosim on the schematic, or the routed
 controller with its extracted parasitics. The table is typed out by
 `tools/results_table.py` from the run's spec/table.md. The verdict of that configuration is
-SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off.
+SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off. The clean-clone
+run of commit 2b879e8, which adds the logic bench's CPU time and the faults' reruns to the
+CPU report, gave the same table row for row (27 minutes for `make check`, SIGNOFF OPEN).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -299,30 +301,30 @@ signoff/pending), and lets the step grow to 1 ns in the quiet part of each cycle
 points a cycle. The search bench runs at XSPICE's trtol of 1 with the same 1 ns step limit.
 Each macro run holds about 2.5 GB of memory. Every run of the trim, access, hold and search
 benches characterises the line, decoder and column at its own corner before its macro run
-(28 to 60 s of CPU a run, 36 s at the median, in the CI run below), so no run takes another
-run's figures.
+(29 to 48 s of CPU a run, 34 s at the median, in the CI run of 2b879e8 below), so no run
+takes another run's figures.
 
-CPU time of each bench in the CI run of commit 02b3070, the run of the table above (from
-`tools/cpu_report.py`; the run of 7ce104d, with the same circuits, a table of 20 codes in
-the characterisation and no search, flow or logic bench, in brackets):
+CPU time of each bench in the CI run of commit 2b879e8 (from `tools/cpu_report.py`; the run
+of 7ce104d, with the same circuits, a table of 20 codes in the characterisation and no
+search, flow or logic bench, in brackets):
 
 | Bench | Runs | CPU s total | Largest run, s |
 |---|---|---|---|
-| access | 33 | 3735 (6973) | 137 (292) |
-| search | 5 | 1901 | 405 |
-| trim | 6 | 1554 (2932) | 300 (576) |
-| hold | 10 | 952 (2085) | 98 (239) |
-| disturb | 10 | 459 (563) | 49 (65) |
-| delay | 5 | 313 (454) | 79 (104) |
-| flow | 1 | 136 | 136 |
-| planted faults (two delay reruns, one logic rerun) | 11 | 525 | 60 |
-| logic | 1 | not printed (about 1 s) | |
-| all runs | 82 | 9574, 159.6 CPU-minutes (13008, 216.8) | |
+| access | 33 | 3417 (6973) | 125 (292) |
+| search | 5 | 1820 | 396 |
+| trim | 6 | 1447 (2932) | 276 (576) |
+| hold | 10 | 1044 (2085) | 109 (239) |
+| disturb | 10 | 393 (563) | 43 (65) |
+| delay | 5 | 258 (454) | 64 (104) |
+| flow | 1 | 119 | 119 |
+| logic | 1 | 1 | 1 |
+| planted faults (two delay reruns, one logic rerun) | 11 | 541 | 62 |
+| all runs | 82 | 9040, 150.7 CPU-minutes (13008, 216.8) | |
 
 Most of the saving is in the characterisation, which now runs seven codes of the line
-instead of 20, and in the trim bench's step limit. The logic bench did not print its CPU time in that run and now does. At 160
-CPU-minutes the whole run would take about 80 minutes on two cores; a run on two cores has
-not been made.
+instead of 20, and in the trim bench's step limit. The run of 02b3070 took 159.6
+CPU-minutes. At about 150 CPU-minutes the whole run would take about 75 minutes on two
+cores; a run on two cores has not been made.
 
 ## Set-up and use
 
