@@ -100,7 +100,7 @@ leaves an idle cycle after every access, as the timing rules above ask.
 Every macro input that the controller drives changes on the falling edge of clk, and a
 read's dout is compared on the rising edge after the one that captured the read. The write
 data change on writes only, because a changed din moves the write driver's gates and kicks
-the bitlines by about 25 mV during a read (search bench at tt, schematic).
+the bitlines by about 25 mV during a read (a debug deck of the search at tt, code 2, schematic).
 
 The code register resets to 47, a code that reads on every die, and the first rising edge
 after reset loads ``stored_code`` into it when ``stored_valid`` is high, so a die trimmed
