@@ -2,9 +2,10 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
+
+import macro_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "logic"
@@ -121,9 +122,7 @@ def main(arguments):
     print(f"checks = {totals['checks']}")
     print(f"reset_unknown = {totals['reset_unknown']}")
     print(f"failures = {totals['failures']}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"bench_cpu_s = {macro_deck.bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -148,27 +148,23 @@ def word(traces, names, when, vdd):
     return sum(level(traces, name, when, vdd) << bit for bit, name in enumerate(names))
 
 
-def rising_edges(traces, name, vdd):
-    time = measure.trace(traces, "time")
-    values = measure.trace(traces, name)
-    edges = []
-    for index in range(1, len(time)):
-        if values[index - 1] < vdd / 2 <= values[index]:
-            share = (vdd / 2 - values[index - 1]) / (values[index] - values[index - 1])
-            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return edges
-
-
-def crossings(traces, name, vdd):
+def crossings(traces, name, vdd, rising_only=False):
+    """Times at which a pin crosses vdd/2, both ways or rising only."""
     time = measure.trace(traces, "time")
     values = measure.trace(traces, name)
     found = []
     for index in range(1, len(time)):
+        if rising_only and values[index] < values[index - 1]:
+            continue
         low, high = sorted((values[index - 1], values[index]))
         if low < vdd / 2 <= high and values[index] != values[index - 1]:
             share = (vdd / 2 - values[index - 1]) / (values[index] - values[index - 1])
             found.append(time[index - 1] + share * (time[index] - time[index - 1]))
     return found
+
+
+def rising_edges(traces, name, vdd):
+    return crossings(traces, name, vdd, rising_only=True)
 
 
 def accesses(traces, vdd):
