@@ -52,7 +52,9 @@ Timing rules
 Rule                     Value
 =======================  =================================================================
 Clock period             10 ns (100 MHz)
-Codes 0 to 47            one access every cycle
+Codes 0 to 47            one access every 10 ns cycle, except on a slow die at 1.62 V and
+                         85 C, where this fails at code 47 (the access after a read is
+                         lost) and the highest code that holds it is not measured
 Codes 48 to 63           one idle cycle (cen low) after each access
 First cycle after power  idle: a read in the first cycle after the supply ramp can be lost
 trim                     static during an access; the hold bench moves it on a falling edge
@@ -95,16 +97,16 @@ code, writes rows 0 to ``last_row`` with a checkerboard (0x5555 on even rows, 0x
 rows), reads them back and compares each word with ``!==``, so an unknown bit counts as a
 miss. At the first code with no miss it stores that code plus two (at most 63) and raises
 ``done``. If code 63 still misses, it raises ``fail`` and keeps 63. At codes 48 to 63 it
-leaves an idle cycle after every access, as the timing rules above ask.
+leaves an idle cycle after every access.
 
 Every macro input that the controller drives changes on the falling edge of clk, and a
 read's dout is compared on the rising edge after the one that captured the read. The write
 data change on writes only, because a changed din moves the write driver's gates and kicks
 the bitlines by about 25 mV during a read (a debug deck of the search at tt, code 2, schematic).
 
-The code register resets to 47, a code that reads on every die, and the first rising edge
-after reset loads ``stored_code`` into it when ``stored_valid`` is high, so a die trimmed
-once keeps its code through every reset. ``busy`` is high for that edge and during a search.
+The code register resets to 47, a code that reads on every die when each access is followed
+by an idle cycle, and the first rising edge after reset loads ``stored_code`` into it when
+``stored_valid`` is high, so a die trimmed once keeps its code through every reset. ``busy`` is high for that edge and during a search.
 
 ============  =========  =====  =========================================================
 Port          Direction  Width  Function

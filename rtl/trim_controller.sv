@@ -29,7 +29,7 @@ module trim_controller (
     output logic        fail
 );
 
-  localparam logic [5:0] UNTRIMMED_CODE = 6'd47;  // the longest code that needs no idle cycle
+  localparam logic [5:0] UNTRIMMED_CODE = 6'd47;  // reads on every die with an idle cycle after each access
   localparam logic [5:0] LAST_CODE = 6'd63;
 
   typedef enum logic [2:0] {LOAD, IDLE, WRITE, READ, DRAIN} state_t;

@@ -64,7 +64,7 @@ The macro's pins are below.
 | Rule | Value |
 |---|---|
 | Inputs captured | rising edge of clk, setup and hold about 0.3 ns |
-| Codes 0 to 47 | one access every 10 ns cycle |
+| Codes 0 to 47 | one access every 10 ns cycle, except on a slow die at 1.62 V and 85 C, where this fails at code 47 (the access after a read is lost) and the highest code that holds it is not measured |
 | Codes 48 to 63 | one idle cycle after each access, because D(63) and the read's end fill most of a cycle on a slow die at 1.62 V |
 
 No block has feedback amplification or a bias of its own. The sense amplifier, the output
