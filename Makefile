@@ -85,11 +85,14 @@ hold-grid:
 	$(PYTHON) tools/figures.py $(BUILD)/hold-grid c1 code c1_own code_own dvbl_min_mv dvbl_max_mv errors swing_per_lsb_mv || status=1; \
 	exit $$status
 
-# wordline-to-SAE window at code 8 over 20 mismatch samples of the timing path (seeds 1 to 20)
+# wordline-to-SAE window over 20 mismatch samples of the timing path (seeds 1 to 20), at tt
+# with code 5 and at ss, 1.62 V, -40 C with code 11, the codes the model picks there
 timing-mc:
 	@status=0; \
-	signoff sim $(RECORDS) timing_path --corner tt --samples 20 -j $(RECORD_JOBS) --out $(BUILD)/timing-mc || status=1; \
-	$(PYTHON) tools/figures.py $(BUILD)/timing-mc window_ps open_ps line_ps wordline_peak --spread window_ps || status=1; \
+	for corner in tt ss_trimmed; do \
+	  signoff sim $(RECORDS) timing_path --corner $$corner --samples 20 -j $(RECORD_JOBS) --out $(BUILD)/timing-mc/$$corner || status=1; \
+	  $(PYTHON) tools/figures.py $(BUILD)/timing-mc/$$corner window_ps open_ps line_ps wordline_peak --spread window_ps || status=1; \
+	done; \
 	exit $$status
 
 # each block's shortest bench at the crossings of the supply, temperature and passive corners

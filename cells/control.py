@@ -30,7 +30,7 @@ S = dict(
     ckn=1.5, ckp=3.0,
     tg=0.55, mn=0.55, mp=1.5, kn=0.42, kp=0.42, kln=2.0, klp=0.5, sn=0.65, sp=1.0,
     wtn=0.45, wtl=1.8, wcap=3.2,
-    tmn=0.45, tml=1.8, tcap=4.75,
+    tmn=0.45, tml=1.8, tcap=5.6,
     sal=0.15, sdl=0.25,
 )
 for kv in sys.argv[1:]:
@@ -138,7 +138,8 @@ L += nor2("wlw", "wlw", "wrb", "wt1", 0.65, 2.0, why="decoder enable input")
 L += nor2("wen", "wen", "wrb", "wt3", 1.5, 4.0, why="16 write drivers")
 L.append("")
 
-L.append("* read timeout, which ends a read whose sae never arrives")
+L.append("* read timeout, which ends a read whose sae never arrives. It must outlast D(63) at 1.62 V")
+L.append("* at every process and temperature, and ff at 85 C comes closest.")
 L.append(p("to", "to", "rd", "vdd", 0.42, why="restores the timeout node"))
 L.append(n("to1", "to", "rd", "to_1", S["tmn"], S["tml"], why="three cell access devices in series"))
 L.append(n("to2", "to_1", "vdd", "to_2", S["tmn"], S["tml"], why="three cell access devices in series"))

@@ -9,7 +9,8 @@ python3 cells/delay_line.py
 import pathlib
 import sys
 
-# Units on the WLE replica node, set for a first passing code of 6 at tt
+# Units on the WLE replica node, set for a first passing code of 3 at tt and 9 at
+# ss, 1.62 V, -40 C
 REPLICA_UNITS = 19
 
 # Loaded stage
@@ -18,7 +19,7 @@ ACCESS_W, ACCESS_L = 0.45, 1.8
 PULLDOWN_W, PULLDOWN_L = 1.0, 0.3
 UNITS_PER_NODE = 16
 UNIT_SIDE = 2.42
-SWITCH_NW, SWITCH_PW = 0.42, 0.84
+SWITCH_PW = 2.52
 HOLD_W = 0.42
 RESET_W = 12.0
 REPLICA_RESET_W = 20.0
@@ -26,6 +27,10 @@ NODE_WIRE = "7f"
 
 # Restorer stages (nfet, pfet width)
 RESTORE_SIZES = ((0.42, 3.0), (1.0, 2.0), (3.0, 6.0))
+
+# Wide detector on the replica node: the node's slow ramp turns the detector's threshold
+# mismatch into wler time, and that mismatch falls with the gate area
+REPLICA_DETECTOR = (2.52, 6.0)
 
 # Buffers and decoder
 START_SIZES = (1.0, 2.0)
@@ -158,14 +163,18 @@ class Netlist:
         node idles, so a unit switched on shares no charge, and the delay does not depend on
         where leakage or the power-up left a floating plate (a floating plate ramped up from
         0 V gave 3% less wordline-to-SAE at tt than one settled by leakage). The fine node's
-        sixteenth unit is never on; it keeps its switch and hold, gated off and on for good."""
+        sixteenth unit is never on; it keeps its switch and hold, gated off and on for good.
+
+        The switch is a PMOS alone. The node falls only from vdd to its restorer's trip before
+        the next stage takes over, where a PMOS is well on and an NMOS beside it would sit near
+        its threshold, adding a subthreshold current whose mismatch moved the fine step. The
+        PMOS is wide, so that the unit keeps up with its node at ss, -40 C, and two neighbours
+        share one drain on the node."""
         for i, (on, on_b) in enumerate(controls):
             plate = f"{name}_u{i}"
             first = i == 0
-            self.fet(f"mt_{name}_{i}", node, on, plate, "n", SWITCH_NW,
-                     note="smallest switch, junction on the node" if first else "")
-            self.fet(f"mu_{name}_{i}", node, on_b, plate, "p", SWITCH_PW,
-                     note="carries the unit near vdd" if first else "")
+            self.fet(f"mu_{name}_{i}", node, on_b, plate, "p", SWITCH_PW, shared_drain=True,
+                     note="carries the unit from vdd down to the trip" if first else "")
             self.fet(f"mh_{name}_{i}", plate, on, "vdd", "p", HOLD_W,
                      note="holds the off plate at vdd, junction on the plate only" if first else "")
             self.unit(f"{name}_{i}", plate)
@@ -272,8 +281,7 @@ def build():
     net.blank()
 
     # The replica copies the fine stage's restorer, stack and reset. Its units
-    # are tied straight to the node, because the 25 or so that it needs would
-    # cost two switch devices each.
+    # are tied straight to the node, since it never switches them.
     net.comment("WLE replica")
     net.restorer("r_rin", "start_b", "r_rin", gated=False)
     net.stack("rep", "n_rep", "r_rin")
@@ -281,7 +289,7 @@ def build():
     for i in range(REPLICA_UNITS):
         net.unit(f"rep_{i}", "n_rep")
     net.wire("rep", "n_rep")
-    net.inverter("r_rep", "n_rep", "rep_done", (0.42, 1.0))
+    net.inverter("r_rep", "n_rep", "rep_done", REPLICA_DETECTOR, note="wide, for a small trip mismatch")
     net.blank()
 
     # wler = rep_done & start & !r_c0, in one gate after the last restorer, so the

@@ -1,5 +1,5 @@
 * sram16x16 timing path: delay line, replica, wordline enable, row decoder and SAE driver with their loads
-.param code=8
+.param code=5
 .csparam vhalf={vdd/2}
 
 vsupply vdd 0 {vdd}
