@@ -165,11 +165,11 @@ class Netlist:
         0 V gave 3% less wordline-to-SAE at tt than one settled by leakage). The fine node's
         sixteenth unit is never on; it keeps its switch and hold, gated off and on for good.
 
-        The switch is a PMOS alone. The node falls only from vdd to its restorer's trip before
-        the next stage takes over, where a PMOS is well on and an NMOS beside it would sit near
-        its threshold, adding a subthreshold current whose mismatch moved the fine step. The
-        PMOS is wide, so that the unit keeps up with its node at ss, -40 C, and two neighbours
-        share one drain on the node."""
+        The switch is a PMOS alone. An NMOS beside it turns on only once the node is a threshold
+        below vdd, so it carried its unit's charge late in the ramp with little gate overdrive,
+        and its threshold mismatch moved the fine step from die to die. The PMOS is wide, so
+        that the plate follows the node down to near the PMOS threshold (about 1 V at ss, -40 C)
+        before the restorer trips, and two neighbours share one drain on the node."""
         for i, (on, on_b) in enumerate(controls):
             plate = f"{name}_u{i}"
             first = i == 0

@@ -6,7 +6,7 @@ sram16x16 is a 16-word by 16-bit single-port 6T SRAM hard macro on SKY130 (sky13
 once on each die, so a die reads with a bitline differential near 150 mV instead of the
 margin a fixed timing chain would need for the slowest die.
 
-Every figure on this sheet comes from the clean-clone CI run of commit 02b3070 named in the
+Every figure on this sheet comes from the clean-clone CI run of commit 0804d1d named in the
 README's results, unless another run is named beside it. The macro's figures are from
 transistor simulation of the schematic (no block is drawn yet), the controller's from its
 RTL in Icarus, through d_cosim on the schematic, or from its routed layout with extracted
@@ -42,8 +42,8 @@ sense amplifiers at the end of that time, and dout changes once, 0.3 to 0.8 ns a
 sense amplifiers fire (the characterisation decks' slowest decision at each corner). dout holds its word through writes and idle cycles.
 
 The trim code counts in one ordered scale, code = 16 coarse + fine, and each step adds
-about one fine unit of delay (34 to 94 ps across the corners, 49 ps at tt). Each step adds
-36 to 48 mV of bitline differential at the corners.
+about one fine unit of delay (44 to 121 ps across the conditions of the trim table below,
+62 ps at tt). Each step adds 45 to 63 mV of bitline differential at the five corners.
 
 Timing rules
 ------------
@@ -53,9 +53,10 @@ Rule                     Value
 =======================  =================================================================
 Clock period             10 ns (100 MHz)
 Codes 0 to 47            one access every 10 ns cycle, except on a slow die at 1.62 V and
-                         85 C, where this fails at code 47 (the access after a read is
-                         lost) and the highest code that holds it is not measured
-Codes 48 to 63           one idle cycle (cen low) after each access
+                         85 C, where this fails at codes 44 and 47 (the access after a
+                         read is lost) and the highest code that holds it is not measured
+Codes 48 to 63           one idle cycle (cen low) after each access (at 85 C and code 63
+                         its dout comes only in the idle cycle)
 First cycle after power  idle: a read in the first cycle after the supply ramp can be lost
 trim                     static during an access; the hold bench moves it on a falling edge
 =======================  =================================================================
@@ -71,21 +72,22 @@ code in brackets):
 =====================  ==========  ===================  ==========================
 Condition              Code (c1)   Differential (mV)    Clock to dout (ns)
 =====================  ==========  ===================  ==========================
-tt, 1.8 V, 25 C        8 (6)       156 to 157           2.87
-ss, 1.62 V, -40 C      14 (12)     175 to 177           4.24
-ss, 1.62 V, 85 C       10 (8)      125 to 128           4.78
-ff, 1.98 V, 85 C       6 (4)       122 to 123           2.20
-ff, 1.62 V, 85 C       5 (3)       96 to 98             2.90
-sf, 1.62 V, 85 C       8 (6)       134 to 138           3.76
-fs, 1.98 V, -40 C      7 (5)       149 to 150           2.12
+tt, 1.8 V, 25 C        5 (3)       152                  2.82
+ss, 1.62 V, -40 C      11 (9)      177 to 180           4.14
+ss, 1.62 V, 85 C       8 (6)       171 to 173           4.84
+ff, 1.98 V, 85 C       4 (2)       170 to 173           2.20
+ff, 1.62 V, 85 C       3 (1)       133 to 135           2.89
+sf, 1.62 V, 85 C       5 (3)       158 to 160           3.67
+fs, 1.98 V, -40 C      5 (3)       162 to 163           2.11
 =====================  ==========  ===================  ==========================
 
-With the kit's mismatch at the corner's code, the differential stayed between 85.8 and
-245.4 mV over 25 samples. A code trimmed at 1.62 V and 25 C held its rows with no bit
-error at both ends of the supply and temperature range at every process in the hold bench
-(``signoff sim``), but its differential there ranges from 34 mV (ff, 1.98 V, 85 C) to
-291 mV (sf, 1.62 V, -40 C), so a die trimmed once does not yet keep the 50 to 250 mV window
-across the range (``signoff/pending``).
+With the kit's mismatch at the corner's code, the differential stayed between 138.0 and
+201.0 mV over five samples at each of the five corners, and between 163.7 and 202.1 mV over
+25 samples at ss. A code trimmed at 1.62 V and 25 C held its rows with no bit error at both
+ends of the supply and temperature range at every process in the hold bench, and its
+differential there ranges from 54.8 mV (ff, 1.98 V, 85 C) to 251.2 mV (ss, 1.98 V, 85 C),
+so a die trimmed once keeps the 50 to 250 mV window at nine of the ten points
+(``signoff/pending``).
 
 Trim controller
 ---------------
@@ -138,8 +140,8 @@ Production trim is run once on each die at 1.62 V and 25 C: hold ``stored_valid`
 ``start`` with ``start_code`` at 0 and ``last_row`` at 15, wait for ``done``, and store
 ``code``. From then on the chip presents that code on ``stored_code`` with ``stored_valid``
 high. A search over the full array takes 34 cycles a code below 48 (16 writes, 16 reads and
-two cycles for the last compare), so a die whose first passing code is 6 is trimmed in
-238 cycles (model search at tt). The system must keep ``sys_cen`` low while ``busy`` is high
+two cycles for the last compare), so a die whose first passing code is 3 is trimmed in
+136 cycles (model search at tt). The system must keep ``sys_cen`` low while ``busy`` is high
 and in the cycle that raises ``start``, because the controller takes the macro over at once.
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd (flow/) with a 10 ns
@@ -167,13 +169,13 @@ ladder of windows. At tt (access bench, schematic):
 =============  ====================  ==================================================
 Parameter      Value                 Meaning
 =============  ====================  ==================================================
-D0             1765.6 ps             line delay at code 0, fitted
-δ              50.4 ps               fine step
-e_1, e_2, e_3  4.7, -22.5, -24.1 ps  step errors at the coarse boundaries
-D_rep          1556.6 ps             replica
-t_rise         527.4 ps              replica output to wordline crossing
-t_fall         361.6 ps              line output to wordline fall
-t_sae          163.6 ps              line output to SAE
+D0             1808.3 ps             line delay at code 0, fitted
+δ              62.0 ps               fine step
+e_1, e_2, e_3  24.0, -2.3, 12.4 ps   step errors at the coarse boundaries
+D_rep          1530.0 ps             replica
+t_rise         511.6 ps              replica output to wordline crossing
+t_fall         361.2 ps              line output to wordline fall
+t_sae          163.5 ps              line output to SAE
 t_open         85.1 ps               wordline crossing to the start of the differential
 S              0.93 mV/ps            bitline slew
 thresholds     12.3 and 23.7 mV      stored 1 and stored 0
@@ -188,13 +190,13 @@ Characteristics
 ========================================  =================================================
 Quantity                                  Value
 ========================================  =================================================
-Read energy a word, all outputs toggling  10.06 pJ at tt, 13.6 pJ at ff (specification: 5)
-Clock to dout, trimmed, worst             4.78 ns at ss, 1.62 V, 85 C (specification: 5)
-Delay of the line, code 0 and range       1.96 ns at tt, D(63)/D(0) 2.57
-Coarse-boundary steps                     0.82 to 1.17 fine steps at the five corners
+Read energy a word, all outputs toggling  9.92 pJ at tt, 13.75 pJ at ff (specification: 5)
+Clock to dout, trimmed, worst             4.84 ns at ss, 1.62 V, 85 C (specification: 5)
+Delay of the line, code 0 and range       1.99 ns at tt (start to SAE), D(63)/D(0) 2.97
+Coarse-boundary steps                     0.75 to 1.46 fine steps at the five corners
 Read stability at code 63                 no cell flips at 1.62 V, every process, -40 and 85 C
 Sense amplifier offset                    sigma 9.6 mV (``make sense-mc``, tt, 20 samples)
-Devices                                   2,985 MOSFETs and 85 kit MIM capacitors
+Devices                                   2,921 MOSFETs and 85 kit MIM capacitors
 ========================================  =================================================
 
 Read energy
@@ -202,25 +204,26 @@ Read energy
 
 The energy of a read is E = sum of C V^2 over the nodes that switch once in a read and are
 restored after it, at V = 1.8 V, with every output toggling. ``make energy-split`` puts each
-block's supply behind its own 0 V source in the access bench's reads at tt (code 8; energy
-bench through signoff sim on the circuits of this macro, schematic):
+block's supply behind its own 0 V source in the access bench's reads at tt (code 5; energy
+bench through signoff sim on the circuits of commit 0804d1d, schematic, not part of the CI
+run):
 
 ===========================================================  =================
 Block                                                        Energy a read, pJ
 ===========================================================  =================
-delay line with its replica, wordline enable and SAE driver  5.00
+delay line with its replica, wordline enable and SAE driver  4.86
 row decoder and wordline                                     1.94
 control and registers                                        1.24
 precharge                                                    0.84
 output latches and pins                                      0.92
-sense amplifiers                                             0.17
-macro                                                        10.05
+sense amplifiers                                             0.18
+macro                                                        9.91
 ===========================================================  =================
 
 Plots
 -----
 
-The plots are drawn by committed scripts from the waveforms of the CI run of 02b3070:
+The plots are drawn by committed scripts from the waveforms of the CI run of 0804d1d:
 doc/delay_codes.png (the delay bench's D(code) and wler at every corner) and
 doc/access_reads.png (two reads at tt, at the slow and cold end and at the fast and hot end,
 with the supply current) by ``tools/plot_waves.py``, and doc/search.png by
@@ -270,101 +273,101 @@ Results
      - schematic
    * - bitline differential at sense enable, trimmed, every corner: at least 50 mV
      - at least 50
-     - 122.39
+     - 151.87
      - mV
-     - ff
-     - 122.39
-     - 174.74
+     - tt
+     - 151.87
+     - 177.22
      - met on the schematic
      - schematic
    * - bitline differential at sense enable, trimmed, every corner: at most 250 mV
      - at most 250
-     - 176.62
+     - 180.21
      - mV
      - ss
-     - 123.42
-     - 176.62
+     - 152.48
+     - 180.21
      - met on the schematic
      - schematic
    * - bitline differential at sense enable with mismatch at the corner's code: at least 50 mV
      - at least 50
-     - 85.79
+     - 137.97
      - mV
-     - ff sample 3
-     - 85.79
-     - 224.9
+     - tt sample 3
+     - 137.97
+     - 185.83
      - met on the schematic
      - schematic
    * - bitline differential at sense enable with mismatch at the corner's code: at most 250 mV
      - at most 250
-     - 245.41
+     - 200.98
      - mV
      - ss sample 4
-     - 91.51
-     - 245.41
+     - 147.49
+     - 200.98
      - met on the schematic
      - schematic
    * - every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise)
      - at least 0.1
-     - 24.3
+     - 37.84
      - ps
-     - fs
-     - 24.3
-     - 53.47
+     - ff
+     - 37.84
+     - 74.24
      - met on the schematic
      - schematic
    * - each coarse-boundary step at least 0.25 fine LSB
      - at least 0.25
-     - 0.82194
+     - 0.74643
      - LSB
      - ff
-     - 0.82194
-     - 1.0569
+     - 0.74643
+     - 1.1263
      - met on the schematic
      - schematic
    * - each coarse-boundary step at most 2 fine LSB
      - at most 2
-     - 1.1656
+     - 1.4637
      - LSB
-     - fs
-     - 0.85007
-     - 1.1656
+     - ss
+     - 0.84644
+     - 1.4637
      - met on the schematic
      - schematic
    * - longest delay at least 2.5 times the shortest, typical, extracted
      - at least 2.5
-     - 2.5729
+     - 2.972
      - ..
      - tt
-     - 2.5729
-     - 2.5729
+     - 2.972
+     - 2.972
      - met on the schematic
      - schematic
    * - clock to data out, trimmed, worst corner: at most 5 ns
      - at most 5
-     - 4.7781
+     - 4.8375
      - ns
      - ss temp=85
-     - 4.237
-     - 4.7781
+     - 4.1361
+     - 4.8375
      - met on the schematic
      - schematic
    * - clock to data out, trimmed, worst corner: at most 4 ns (stretch)
      - at most 4
-     - 4.7781
+     - 4.8375
      - ns
      - ss temp=85
-     - 4.237
-     - 4.7781
+     - 4.1361
+     - 4.8375
      - missed on the schematic (stretch)
      - schematic
    * - read energy per word, typical, trimmed: at most 5 pJ
      - at most 5
-     - 10.061
+     - 9.9181
      - pJ
      - tt
-     - 10.061
-     - 10.061
+     - 9.9181
+     - 9.9181
      - missed on the schematic
      - schematic
    * - cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero
@@ -378,11 +381,11 @@ Results
      - schematic
    * - model against transistors on wordline-to-sense-enable delay at the model's code: within 10%
      - at most 10
-     - 4.71
+     - 3.36
      - %
      - ss
-     - 0.21
-     - 4.71
+     - 0.9
+     - 3.36
      - met on the schematic
      - model against schematic
    * - transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails
@@ -391,7 +394,7 @@ Results
      - ..
      - tt
      - 16
-     - 24
+     - 32
      - met on the schematic
      - schematic, RTL through d_cosim
    * - transistor search lands within one code of the model's choice
@@ -504,38 +507,47 @@ Results
      - schematic
    * - the second of two back-to-back reads at code 63 opens its wordline as long as the first
      - at least 0.99, at most 1.01
-     - 0.99061
+     - 0.9948
      - ..
-     - sf temp=85 vdd=1.62
-     - 0.99061
-     - 1.0064
+     - ff temp=-40 vdd=1.62
+     - 0.9948
+     - 1.0044
      - met on the schematic
      - schematic
    * - bitline swing beyond the differential at SAE, any column, both reads: at most 50 mV
      - at most 50
-     - 314.09
+     - 315.16
      - mV
      - ss
-     - 216.84
-     - 314.09
+     - 218.86
+     - 315.16
      - missed on the schematic
      - schematic
    * - the read wordline falls at most 50 ps after SAE
      - at most 50
-     - 298.6
+     - 298.71
      - ps
      - ss
-     - 150.67
-     - 298.6
+     - 150.78
+     - 298.71
      - missed on the schematic
      - schematic
    * - the read wordline falls at most 50 ps before SAE
      - at least -50
-     - 150.61
+     - 150.58
      - ps
      - ff
-     - 150.61
-     - 298.26
+     - 150.58
+     - 298.32
+     - met on the schematic
+     - schematic
+   * - bitline differential at sense enable with mismatch at the corner's code, ss, 25 samples: at most 250 mV
+     - at most 250
+     - 202.05
+     - mV
+     - ss sample 16
+     - 163.73
+     - 202.05
      - met on the schematic
      - schematic
    * - full-array checkerboard write and read, trimmed, at ss, 1.62 V, 85 C: zero errors
@@ -549,20 +561,20 @@ Results
      - schematic
    * - bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV
      - at least 50
-     - 95.88
+     - 133.32
      - mV
      - ff vdd=1.62
-     - 95.88
-     - 95.88
+     - 133.32
+     - 133.32
      - met on the schematic
      - schematic
    * - bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV
      - at most 250
-     - 97.89
+     - 135.38
      - mV
      - ff vdd=1.62
-     - 97.89
-     - 97.89
+     - 135.38
+     - 135.38
      - met on the schematic
      - schematic
    * - reads of rows 0 and 15 at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: zero errors
@@ -576,21 +588,21 @@ Results
      - schematic
    * - bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at least 50 mV
      - at least 50
-     - 72.27
+     - 75.72
      - mV
-     - fs temp=-40 vdd=1.62
-     - 72.27
-     - 287.55
+     - ss temp=-40 vdd=1.62
+     - 75.72
+     - 189.3
      - met on the schematic
      - schematic
    * - bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at most 250 mV
      - at most 250
-     - 290.67
+     - 192.12
      - mV
-     - sf temp=-40 vdd=1.62
-     - 75.16
-     - 290.67
-     - missed on the schematic
+     - ff temp=-40 vdd=1.62
+     - 78.55
+     - 192.12
+     - met on the schematic
      - schematic
    * - reads of rows 0 and 15 at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: zero errors
      - at most 0
@@ -603,27 +615,27 @@ Results
      - schematic
    * - bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at least 50 mV
      - at least 50
-     - 33.78
+     - 54.83
      - mV
      - ff temp=85 vdd=1.98
-     - 33.78
-     - 265.15
-     - missed on the schematic
+     - 54.83
+     - 248.86
+     - met on the schematic
      - schematic
    * - bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at most 250 mV
      - at most 250
-     - 266.06
+     - 251.22
      - mV
      - ss temp=85 vdd=1.98
-     - 34.54
-     - 266.06
+     - 55.85
+     - 251.22
      - missed on the schematic
      - schematic
 
 Known limits
 ------------
 
-The read energy is twice the specification's 5 pJ, most of it in the delay line (5.0 pJ at
-tt). The wordline stays open 150 to 300 ps after the sense amplifiers fire, so the bitlines
-swing 220 to 310 mV further than the differential that is read. Both are listed, with the
-other open points, in ``signoff/pending``.
+The read energy is twice the specification's 5 pJ, most of it in the delay line (4.86 pJ
+at tt). The wordline stays open 151 to 299 ps after the sense amplifiers fire, so the
+bitlines swing 219 to 315 mV further than the differential that is read. Both are listed,
+with the other open points, in ``signoff/pending``.

@@ -367,3 +367,22 @@ the fix on that read path, and they stay open in ``signoff/pending``
      - against the rule that benches share no results
      - every run characterises for itself (in the macro's benches)
      - CI prints each bench's CPU time
+
+Fifth round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - At ss, -40 C mismatch sample 25 read 256.7 mV: window sigma 37.7 ps, mostly the
+       replica's detector and the unit switches' NMOS
+     - mismatch row missed
+     - PMOS-only unit switches, 2.52/6.0 replica detector
+     - 25-sample row at ss

@@ -1137,8 +1137,8 @@ both rows at tt, 1.62 V, -40 C and 85 C with no cell flipped (signoff sim of a p
 copy, schematic). The access device is 0.45/1.8, so the weakened pull-down still keeps a
 read ratio (pull-down W/L over access W/L) of 6.7 at half width and 1.3 at 1.0/3. The planted
 circuit slip is instead the fine node's units typed at half their area, which shrinks the
-fine step that the model's delta is fitted to and took the step from code 15 to 16 to
-10.1 fine LSB at tt (delay bench on a patched copy, schematic), caught by
+fine step that the model's delta is fitted to and takes the step from code 15 to 16 to
+9.2 fine LSB at tt (delay bench on a patched copy, schematic), caught by
 delay_coarse_boundary_high.
 
 Trim controller, its search and its flow
@@ -1201,3 +1201,35 @@ Utilisation alone did not settle it: at 25% the bench took 125 CPU-s, but at 20%
 router was still in its eleventh stubborn-tiles iteration when the run was stopped. With
 the core 4 um inside the die (CORE_MARGIN) the bench took 140 CPU-s at 25% utilisation and
 175 at 35% (flow bench, signoff sim).
+
+Mismatch of the wordline-to-SAE window
+--------------------------------------
+
+**The differential with mismatch passed 250 mV at ss, 1.62 V, -40 C.** At that corner's
+code 14 one of the access bench's first 25 samples read 256.7 mV (signoff sim, 40 samples,
+schematic). The window is the difference of the line's 3.4 ns and the replica's 2.7 ns, and
+``make timing-mc`` at ss, code 14 gave it a sigma of 37.7 ps (12.6% of 299 ps). A short deck
+of the line, replica, decoder and row (40 samples, not kept), run again with all but one
+group's mismatch taken out by a large ``mult``, split the sigma as 30.9 ps from the
+restorers' input inverters and the replica's 0.42/1.0 detector, 17.4 ps from the unit
+switches (18.1 ps from their 0.42 um NMOS alone), 11.3 ps from the stacks and 6.3 ps from
+the rest. The NMOS turns on only once the node is a threshold below vdd, so it carried its
+unit's charge late in the ramp with little overdrive.
+
+Fix: the unit switch is a 2.52 um PMOS alone, two neighbours sharing a drain on the node,
+and the replica's detector is 2.52/6.0. ``make timing-mc`` gives 12.7 ps (4.5%) at ss, code
+11 and 9.0 ps (3.8%) at tt, code 5 (schematic). Attempts that failed:
+
+- A PMOS of 0.84 um or 1.68 um: at ss, -40 C its plate stops well above the node, the fine
+  step shrank there, and the hold bench lost 16 and 32 bits at ss, 1.62 V, -40 C.
+- Eight replica units behind always-on switches lost all 32 bits at tt, ff, sf and fs,
+  1.98 V, 85 C; every replica unit switched added 0.42 ns at ss, 1.62 V, 85 C against 0.22 ns
+  of clock-to-dout margin.
+- A transmission gate at twice its width doubled the fine stage's sigma to 32 ps.
+- A three-stage replica detector, or larger input inverters on every line node, moved the
+  first passing code by up to 1.4 codes a replica unit across the corners.
+
+The stronger switch lengthens the fine step at the hot end, and at ff, 1.62 V, 85 C D(63)
+then outlasted the control's read timeout, so the disturb bench's first read lost 16 bits.
+The timeout's MIM is now 5.6 um a side instead of 4.75 (disturb bench, signoff sim,
+schematic).

@@ -64,8 +64,8 @@ The macro's pins are below.
 | Rule | Value |
 |---|---|
 | Inputs captured | rising edge of clk, setup and hold about 0.3 ns |
-| Codes 0 to 47 | one access every 10 ns cycle, except on a slow die at 1.62 V and 85 C, where this fails at code 47 (the access after a read is lost) and the highest code that holds it is not measured |
-| Codes 48 to 63 | one idle cycle after each access, because D(63) and the read's end fill most of a cycle on a slow die at 1.62 V |
+| Codes 0 to 47 | one access every 10 ns cycle, except on a slow die at 1.62 V and 85 C, where this fails at codes 44 and 47 (the access after a read is lost) and the highest code that holds it is not measured |
+| Codes 48 to 63 | one idle cycle after each access, because a read at the highest codes on a slow die at 1.62 V can end after the next rising edge (at 85 C and code 63 its dout comes only in the idle cycle) |
 
 No block has feedback amplification or a bias of its own. The sense amplifier, the output
 latch, the registers and the cells are regenerative latches, the delay line is a chain of
@@ -82,35 +82,32 @@ is left floating and the line's delay after the ramp is the one an operating poi
 ## Results
 
 Every figure below was made by `signoff run` in a full run of `.ci/run` on a clean clone of
-commit 02b3070 (8 cores, six runs at once, 29 minutes for `make check`, every run
-characterising for itself). Its circuits are those of commit cbd009f, so every row that the
-run of 7ce104d measured has the same worst figure. The Source column says what made each
-figure: the schematic (no block is drawn yet), the model against the schematic, the
-controller's RTL in Icarus, the RTL through d_cosim on the schematic, or the routed
-controller with its extracted parasitics. The table is typed out by
+commit 0804d1d (8 cores, six runs at once, 56 minutes for `make check`, every run
+characterising for itself), unless another run is named beside it. The Source column says
+what made each figure: the schematic (no block is drawn yet), the model against the
+schematic, the controller's RTL in Icarus, the RTL through d_cosim on the schematic, or the
+routed controller with its extracted parasitics. The table is typed out by
 `tools/results_table.py` from the run's spec/table.md. The verdict of that configuration is
-SIGNOFF OPEN while rows stand in `signoff/pending`; it is not a sign-off. The clean-clone
-run of commit 2b879e8, which adds the logic bench's CPU time and the faults' reruns to the
-CPU report, gave the same table row for row (27 minutes for `make check`, SIGNOFF OPEN).
+SIGNOFF OPEN (37 of 41 items) while rows stand in `signoff/pending`; it is not a sign-off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | full-array checkerboard write and read at the trimmed code, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
 | full-array checkerboard write and read, trimmed, every corner: zero errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | schematic |
-| bitline differential at sense enable, trimmed, every corner: at least 50 mV | at least 50 | 122.39 | mV | ff | 122.39 | 174.74 | met on the schematic | schematic |
-| bitline differential at sense enable, trimmed, every corner: at most 250 mV | at most 250 | 176.62 | mV | ss | 123.42 | 176.62 | met on the schematic | schematic |
-| bitline differential at sense enable with mismatch at the corner's code: at least 50 mV | at least 50 | 85.79 | mV | ff sample 3 | 85.79 | 224.9 | met on the schematic | schematic |
-| bitline differential at sense enable with mismatch at the corner's code: at most 250 mV | at most 250 | 245.41 | mV | ss sample 4 | 91.51 | 245.41 | met on the schematic | schematic |
-| every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise) | at least 0.1 | 24.3 | ps | fs | 24.3 | 53.47 | met on the schematic | schematic |
-| each coarse-boundary step at least 0.25 fine LSB | at least 0.25 | 0.82194 | LSB | ff | 0.82194 | 1.0569 | met on the schematic | schematic |
-| each coarse-boundary step at most 2 fine LSB | at most 2 | 1.1656 | LSB | fs | 0.85007 | 1.1656 | met on the schematic | schematic |
-| longest delay at least 2.5 times the shortest, typical, extracted | at least 2.5 | 2.5729 |  | tt | 2.5729 | 2.5729 | met on the schematic | schematic |
-| clock to data out, trimmed, worst corner: at most 5 ns | at most 5 | 4.7781 | ns | ss temp=85 | 4.237 | 4.7781 | met on the schematic | schematic |
-| clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.7781 | ns | ss temp=85 | 4.237 | 4.7781 | missed on the schematic (stretch) | schematic |
-| read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 10.061 | pJ | tt | 10.061 | 10.061 | missed on the schematic | schematic |
+| bitline differential at sense enable, trimmed, every corner: at least 50 mV | at least 50 | 151.87 | mV | tt | 151.87 | 177.22 | met on the schematic | schematic |
+| bitline differential at sense enable, trimmed, every corner: at most 250 mV | at most 250 | 180.21 | mV | ss | 152.48 | 180.21 | met on the schematic | schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at least 50 mV | at least 50 | 137.97 | mV | tt sample 3 | 137.97 | 185.83 | met on the schematic | schematic |
+| bitline differential at sense enable with mismatch at the corner's code: at most 250 mV | at most 250 | 200.98 | mV | ss sample 4 | 147.49 | 200.98 | met on the schematic | schematic |
+| every step of the 64-code delay positive (0.1 ps resolves a step from simulator noise) | at least 0.1 | 37.84 | ps | ff | 37.84 | 74.24 | met on the schematic | schematic |
+| each coarse-boundary step at least 0.25 fine LSB | at least 0.25 | 0.74643 | LSB | ff | 0.74643 | 1.1263 | met on the schematic | schematic |
+| each coarse-boundary step at most 2 fine LSB | at most 2 | 1.4637 | LSB | ss | 0.84644 | 1.4637 | met on the schematic | schematic |
+| longest delay at least 2.5 times the shortest, typical, extracted | at least 2.5 | 2.972 |  | tt | 2.972 | 2.972 | met on the schematic | schematic |
+| clock to data out, trimmed, worst corner: at most 5 ns | at most 5 | 4.8375 | ns | ss temp=85 | 4.1361 | 4.8375 | met on the schematic | schematic |
+| clock to data out, trimmed, worst corner: at most 4 ns (stretch) | at most 4 | 4.8375 | ns | ss temp=85 | 4.1361 | 4.8375 | missed on the schematic (stretch) | schematic |
+| read energy per word, typical, trimmed: at most 5 pJ | at most 5 | 9.9181 | pJ | tt | 9.9181 | 9.9181 | missed on the schematic | schematic |
 | cell flips during a read at the longest code, 1.62 V, every process and temperature corner: zero | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic | schematic |
-| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 4.71 | % | ss | 0.21 | 4.71 | met on the schematic | model against schematic |
-| transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails | at least 1 | 16 |  | tt | 16 | 24 | met on the schematic | schematic, RTL through d_cosim |
+| model against transistors on wordline-to-sense-enable delay at the model's code: within 10% | at most 10 | 3.36 | % | ss | 0.9 | 3.36 | met on the schematic | model against schematic |
+| transistor search over two checkerboard rows: the start code, four below the model's first passing code, fails | at least 1 | 16 |  | tt | 16 | 32 | met on the schematic | schematic, RTL through d_cosim |
 | transistor search lands within one code of the model's choice | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic | schematic, RTL through d_cosim |
 | self-checking bench of the trim controller around the real-number model: zero failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL on the model, Icarus |
 | reset test in Icarus: no unknown output after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL on the model, Icarus |
@@ -123,44 +120,48 @@ CPU report, gave the same table row for row (27 minutes for `make check`, SIGNOF
 | setup slack at the fast corner with a 5% derate | at least 0 | 2.4307 | ns | tt | 2.4307 | 2.4307 | met | routed controller, extracted |
 | hold slack at the fast corner with a 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met | routed controller, extracted |
 | both reads of the disturb bench at code 63 return their rows | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic | schematic |
-| the second of two back-to-back reads at code 63 opens its wordline as long as the first | at least 0.99, at most 1.01 | 0.99061 |  | sf temp=85 vdd=1.62 | 0.99061 | 1.0064 | met on the schematic | schematic |
-| bitline swing beyond the differential at SAE, any column, both reads: at most 50 mV | at most 50 | 314.09 | mV | ss | 216.84 | 314.09 | missed on the schematic | schematic |
-| the read wordline falls at most 50 ps after SAE | at most 50 | 298.6 | ps | ss | 150.67 | 298.6 | missed on the schematic | schematic |
-| the read wordline falls at most 50 ps before SAE | at least -50 | 150.61 | ps | ff | 150.61 | 298.26 | met on the schematic | schematic |
+| the second of two back-to-back reads at code 63 opens its wordline as long as the first | at least 0.99, at most 1.01 | 0.9948 |  | ff temp=-40 vdd=1.62 | 0.9948 | 1.0044 | met on the schematic | schematic |
+| bitline swing beyond the differential at SAE, any column, both reads: at most 50 mV | at most 50 | 315.16 | mV | ss | 218.86 | 315.16 | missed on the schematic | schematic |
+| the read wordline falls at most 50 ps after SAE | at most 50 | 298.71 | ps | ss | 150.78 | 298.71 | missed on the schematic | schematic |
+| the read wordline falls at most 50 ps before SAE | at least -50 | 150.58 | ps | ff | 150.58 | 298.32 | met on the schematic | schematic |
+| bitline differential at sense enable with mismatch at the corner's code, ss, 25 samples: at most 250 mV | at most 250 | 202.05 | mV | ss sample 16 | 163.73 | 202.05 | met on the schematic | schematic |
 | full-array checkerboard write and read, trimmed, at ss, 1.62 V, 85 C: zero errors | at most 0 | 0 |  | ss temp=85 | 0 | 0 | met on the schematic | schematic |
-| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV | at least 50 | 95.88 | mV | ff vdd=1.62 | 95.88 | 95.88 | met on the schematic | schematic |
-| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV | at most 250 | 97.89 | mV | ff vdd=1.62 | 97.89 | 97.89 | met on the schematic | schematic |
+| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at least 50 mV | at least 50 | 133.32 | mV | ff vdd=1.62 | 133.32 | 133.32 | met on the schematic | schematic |
+| bitline differential at sense enable, trimmed, ff with low MIM capacitance at 1.62 V: at most 250 mV | at most 250 | 135.38 | mV | ff vdd=1.62 | 135.38 | 135.38 | met on the schematic | schematic |
 | reads of rows 0 and 15 at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: zero errors | at most 0 | 0 |  | tt temp=-40 vdd=1.62 | 0 | 0 | met on the schematic | schematic |
-| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 72.27 | mV | fs temp=-40 vdd=1.62 | 72.27 | 287.55 | met on the schematic | schematic |
-| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 290.67 | mV | sf temp=-40 vdd=1.62 | 75.16 | 290.67 | missed on the schematic | schematic |
+| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 75.72 | mV | ss temp=-40 vdd=1.62 | 75.72 | 189.3 | met on the schematic | schematic |
+| bitline differential at sense enable at 1.62 V, -40 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 192.12 | mV | ff temp=-40 vdd=1.62 | 78.55 | 192.12 | met on the schematic | schematic |
 | reads of rows 0 and 15 at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: zero errors | at most 0 | 0 |  | tt temp=85 vdd=1.98 | 0 | 0 | met on the schematic | schematic |
-| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 33.78 | mV | ff temp=85 vdd=1.98 | 33.78 | 265.15 | missed on the schematic | schematic |
-| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 266.06 | mV | ss temp=85 vdd=1.98 | 34.54 | 266.06 | missed on the schematic | schematic |
+| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at least 50 mV | at least 50 | 54.83 | mV | ff temp=85 vdd=1.98 | 54.83 | 248.86 | met on the schematic | schematic |
+| bitline differential at sense enable at 1.98 V, 85 C with the code trimmed at 1.62 V, 25 C: at most 250 mV | at most 250 | 251.22 | mV | ss temp=85 vdd=1.98 | 55.85 | 251.22 | missed on the schematic | schematic |
 
-Typical-corner figures of the same run (access bench at tt, schematic): code 8 (first
-passing code 6), bitline differential 156 mV, clock to dout 2.87 ns, read energy 10.06 pJ.
-The model, searched by the controller, picks code 6 at ff, 7 at fs, 8 at sf and tt, 10 at
-ss, 85 C and 14 at ss, -40 C, where the first passing code (12) is at the top of its budget
-of 4 to 12. With mismatch the differential stayed between 85.8 and 245.4 mV over the 25
-samples. The trim bench read the full checkerboard with no error at every corner and at
-ss, 1.62 V, 85 C. The planted faults coarse_msb_bank, fine_unit_half and logic_guard were
-each caught by their rows.
+Typical-corner figures of the same run (access bench at tt, schematic): code 5 (first
+passing code 3), bitline differential 152 mV, clock to dout 2.82 ns, read energy 9.92 pJ.
+The model, searched by the controller, picks code 3 at ff, 1.62 V, 85 C, 4 at ff, 5 at fs,
+sf and tt, 8 at ss, 85 C and 11 at ss, -40 C; the first passing codes are two less (1, 2, 3,
+6 and 9). All but those at ss are under the plan's budget of 4 to 12, so at tt, ff, sf and
+fs the search bench starts at code 0, two or three codes below the first passing code rather
+than four (`search-start` in `signoff/pending`). With mismatch the differential stayed
+between 138.0 and 201.0 mV over the five samples at each corner, and between 163.7 and 202.1
+mV over the 25 samples at ss. The trim bench read the full checkerboard with no error at
+every corner and at ss, 1.62 V, 85 C. The planted faults coarse_msb_bank, fine_unit_half and
+logic_guard were each caught by their rows.
 
 ### Production trim held across the range
 
 The hold bench trims each process at 1.62 V and 25 C (characterisation and model search
 there), then reads rows 0 and 15 with that code at 1.62 V, -40 C and at 1.98 V, 85 C, after
-an idle cycle and a read at code 0. Every read returned its row, but three of the ten
-points leave the 50 to 250 mV window, because the first passing code moves with supply and
-temperature within one die (same run, schematic):
+an idle cycle and a read at code 0. Every read returned its row, and nine of the ten points
+stay within the 50 to 250 mV window; ss, 1.98 V, 85 C reads 251.2 mV, as the first passing
+code moves with supply and temperature within one die (same run, schematic):
 
 | Process | c1, code held | 1.62 V, -40 C | 1.98 V, 85 C |
 |---|---|---|---|
-| tt | 6, 8 | 116 to 117 mV | 133 to 134 mV |
-| ss | 10, 12 | 80 to 82 mV | 265 to 266 mV |
-| ff | 2, 4 | 131 to 133 mV | 34 to 35 mV |
-| sf | 6, 8 | 288 to 291 mV | 154 to 156 mV |
-| fs | 5, 7 | 72 to 75 mV | 85 mV |
+| tt | 3, 5 | 119 mV | 107 to 108 mV |
+| ss | 7, 9 | 76 to 79 mV | 249 to 251 mV |
+| ff | 0, 2 | 189 to 192 mV | 55 to 58 mV |
+| sf | 3, 5 | 163 to 165 mV | 157 to 158 mV |
+| fs | 3, 5 | 94 to 96 mV | 55 to 56 mV |
 
 ### Trim controller, model and search
 
@@ -171,10 +172,10 @@ replica, wordline and SAE offsets and the bitline slew beside it. Each bench fit
 seven runs of the line (codes 2, 6, 10 and 14 for D0 and δ, 16, 32 and 48 for the
 boundaries) and one column read at a ladder of windows. Against the old table of 20
 measured codes it keeps every corner's code, and its window at the kept code lies within
-0.2 to 4.7% of the transistors' (model_agreement in the table). The largest residual of
-the line's fit at the fitted codes is 1.6 to 10.6 ps across the corners
-(`model_fit_residual_ps`), and the wordline's fall after SAE that the model predicts lies
-within 6 ps of the measured one (access bench, same run).
+0.9 to 3.4% of the transistors' (model_agreement in the table). The largest residual of
+the line's fit at the fitted codes is 1.6 to 6.6 ps across the access bench's seven nominal
+runs (`model_fit_residual_ps`), and the wordline's fall after SAE that the model predicts
+lies within 7 ps of the measured one there (access bench, same run).
 
 The search bench compiles the controller with Icarus and runs it through ngspice's d_cosim
 on the transistor macro, from four codes under the model's first passing code, over rows 0
@@ -182,19 +183,19 @@ and 1, at XSPICE's truncation error (trtol 1). From the same CI run (schematic):
 
 | Corner | Model's c1, code | Start code | Misses at start | Stored code | Setup, hold at the pins | CPU |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 6, 8 | 2 | 16 bits | 8 | 4.57, 5.40 ns | 388 s |
-| ss, 1.62 V, -40 C | 12, 14 | 8 | 24 bits | 14 | 4.45, 5.47 ns | 389 s |
-| ff, 1.98 V, 85 C | 4, 6 | 0 | 16 bits | 6 | 4.61, 5.37 ns | 357 s |
-| sf, 1.62 V, 85 C | 6, 8 | 2 | 24 bits | 8 | 4.53, 5.42 ns | 362 s |
-| fs, 1.98 V, -40 C | 5, 7 | 1 | 16 bits | 7 | 4.61, 5.38 ns | 405 s |
+| tt, 1.8 V, 25 C | 3, 5 | 0 | 16 bits | 5 | 4.57, 5.40 ns | 492 s |
+| ss, 1.62 V, -40 C | 9, 11 | 5 | 24 bits | 11 | 4.45, 5.47 ns | 615 s |
+| ff, 1.98 V, 85 C | 2, 4 | 0 | 32 bits | 4 | 4.61, 5.37 ns | 367 s |
+| sf, 1.62 V, 85 C | 3, 5 | 0 | 24 bits | 5 | 4.53, 5.43 ns | 477 s |
+| fs, 1.98 V, -40 C | 3, 5 | 0 | 16 bits | 5 | 4.61, 5.38 ns | 512 s |
 
-Every run raised done after 32 cycles, and dout was at a rail at every compare edge. The
-trim pins change 5.4 to 5.6 ns after a rising edge at the five corners, once a code and
-15.4 to 15.5 ns after the last access that the macro captured at ss and ff, so never inside
-an access (read from the same runs' waveforms; `tools/plot_search.py` draws doc/search.png
-from them at ss and ff). The pins driven by the kit buffers go 0.06 to 0.16 V past the rails
-as they switch, as the clock from the access bench's buf_4 does (0.13 V at ss), which we read
-as the drivers' gate-drain coupling.
+Every run raised done, after 20 (ff) to 32 (ss) cycles, and no dout bit was unsettled at a
+compare edge. The trim pins change 5.4 to 5.6 ns after a rising edge at the five corners,
+and 15.4 to 15.5 ns after the last access that the macro captured at ss and ff, so never
+inside an access (read from the same runs' waveforms; `tools/plot_search.py` draws
+doc/search.png from them at ss and ff). The pins driven by the kit buffers go 0.04 to 0.16 V
+past the rails as they switch, as the clock from the access bench's buf_4 does (0.13 V at
+ss), taken to be the drivers' gate-drain coupling.
 
 ![search](doc/search.png)
 
@@ -220,9 +221,9 @@ these figures with the peak supply current, which no row measures; schematic):
 
 | Corner | Wordline falls after SAE | Bitline swing | Overswing | Peak supply current |
 |---|---|---|---|---|
-| tt, 1.8 V, 25 C | 196 ps | 397 mV | 240 mV | 7.9 mA |
-| ss, 1.62 V, -40 C | 299 ps | 490 mV | 314 mV | 5.4 mA |
-| ff, 1.98 V, 85 C | 151 ps | 360 mV | 237 mV | 11.0 mA |
+| tt, 1.8 V, 25 C | 196 ps | 391 mV | 238 mV | 7.3 mA |
+| ss, 1.62 V, -40 C | 299 ps | 494 mV | 315 mV | 5.0 mA |
+| ff, 1.98 V, 85 C | 151 ps | 393 mV | 221 mV | 10.7 mA |
 
 On the first cut's decoder the wordline fell 416, 628 and 318 ps after SAE and the bitlines
 swung 685, 836 and 612 mV. Both rows are still missed (`signoff/pending`). Read in the plots:
@@ -239,8 +240,8 @@ integration does on a capacitive current; no saved voltage moves with it. dout c
 a read and holds.
 
 The access bench also prints ``sense_lag_mv``, the bitline differential minus the sense
-nodes' at SAE: 50.7 mV at tt (schematic, signoff sim), because the bitlines still slew while the isolation devices
-close.
+nodes' at SAE: 53.5 mV at tt (same run, schematic), because the bitlines still slew while
+the isolation devices close.
 
 ![access reads](doc/access_reads.png)
 
@@ -249,24 +250,25 @@ close.
 ### Read energy by block
 
 `make energy-split` runs the access bench's reads at tt with each block's supply behind its
-own 0 V source (benches/energy.py, code 8, schematic). It was run on the tree of commit 85f51ad
-before the decoder's write-enable buffer was added, which does not switch in a read:
+own 0 V source (benches/energy.py). It is not part of CI; its figures below are from a
+signoff sim of the energy bench on the circuits of commit 0804d1d (tt, code 5, schematic),
+whose macro total is the CI run's 9.92 pJ to within 0.01 pJ:
 
 | Block | Energy a read, pJ | Budget, pJ |
 |---|---|---|
-| delay line with its replica, wordline enable and SAE driver | 5.00 | 1.6 + 0.2 for SAE |
+| delay line with its replica, wordline enable and SAE driver | 4.86 | 1.6 + 0.2 for SAE |
 | row decoder and wordline | 1.94 | 0.8 |
-| array: precharge 0.84, output latches and pins 0.92, sense amplifiers 0.17 | 1.94 | 1.4 |
+| array: precharge 0.84, output latches and pins 0.92, sense amplifiers 0.18 | 1.94 | 1.4 |
 | control and registers | 1.24 | 0.5 |
-| macro | 10.05 | 4.5 |
+| macro | 9.91 | 4.5 |
 
 The energy of a read is E = sum of C V^2 over the nodes that switch once in a read and are
-restored after it, at V = 1.8 V. Taking the capacitances the plan reads from the netlists
-(about 815 fF recharged in the line's reset, 410 fF of access gates while it runs, 240 fF of
-SAE load and 206 fF of wordline with the driver's junctions), those nodes give 5.4 pJ against
-the 6.94 pJ measured for the line and the decoder together; the rest of those two blocks
-(predecode, select and address lines, and current through gates while they switch) was not
-split further.
+restored after it, at V = 1.8 V. Taking the capacitances that the plan read from the
+netlists of the line before its unit switches became a PMOS alone (about 815 fF recharged in
+the line's reset, 410 fF of access gates while it runs, 240 fF of SAE load and 206 fF of
+wordline with the driver's junctions), those nodes give 5.4 pJ against the 6.80 pJ measured
+for the line and the decoder together; the rest of those two blocks (predecode, select and
+address lines, and current through gates while they switch) was not split further.
 
 ### Third read path, not in the macro
 
@@ -301,30 +303,30 @@ signoff/pending), and lets the step grow to 1 ns in the quiet part of each cycle
 points a cycle. The search bench runs at XSPICE's trtol of 1 with the same 1 ns step limit.
 Each macro run holds about 2.5 GB of memory. Every run of the trim, access, hold and search
 benches characterises the line, decoder and column at its own corner before its macro run
-(29 to 48 s of CPU a run, 34 s at the median, in the CI run of 2b879e8 below), so no run
+(61 to 86 s of CPU a run, 71 s at the median, in the CI run of 0804d1d below), so no run
 takes another run's figures.
 
-CPU time of each bench in the CI run of commit 2b879e8 (from `tools/cpu_report.py`; the run
-of 7ce104d, with the same circuits, a table of 20 codes in the characterisation and no
-search, flow or logic bench, in brackets):
+CPU time of each bench in the CI run of commit 0804d1d (from `tools/cpu_report.py`; the CI
+run of 2b879e8, with the earlier line, five mismatch samples at ss and a faster machine, in
+brackets):
 
 | Bench | Runs | CPU s total | Largest run, s |
 |---|---|---|---|
-| access | 33 | 3417 (6973) | 125 (292) |
-| search | 5 | 1820 | 396 |
-| trim | 6 | 1447 (2932) | 276 (576) |
-| hold | 10 | 1044 (2085) | 109 (239) |
-| disturb | 10 | 393 (563) | 43 (65) |
-| delay | 5 | 258 (454) | 64 (104) |
-| flow | 1 | 119 | 119 |
-| logic | 1 | 1 | 1 |
-| planted faults (two delay reruns, one logic rerun) | 11 | 541 | 62 |
-| all runs | 82 | 9040, 150.7 CPU-minutes (13008, 216.8) | |
+| access | 53 (33) | 9766 (3417) | 210 (125) |
+| search | 5 | 2463 (1820) | 615 (396) |
+| trim | 6 | 2627 (1447) | 477 (276) |
+| hold | 10 | 1700 (1044) | 186 (109) |
+| disturb | 10 | 684 (393) | 77 (43) |
+| delay | 5 | 590 (258) | 132 (64) |
+| flow | 1 | 208 (119) | 208 (119) |
+| logic | 1 | 1 (1) | 1 (1) |
+| planted faults (two delay reruns, one logic rerun) | 11 | 981 (541) | 110 (62) |
+| all runs | 102 (82) | 19021, 317.0 CPU-minutes (9040, 150.7) | |
 
-Most of the saving is in the characterisation, which now runs seven codes of the line
-instead of 20, and in the trim bench's step limit. The run of 02b3070 took 159.6
-CPU-minutes. At about 150 CPU-minutes the whole run would take about 75 minutes on two
-cores; a run on two cores has not been made.
+The flow bench, whose design and script are the same in both runs, took 208 CPU-s against
+119, so the machine of the 0804d1d run was about 1.7 times slower; most of the rest is the
+access bench's 20 further mismatch samples at ss. The run is over the 200 CPU-minutes that
+CI is held to (`ci-cpu` in `signoff/pending`). A run on two cores has not been made.
 
 ## Set-up and use
 
@@ -359,7 +361,7 @@ Records too long for CI are make targets, run by hand, with their last results i
 | Target | Runs |
 |---|---|
 | `make hold-grid` | the hold bench at both supplies and both temperature ends of every process |
-| `make timing-mc` | the line, replica, wordline enable, decoder and SAE driver with 20 mismatch samples at tt |
+| `make timing-mc` | the line, replica, wordline enable, decoder and SAE driver with 20 mismatch samples at tt (code 5) and at ss, 1.62 V, -40 C (code 11) |
 | `make crossings` | the column, control and delay benches at the crossings of the supply, temperature and passive corners |
 | `make sense-mc` | the sense amplifier and output latch with 20 mismatch samples at tt |
 
