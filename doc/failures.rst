@@ -1138,7 +1138,8 @@ copy, schematic). The access device is 0.45/1.8, so the weakened pull-down still
 read ratio (pull-down W/L over access W/L) of 6.7 at half width and 1.3 at 1.0/3. The planted
 circuit slip is instead the fine node's units typed at half their area, which shrinks the
 fine step that the model's delta is fitted to and takes the step from code 15 to 16 to
-9.2 fine LSB at tt (delay bench on a patched copy, schematic), caught by
+9.2 fine LSB at tt (the fault's delay rerun in the clean-clone CI run of 0804d1d,
+schematic), caught by
 delay_coarse_boundary_high.
 
 Trim controller, its search and its flow
@@ -1221,13 +1222,17 @@ and the replica's detector is 2.52/6.0. ``make timing-mc`` gives 12.7 ps (4.5%) 
 11 and 9.0 ps (3.8%) at tt, code 5 (schematic). Attempts that failed:
 
 - A PMOS of 0.84 um or 1.68 um: at ss, -40 C its plate stops well above the node, the fine
-  step shrank there, and the hold bench lost 16 and 32 bits at ss, 1.62 V, -40 C.
+  step shrank there, and the hold bench lost 16 and 32 bits at ss, 1.62 V, -40 C (signoff
+  sim, schematic).
 - Eight replica units behind always-on switches lost all 32 bits at tt, ff, sf and fs,
-  1.98 V, 85 C; every replica unit switched added 0.42 ns at ss, 1.62 V, 85 C against 0.22 ns
-  of clock-to-dout margin.
-- A transmission gate at twice its width doubled the fine stage's sigma to 32 ps.
+  1.98 V, 85 C (hold bench, signoff sim, schematic); every replica unit switched added
+  0.42 ns of clock to dout at ss, 1.62 V, 85 C against 0.22 ns of margin (access bench,
+  signoff sim, schematic).
+- A transmission gate at twice its width doubled the fine stage's sigma to 32 ps (the short
+  deck above, schematic).
 - A three-stage replica detector, or larger input inverters on every line node, moved the
-  first passing code by up to 1.4 codes a replica unit across the corners.
+  model's first passing code by up to 1.4 codes a replica unit across the corners (access
+  bench's characterisation and model search, signoff sim, schematic).
 
 The stronger switch lengthens the fine step at the hot end, and at ff, 1.62 V, 85 C D(63)
 then outlasted the control's read timeout, so the disturb bench's first read lost 16 bits.
